@@ -1,0 +1,174 @@
+comparator block bench
+
+* SUPPLY AND BIAS
+vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+ibias vdd ib 1u
+rbias vdd ib 10meg
+xbias vdd 0 ib nbias lfc_bias
+
+* THRESHOLD PIN
+vinn innsrc 0 0.7
+rinn innsrc inn 10k
+cinn inn 0 1p
+
+* RAMP NODE
+* Slow case: power-up at 0.15 V, slow ramp up and down through vth, then 0.80 V and 0.15 V.
+* Fast case from 360 us: 0.5 mV/ns ramp to 0.72 V, then the reset edge to 0.20 V in 2 ns.
+vinp ramp 0 dc 0.696 ac 1 pwl(0 0.15 5u 0.15 6u 0.66 166u 0.74 167u 0.80 175u 0.80 176u 0.74 336u 0.66 337u 0.15
++ 350u 0.15 351u 0.20 360u 0.20 361.04u 0.72 361.24u 0.72 361.242u 0.20 362u 0.20)
+rinp ramp inp 100
+cinp inp 0 2p
+
+* DEVICE AND LOAD
+vmeter vdd vddcmp 0
+xdut vddcmp 0 inp inn nbias out lfc_comparator
+xloadp trigger out vdd vdd sg13_lv_pmos w=1u l=0.13u
+xloadn trigger out 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xwire out 0 cparasitic c=5f
+
+.option method=gear reltol=1e-4
+* the noise point sits inside the hysteresis band, so its state is given
+.nodeset v(out)=0
+
+.control
+save v(out) v(inp) v(vdd) i(vmeter)
+tran 1n 362u 0 20n
+let supply = v(vdd)[length(v(vdd))-1]
+let half = supply/2
+let low = 0.1*supply
+let high = 0.9*supply
+let missing = 0
+
+* a failed meas keeps the preset -1, caught below
+let v_up = -1
+let v_high = -1
+let v_low = -1
+let i_low = -1
+let i_high = -1
+let t_up = -1
+let t_down = -1
+let v_trip_up = -1
+let v_trip_down = -1
+let t_cross_up = -1
+let t_out_up = -1
+let t_cross_down = -1
+let t_out_down = -1
+
+* power-up state, range ends
+meas tran v_up find v(out) at=4u
+meas tran v_high find v(out) at=174u
+meas tran v_low find v(out) at=349u
+if v_up gt low
+  let missing = missing + 1
+end
+if v_high lt high
+  let missing = missing + 1
+end
+if v_low gt low
+  let missing = missing + 1
+end
+
+* static supply current, both states
+meas tran i_low avg i(vmeter) from=3u to=5u
+meas tran i_high avg i(vmeter) from=170u to=174u
+let idd_ua = 1e6*max(i_low, i_high)
+let idd_low_ua = 1e6*i_low
+let idd_high_ua = 1e6*i_high
+
+* trip points on the slow ramps
+meas tran t_up when v(out)=$&half rise=1 from=6u to=166u
+meas tran t_down when v(out)=$&half fall=1 from=176u to=336u
+meas tran v_trip_up find v(inp) at=t_up
+meas tran v_trip_down find v(inp) at=t_down
+let trip_mv = 1e3*(v_trip_up - 0.7)
+let hyst_mv = 1e3*(v_trip_up - v_trip_down)
+
+* rising and falling delay, fast case
+meas tran t_cross_up when v(inp)=0.7 rise=1 from=360u
+meas tran t_out_up when v(out)=$&half rise=1 from=360u
+meas tran t_cross_down when v(inp)=0.7 fall=1 from=361.2u
+meas tran t_out_down when v(out)=$&half fall=1 from=361.2u
+let t_rise_ns = 1e9*(t_out_up - t_cross_up)
+let t_fall_ns = 1e9*(t_out_down - t_cross_down)
+
+* missing measurements
+foreach name v_up v_high v_low i_low i_high t_up t_down v_trip_up v_trip_down t_cross_up t_out_up t_cross_down t_out_down
+  if $name lt -0.5
+    echo "measurement $name failed"
+    let missing = missing + 1
+  end
+end
+
+* edge count, one per crossing
+let tv = time
+let ov = v(out)
+let n = length(tv)
+let i = 1
+let edges = 0
+let edges_fast = 0
+let falls = 0
+let state = ov[0] gt half
+while i lt n
+  let now = ov[i] gt half
+  if now gt state
+    if tv[i] lt 170u
+      let edges = edges + 1
+    end
+    if tv[i] gt 360u
+      let edges_fast = edges_fast + 1
+    end
+  end
+  if now lt state
+    if tv[i] gt 175u
+      if tv[i] lt 350u
+        let falls = falls + 1
+      end
+    end
+  end
+  let state = now
+  let i = i + 1
+end
+
+* NOISE
+* Just below the rising trip the output is low, the hysteresis current is off
+* and the input stage is a linear amplifier. Its output noise, integrated
+* 1 Hz to 1 GHz, is divided by its low-frequency gain, so the figure covers the
+* input stage's own bandwidth.
+let v_noise = v_trip_up - 3m
+alter vinp dc = $&v_noise
+save all
+op
+let v_out_op = v(out)
+if v_out_op gt tran1.half/2
+  let tran1.missing = tran1.missing + 1
+end
+noise v(xdut.stage) vinp dec 20 1 1g
+setplot noise1
+let gain_lf = onoise_spectrum[0]/inoise_spectrum[0]
+setplot noise2
+let vn_in_uv = 1e6*onoise_total/noise1.gain_lf
+
+* same from 10 kHz, to show the flicker share
+noise v(xdut.stage) vinp dec 20 10k 1g
+setplot noise4
+let vn_in_10k_uv = 1e6*onoise_total/noise1.gain_lf
+
+if tran1.missing gt 0
+  echo "failed checks = $&tran1.missing"
+  quit 1
+end
+echo "idd_ua = $&tran1.idd_ua"
+echo "idd_low_ua = $&tran1.idd_low_ua"
+echo "idd_high_ua = $&tran1.idd_high_ua"
+echo "t_rise_ns = $&tran1.t_rise_ns"
+echo "t_fall_ns = $&tran1.t_fall_ns"
+echo "hyst_mv = $&tran1.hyst_mv"
+echo "trip_mv = $&tran1.trip_mv"
+echo "edges = $&tran1.edges"
+echo "edges_fast = $&tran1.edges_fast"
+echo "falls = $&tran1.falls"
+echo "gain_lf = $&noise1.gain_lf"
+echo "vn_in_uv = $&noise2.vn_in_uv"
+echo "vn_in_10k_uv = $&vn_in_10k_uv"
+.endc
+.end

@@ -1,0 +1,26 @@
+linearity: settled frequency from 1 nA to 1 uA, ambient dark
+.include benches/photodiode.sp
+.include benches/sources.sp
+.include ip/lfc_channel.spice
+.param vsup={vdd} vstart={vdd} tpwr=1n isig=1n iamb=0
+xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+
+.ic v(xdut.ramp)=0.9
+.option method=gear reltol=1e-4
+
+* Each point runs for about five nominal periods from a reset, so at least three settled periods are kept.
+.control
+set wr_singlescale
+set wr_vecnames
+save v(pulse)
+foreach current 1e-9 3e-9 1e-8 3e-8 1e-7 3e-7 1e-6
+  alterparam isig = $current
+  reset
+  let tstop = 5.5e-12/$current + 2e-6
+  let tstep = tstop/4000
+  tran $&tstep $&tstop
+  wrdata lin_{$current}.dat v(pulse)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+* Bench sources and loads of the channel. The deck sets vsup, isig, iamb, and for a power-up vstart and tpwr.
+
+* SUPPLY
+vsupply vsup_src 0 dc {vstart} pwl(0 {vstart} {tpwr} {vsup})
+rsupply vsup_src vdd 1
+csupply vdd 0 100p
+
+* PHOTODIODES
+xpd_sig pd_sig 0 bench_photodiode iph={isig}
+xpd_amb pd_amb 0 bench_photodiode iph={iamb}
+cpin_sig pd_sig 0 1p
+cpin_amb pd_amb 0 1p
+
+* BIAS CURRENT
+iibias vdd ibias dc 1u
+ribias vdd ibias 10meg
+cibias vdd ibias 1p
+cpin_ibias ibias 0 1p
+
+* REFERENCES
+vvth vth_src 0 dc 0.70
+rvth vth_src vth 10k
+cpin_vth vth 0 1p
+vvrst vrst_src 0 dc 0.20
+rvrst vrst_src vrst 500
+cpin_vrst vrst 0 1p
+
+* PULSE LOAD
+* The flip-flop has a supply of its own, so its current stays out of the channel's power.
+vload vload 0 dc {vstart} pwl(0 {vstart} {tpwr} {vsup})
+cpulse pulse 0 50f
+xload_ff load_q load_qn pulse vload vload vload 0 sg13g2_dfrbp_1

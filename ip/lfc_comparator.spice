@@ -1,0 +1,35 @@
+.subckt lfc_comparator vdd vss inp inn nbias out
+
+* INPUT STAGE
+xmtaila tail nbias vss vss sg13_lv_nmos w=2u l=2u          ; nbias unit
+xmtailb tail nbias vss vss sg13_lv_nmos w=2u l=2u          ; second unit, 2 uA tail
+xminp stage inp tail vss sg13_lv_nmos w=2u l=2u            ; 4 um2 gate, small drain on stage
+xminn mirror inn tail vss sg13_lv_nmos w=2u l=2u           ; matches xminp
+xmloadd mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u   ; mirror input
+xmloado stage mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u    ; mirror output
+
+* Keep-alive sinks hold the mirror gate near its active level while inn is
+* off, so the falling edge does not wait for it to slew down from vdd.
+xmkeepd mirror nbias vss vss sg13_lv_nmos w=0.5u l=20u     ; about 0.05 uA
+xmkeepo stage nbias vss vss sg13_lv_nmos w=0.5u l=20u      ; cancels xmkeepd
+
+* HYSTERESIS
+* The offset current pulls the stage node down only while out is high, so the
+* rising trip stays at inn and the falling trip moves below it.
+xmoffset steer nbias vss vss sg13_lv_nmos w=1u l=10u       ; about 0.19 uA, sets hysteresis
+xmsteero stage out steer vss sg13_lv_nmos w=0.5u l=0.13u   ; offset on when out high
+xmsteerd vdd outb steer vss sg13_lv_nmos w=0.5u l=0.13u    ; offset dumped when out low
+xminvp outb out vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; minimum inverter
+xminvn outb out vss vss sg13_lv_nmos w=0.3u l=0.13u        ; minimum inverter
+
+* OUTPUT STAGE
+xmup1 out stage vdd vdd sg13_lv_pmos w=0.5u l=0.5u         ; mirror unit, small load on stage
+xmup2 out stage vdd vdd sg13_lv_pmos w=0.5u l=0.5u         ; pull-up unit
+xmdowna out nbias vss vss sg13_lv_nmos w=2u l=2u           ; nbias unit
+xmdownb out nbias vss vss sg13_lv_nmos w=1u l=2u           ; half unit, 1.5 uA sink
+
+* WIRE LOADS
+xwstage stage vss cparasitic c=2f                          ; estimate
+xwmirror mirror vss cparasitic c=2f                        ; estimate
+xwout out vss cparasitic c=1f                              ; estimate, inside the block
+.ends lfc_comparator

@@ -1,0 +1,36 @@
+.subckt lfc_core vdd vss pd_sig pd_amb vrst rst ramp
+* SIGNAL MIRROR
+xmps_d1 pd_sig pd_sig vdd vdd sg13_lv_pmos w=3u l=10u   ; diode unit, long L for 1% gain
+xmps_d2 pd_sig pd_sig vdd vdd sg13_lv_pmos w=3u l=10u   ; 60 um2 per side for 1.2% mismatch
+xmps_o1 ramp pd_sig vdd vdd sg13_lv_pmos w=3u l=10u     ; copy unit
+xmps_o2 ramp pd_sig vdd vdd sg13_lv_pmos w=3u l=10u
+
+* AMBIENT MIRROR
+xmpa_d1 pd_amb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
+xmpa_d2 pd_amb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
+xmpa_o1 namb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
+xmpa_o2 namb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
+
+* REVERSING MIRROR
+* Each side is a composite: a long matched unit under a wide cascode of the same gate. The cascode holds
+* the unit's drain near 0.1 V whatever the ramp does, since a plain long nMOS copy ran 5% high at mid-ramp.
+* The units are narrow because their off current at zero gate voltage sets the floor of the ambient path.
+xmna_d1 nad namb vss vss sg13_lv_nmos w=2u l=40u      ; 160 um2 per side, nMOS Avt is larger
+xmna_d2 nad namb vss vss sg13_lv_nmos w=2u l=40u
+xmnc_d1 namb namb nad vss sg13_lv_nmos w=10u l=1u     ; W/L 200 times the unit's
+xmnc_d2 namb namb nad vss sg13_lv_nmos w=10u l=1u
+xmna_o1 nao namb vss vss sg13_lv_nmos w=2u l=40u
+xmna_o2 nao namb vss vss sg13_lv_nmos w=2u l=40u
+xmnc_o1 ramp namb nao vss sg13_lv_nmos w=10u l=1u
+xmnc_o2 ramp namb nao vss sg13_lv_nmos w=10u l=1u
+
+* INTEGRATOR AND RESET
+xcint ramp vss cap_cmim w=36u l=36u                     ; 1.94 pF, plus about 60 fF on the node
+xmrst ramp rst vrst vss sg13_lv_nmos w=8u l=0.13u       ; Ron under 500 ohm at ss, 1.08 V, 0 C
+
+* WIRE LOADS
+xwire_ramp ramp vss cparasitic c=20f      ; Cint, switch and copies
+xwire_namb namb vss cparasitic c=5f
+xwire_sig pd_sig vss cparasitic c=5f
+xwire_amb pd_amb vss cparasitic c=5f
+.ends lfc_core

@@ -1,0 +1,167 @@
+"""Figures of the channel's benches from the vectors their decks write with wrdata."""
+import glob
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lfcmeas as m  # noqa: E402
+
+SETTLE_SKIP = 2  # pulses dropped after the first reset
+
+
+def run_dir():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path or not os.path.isdir(path):
+        raise ValueError("SIGNOFF_DIR is not set to a run folder")
+    return path
+
+
+def corner_vdd():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise ValueError("SIGNOFF_VDD is not set")
+    return float(text)
+
+
+def columns(path):
+    table = m.read_table(path)
+    return list(table.values())
+
+
+def pulse_times(t, pulse, vdd):
+    return m.full_pulses(t, pulse, 0.1 * vdd, 0.9 * vdd)
+
+
+def settled_frequency(t, pulse, vdd, skip=SETTLE_SKIP, least=3):
+    times = pulse_times(t, pulse, vdd)
+    if len(times) - skip < least + 1:
+        raise ValueError(f"{len(times)} pulses, need {skip + least + 1} for {least} settled periods")
+    return m.frequency(times, skip=skip)
+
+
+def numbered_files(folder, prefix):
+    found = {}
+    for path in glob.glob(os.path.join(folder, prefix + "*.dat")):
+        key = os.path.basename(path)[len(prefix):-len(".dat")]
+        found[float(key)] = path
+    return dict(sorted(found.items()))
+
+
+# BENCHES
+
+def channel(folder, vdd):
+    t, pulse, trig = columns(os.path.join(folder, "channel.dat"))
+    times = pulse_times(t, pulse, vdd)
+    crossings = m.crossings(t, trig, 0.5 * vdd, "rise")
+    return {
+        "f_net_khz": settled_frequency(t, pulse, vdd) / 1e3,
+        "pulses_per_crossing": m.pulses_per_crossing(times, crossings),
+    }
+
+
+def gain(folder, vdd):
+    t, pulse, rst, ramp, vrst = columns(os.path.join(folder, "gain.dat"))
+    f = settled_frequency(t, pulse, vdd)
+    ends = m.crossings(t, rst, 0.9 * vdd, "fall")[SETTLE_SKIP:]
+    if not ends:
+        raise ValueError("no settled reset")
+    left = [m.value_at(t, ramp, x) - m.value_at(t, vrst, x) for x in ends]
+    return {
+        "mhz_per_ua": f / 1e6 / 0.1,
+        "reset_residual_mv": m.worst_abs(left) * 1e3,
+    }
+
+
+def linearity(folder, vdd):
+    files = numbered_files(folder, "lin_")
+    if len(files) != 7:
+        raise ValueError(f"{len(files)} linearity records, expected 7")
+    freqs = {}
+    for current, path in files.items():
+        t, pulse = columns(path)
+        freqs[current] = settled_frequency(t, pulse, vdd, skip=1)
+    nl_fs, nl_rd = m.linearity(list(freqs), list(freqs.values()))
+    figures = {f"f_{current * 1e9:g}na_khz": f / 1e3 for current, f in freqs.items()}
+    figures.update(nl_fs_pct=nl_fs, nl_rd_pct=nl_rd)
+    return figures
+
+
+def zero(folder, vdd, i_cal=1e-9, start=5e-6, length=200e-6):
+    t0, ramp0, rst0 = columns(os.path.join(folder, "zero_dark.dat"))
+    t1, ramp1, rst1 = columns(os.path.join(folder, "zero_cal.dat"))
+    window = (start, start + length)
+    for t, rst in ((t0, rst0), (t1, rst1)):
+        if not m.crossings(t, rst, 0.5 * vdd, "fall"):
+            raise ValueError("the run did not start with a reset")
+        busy = [x for x, v in zip(t, rst) if window[0] <= x <= window[1] and v > 0.5 * vdd]
+        if busy:
+            raise ValueError(f"a reset fell in the window at {busy[0]:g} s")
+    # Both records go on one time axis, the calibration one after the other.
+    shift = t0[-1] + 1.0
+    t = t0 + [x + shift for x in t1]
+    ieq, net = m.zero_input(t, ramp0 + ramp1, window, (window[0] + shift, window[1] + shift), i_cal)
+    return {"ieq_na": ieq * 1e9, "net_na": net * 1e9}
+
+
+def supply(folder, vdd):
+    files = numbered_files(folder, "supply_")
+    if sorted(files) != [1.08, 1.2, 1.32]:
+        raise ValueError(f"supply records at {sorted(files)}, expected 1.08, 1.2 and 1.32 V")
+    freqs = {}
+    for supply_v, path in files.items():
+        t, pulse = columns(path)
+        freqs[supply_v] = settled_frequency(t, pulse, supply_v)
+    figures = {"f_" + f"{supply_v:.2f}".replace(".", "v") + "_khz": f / 1e3
+               for supply_v, f in freqs.items()}
+    figures["shift_pct"] = m.supply_shift_pct(freqs)
+    return figures
+
+
+def power(folder, vdd, photocurrent=100e-9):
+    t, pulse, v, i = columns(os.path.join(folder, "power.dat"))
+    times = pulse_times(t, pulse, vdd)[SETTLE_SKIP:]
+    if len(times) < 3:
+        raise ValueError(f"{len(times)} settled pulses, need 3")
+    p = [a * b for a, b in zip(v, i)]
+    total = m.mean_over(t, p, times[0], times[-1])
+    photo = m.mean_over(t, v, times[0], times[-1]) * photocurrent
+    return {"uw": (total - photo) * 1e6}
+
+
+def startup(folder, vdd):
+    t, pulse, supply_v = columns(os.path.join(folder, "startup.dat"))
+    powered = m.crossings(t, supply_v, 0.9 * vdd, "rise")
+    if not powered:
+        raise ValueError("the supply never reached 90%")
+    times = pulse_times(t, pulse, vdd)
+    return {"settle_us": m.settle_time(times, powered[0]) * 1e6}
+
+
+BENCHES = {
+    "channel": channel,
+    "gain": gain,
+    "linearity": linearity,
+    "zero": zero,
+    "supply": supply,
+    "power": power,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: lfcpost.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_dir(), corner_vdd())
+    except (ValueError, OSError) as error:
+        print(f"lfcpost {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
