@@ -18,7 +18,7 @@ xdut vdd 0 pd_sig pd_amb vrst rst ramp lfc_core
 
 .control
 op
-let residual = -i(vsense)*1e9
+let residual = i(vsense)*1e9
 echo "residual_na = $&residual"
 .endc
 .end

@@ -12,7 +12,8 @@ cpin_sig pd_sig 0 1p
 cpin_amb pd_amb 0 1p
 
 * BIAS CURRENT
-iibias vdd ibias dc 1u
+* The bias source rises with the supply, as a bias generator on the same supply would.
+iibias vdd ibias dc {1u*vstart/vsup} pwl(0 {1u*vstart/vsup} {tpwr} 1u)
 ribias vdd ibias 10meg
 cibias vdd ibias 1p
 cpin_ibias ibias 0 1p

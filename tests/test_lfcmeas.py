@@ -473,3 +473,37 @@ def test_zero_input_bad(w0, wc, ical):
     v = [0.20, 0.30, 0.35, 0.65]
     with pytest.raises(ValueError):
         m.zero_input(t, v, w0, wc, ical)
+
+
+# worst_abs
+
+@pytest.mark.parametrize("values", [[0.3, -0.9, 0.5], [0.5, -0.9, 0.3]])
+def test_worst_abs_keeps_sign_both_orders(values):
+    assert m.worst_abs(values) == -0.9
+
+
+@pytest.mark.parametrize("values", [[], None, [1.0, float("nan")]])
+def test_worst_abs_bad_input(values):
+    with pytest.raises(ValueError):
+        m.worst_abs(values)
+
+
+# rms_from_density
+
+def test_rms_from_flat_density():
+    freqs = [0.0, 1e3, 1e6]
+    assert m.rms_from_density(freqs, [2e-9] * 3) == pytest.approx(2e-9 * math.sqrt(1e6), rel=1e-12)
+
+
+def test_rms_from_density_is_not_the_density_sum():
+    # A factor of 2 in density is a factor of 2 in rms, not 4.
+    a = m.rms_from_density([1.0, 2.0], [1.0, 1.0])
+    b = m.rms_from_density([1.0, 2.0], [2.0, 2.0])
+    assert b == pytest.approx(2 * a)
+
+
+@pytest.mark.parametrize("freqs, density", [([1.0], [1.0]), ([2.0, 1.0], [1.0, 1.0]),
+                                            ([1.0, 2.0], [1.0, -1.0]), ([1.0, 2.0], [1.0])])
+def test_rms_from_density_bad_input(freqs, density):
+    with pytest.raises(ValueError):
+        m.rms_from_density(freqs, density)

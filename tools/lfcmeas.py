@@ -431,3 +431,16 @@ def worst_abs(values):
     """The value of largest magnitude, sign kept."""
     values = _series("values", values, least=1)
     return max(values, key=abs)
+
+
+def rms_from_density(freqs, density):
+    """RMS value of a one-sided spectral density given per root hertz, by trapezoids on its square."""
+    f = _series("freqs", freqs, least=2)
+    d = _series("density", density, least=2)
+    if len(f) != len(d):
+        raise ValueError(f"freqs and density differ in length ({len(f)} and {len(d)})")
+    _rising("freqs", f, strict=True)
+    if any(x < 0 for x in d):
+        raise ValueError("density: negative value")
+    power = sum(0.5 * (d[k] ** 2 + d[k + 1] ** 2) * (f[k + 1] - f[k]) for k in range(len(f) - 1))
+    return math.sqrt(power)

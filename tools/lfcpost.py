@@ -1,5 +1,6 @@
 """Figures of the channel's benches from the vectors their decks write with wrdata."""
 import glob
+import math
 import os
 import re
 import sys
@@ -8,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lfcmeas as m  # noqa: E402
 
 SETTLE_SKIP = 2  # pulses dropped after the first reset
+ELECTRON = 1.602176634e-19  # C
 
 
 def run_dir():
@@ -80,7 +82,7 @@ def linearity(folder, vdd):
     freqs = {}
     for current, path in files.items():
         t, pulse = columns(path)
-        freqs[current] = settled_frequency(t, pulse, vdd, skip=1)
+        freqs[current] = settled_frequency(t, pulse, vdd, skip=1, least=2)
     nl_fs, nl_rd = m.linearity(list(freqs), list(freqs.values()))
     figures = {f"f_{current * 1e9:g}na_khz": f / 1e3 for current, f in freqs.items()}
     figures.update(nl_fs_pct=nl_fs, nl_rd_pct=nl_rd)
@@ -138,7 +140,37 @@ def startup(folder, vdd):
     return {"settle_us": m.settle_time(times, powered[0]) * 1e6}
 
 
+def jitter(folder, vdd, current=10e-9, swing=0.5):
+    _, iramp, cmp_out = columns(os.path.join(folder, "jitter_op.dat"))
+    if cmp_out[-1] > 0.5 * vdd:
+        raise ValueError("the comparator is not in its low state")
+    i_ramp = m._positive("ramp current", iramp[-1])
+    _, cramp = columns(os.path.join(folder, "jitter_cap.dat"))
+    cap = m._positive("ramp capacitance", cramp[-1])
+    # The period follows from the ramp's own capacitance over the nominal swing from vrst to vth.
+    period = cap * swing / i_ramp
+
+    freqs, core_noise = columns(os.path.join(folder, "jitter_core.dat"))
+    # The bench's photocurrent source is noiseless, so its shot noise is added here.
+    psd = [x * x + 2 * ELECTRON * current for x in core_noise]
+    charge_var = m.charge_variance(freqs, psd, period)
+
+    freqs, stage_noise, input_noise = columns(os.path.join(folder, "jitter_comparator.dat"))
+    gain_lf = stage_noise[0] / m._positive("comparator input noise", input_noise[0])
+    vn = m.rms_from_density(freqs, stage_noise) / gain_lf
+
+    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    return {
+        "rel_pct": m.period_jitter_pct(period, i_ramp, charge_var, vn, cap, temp_k),
+        "period_us": period * 1e6,
+        "charge_term_pct": 100 * math.sqrt(charge_var) / i_ramp / period,
+        "comparator_uv": vn * 1e6,
+        "cap_pf": cap * 1e12,
+    }
+
+
 BENCHES = {
+    "jitter": jitter,
     "channel": channel,
     "gain": gain,
     "linearity": linearity,

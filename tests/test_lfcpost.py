@@ -1,0 +1,215 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import lfcpost  # noqa: E402
+
+VDD = 1.2
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def pulse_train(period, count, width=40e-9, start=0.0, step=5e-9, edges=None):
+    """Time and level of rail-to-rail pulses; the first rises at start + period."""
+    edges = edges or [start + period * (k + 1) for k in range(count)]
+    t, v = [0.0], [0.0]
+    for edge in edges:
+        for x, level in ((edge - step, 0.0), (edge, VDD), (edge + width, VDD), (edge + width + step, 0.0)):
+            t.append(x)
+            v.append(level)
+    t.append(edges[-1] + period)
+    v.append(0.0)
+    return t, v
+
+
+def run(monkeypatch, folder, bench, vdd=VDD):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return lfcpost.BENCHES[bench](str(folder), vdd)
+
+
+# CHANNEL
+
+def test_channel_frequency_and_one_pulse_per_crossing(tmp_path, monkeypatch):
+    t, v = pulse_train(10e-6, 8)
+    write_table(tmp_path / "channel.dat", ["time", "v(pulse)", "v(xdut.trig)"], zip(t, v, v))
+    figures = run(monkeypatch, tmp_path, "channel")
+    assert figures["f_net_khz"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["pulses_per_crossing"] == 1
+
+
+def test_channel_two_pulses_per_crossing(tmp_path, monkeypatch):
+    # Each comparator crossing gives a second pulse 100 ns after the first.
+    edges = sorted([10e-6 * (k + 1) for k in range(8)] + [10e-6 * (k + 1) + 100e-9 for k in range(8)])
+    t, pulse = pulse_train(10e-6, 0, edges=edges, width=40e-9)
+    crossings = [10e-6 * (k + 1) for k in range(8)]
+    trig = [VDD if any(c <= x <= c + 140e-9 for c in crossings) else 0.0 for x in t]
+    write_table(tmp_path / "channel.dat", ["time", "v(pulse)", "v(xdut.trig)"], zip(t, pulse, trig))
+    assert run(monkeypatch, tmp_path, "channel")["pulses_per_crossing"] == 2
+
+
+def test_channel_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert lfcpost.main(["lfcpost.py", "channel"]) == 1
+
+
+def test_channel_too_few_pulses_fails(tmp_path, monkeypatch):
+    t, v = pulse_train(10e-6, 3)
+    write_table(tmp_path / "channel.dat", ["time", "v(pulse)", "v(xdut.trig)"], zip(t, v, v))
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "channel")
+
+
+# GAIN
+
+def test_gain_at_100_khz_is_one(tmp_path, monkeypatch):
+    t, v = pulse_train(10e-6, 6)
+    ramp = [0.2005] * len(t)
+    vrst = [0.2] * len(t)
+    write_table(tmp_path / "gain.dat", ["time", "v(pulse)", "v(xdut.rst)", "v(xdut.ramp)", "v(vrst_src)"],
+                zip(t, v, v, ramp, vrst))
+    figures = run(monkeypatch, tmp_path, "gain")
+    assert figures["mhz_per_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["reset_residual_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+# LINEARITY
+
+def linearity_folder(folder, gain_hz_per_a, offset_hz=0.0):
+    for current in (1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6):
+        f = gain_hz_per_a * current + offset_hz
+        t, v = pulse_train(1 / f, 5)
+        write_table(folder / f"lin_{current:g}.dat", ["time", "v(pulse)"], zip(t, v))
+
+
+def test_linearity_straight_line(tmp_path, monkeypatch):
+    linearity_folder(tmp_path, 1e12, offset_hz=50.0)
+    figures = run(monkeypatch, tmp_path, "linearity")
+    assert figures["nl_fs_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["f_1000na_khz"] == pytest.approx(1000.05, rel=1e-6)
+
+
+def test_linearity_missing_point_fails(tmp_path, monkeypatch):
+    linearity_folder(tmp_path, 1e12)
+    os.remove(tmp_path / "lin_3e-07.dat")
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "linearity")
+
+
+# ZERO INPUT
+
+def zero_folder(folder, rate0, rate_cal):
+    t = [k * 1e-6 for k in range(211)]
+    rst = [VDD if x < 0.5e-6 else 0.0 for x in t]
+    write_table(folder / "zero_dark.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
+                zip(t, [0.2 + rate0 * x for x in t], rst))
+    write_table(folder / "zero_cal.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
+                zip(t, [0.2 + rate_cal * x for x in t], rst))
+
+
+def test_zero_rising_ramp(tmp_path, monkeypatch):
+    # 1 nA gives 500 V/s, and the dark ramp rises at a tenth of that: 0.1 nA.
+    zero_folder(tmp_path, 50.0, 550.0)
+    figures = run(monkeypatch, tmp_path, "zero")
+    assert figures["ieq_na"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["net_na"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_zero_falling_ramp_reads_zero(tmp_path, monkeypatch):
+    zero_folder(tmp_path, -50.0, 450.0)
+    figures = run(monkeypatch, tmp_path, "zero")
+    assert figures["ieq_na"] == 0
+    assert figures["net_na"] == pytest.approx(-0.1, rel=1e-6)
+
+
+def test_zero_without_reset_fails(tmp_path, monkeypatch):
+    zero_folder(tmp_path, 50.0, 550.0)
+    t = [k * 1e-6 for k in range(211)]
+    write_table(tmp_path / "zero_dark.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
+                zip(t, [0.2] * len(t), [0.0] * len(t)))
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "zero")
+
+
+# SUPPLY
+
+def supply_folder(folder, freqs):
+    for supply_v, f in freqs.items():
+        t, v = pulse_train(1 / f, 6)
+        scaled = [x * supply_v / VDD for x in v]
+        write_table(folder / f"supply_{supply_v:.2f}.dat", ["time", "v(pulse)"], zip(t, scaled))
+
+
+@pytest.mark.parametrize("order", [(99e3, 100e3, 101e3), (101e3, 100e3, 99e3)])
+def test_supply_shift_both_orders(tmp_path, monkeypatch, order):
+    supply_folder(tmp_path, dict(zip((1.08, 1.2, 1.32), order)))
+    figures = run(monkeypatch, tmp_path, "supply")
+    assert figures["shift_pct"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["f_1v20_khz"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_supply_missing_point_fails(tmp_path, monkeypatch):
+    supply_folder(tmp_path, {1.08: 99e3, 1.32: 101e3})
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "supply")
+
+
+# POWER
+
+def test_power_excludes_photocurrent(tmp_path, monkeypatch):
+    t, v = pulse_train(10e-6, 6)
+    write_table(tmp_path / "power.dat", ["time", "v(pulse)", "v(vdd)", "isupply"],
+                zip(t, v, [1.2] * len(t), [5.1e-6] * len(t)))
+    assert run(monkeypatch, tmp_path, "power")["uw"] == pytest.approx(1.2 * 5.0, rel=1e-6)
+
+
+# STARTUP
+
+def test_startup_settles_after_known_time(tmp_path, monkeypatch):
+    # Periods of 20, 15, 12 us, then 10 us from 47 us on.
+    edges = [0.0, 20e-6, 35e-6, 47e-6] + [47e-6 + 10e-6 * k for k in range(1, 8)]
+    t, pulse = pulse_train(10e-6, 0, edges=[e + 30e-6 for e in edges])
+    ramp_t = [k * 1e-6 for k in range(1, 25)]
+    t, pulse = zip(*sorted(list(zip(t, pulse)) + [(x, 0.0) for x in ramp_t]))
+    supply_v = [min(x / 20e-6, 1.0) * VDD for x in t]
+    write_table(tmp_path / "startup.dat", ["time", "v(pulse)", "v(vdd)"], zip(t, pulse, supply_v))
+    # The supply reaches 90% at 18 us and the settled run starts at 77 us.
+    assert run(monkeypatch, tmp_path, "startup")["settle_us"] == pytest.approx(59.0, rel=1e-3)
+
+
+# JITTER
+
+def test_jitter_white_noise_known_answer(tmp_path, monkeypatch):
+    # 2 pF, 0.5 V and 10 nA make 100 us. Core noise 1e-13 A/rtHz plus shot noise of 10 nA,
+    # comparator 100 nV/rtHz flat over the grid behind a gain of 10.
+    write_table(tmp_path / "jitter_op.dat", ["vsup_src", "iramp", "cmp_out"], [(1.2, 10e-9, 0.01)])
+    write_table(tmp_path / "jitter_cap.dat", ["frequency", "cramp"], [(1e6, 2e-12)])
+    freqs = [10 ** (k / 20) for k in range(0, 181)]
+    write_table(tmp_path / "jitter_core.dat", ["frequency", "onoise_spectrum"], [(f, 1e-13) for f in freqs])
+    comp = [(f, 1e-6, 1e-7) for f in freqs]
+    write_table(tmp_path / "jitter_comparator.dat", ["frequency", "onoise_spectrum", "inoise_spectrum"], comp)
+    figures = run(monkeypatch, tmp_path, "jitter")
+    period, current, cap = 100e-6, 10e-9, 2e-12
+    charge_var = (1e-26 + 2 * 1.602176634e-19 * current) * period / 2
+    vn = 1e-7 * math.sqrt(1e9 - 1)
+    slope = current / cap
+    sigma = math.sqrt(charge_var / current ** 2 + (vn / slope) ** 2 + 1.380649e-23 * 300.15 / cap / slope ** 2)
+    assert figures["period_us"] == pytest.approx(100.0, rel=1e-9)
+    assert figures["comparator_uv"] == pytest.approx(vn * 1e6, rel=2e-2)
+    assert figures["rel_pct"] == pytest.approx(100 * sigma / period, rel=2e-2)
+
+
+def test_jitter_comparator_high_fails(tmp_path, monkeypatch):
+    write_table(tmp_path / "jitter_op.dat", ["vsup_src", "iramp", "cmp_out"], [(1.2, 10e-9, 1.1)])
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "jitter")
