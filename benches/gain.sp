@@ -2,17 +2,19 @@ gain: frequency over current at 100 nA, ambient dark, and the charge left by eac
 .include benches/photodiode.sp
 .include benches/sources.sp
 .include ip/lfc_channel.spice
-.param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0
+.param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0 tscale=1
+.csparam tscale={tscale}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 
 .ic v(xdut.ramp)=0.9
-.option method=gear reltol=1e-4
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(xdut.rst) v(xdut.ramp) v(vrst_src)
-tran 10n 65u
+let tstep = 10n*tscale
+tran $&tstep 65u
 wrdata gain.dat v(pulse) v(xdut.rst) v(xdut.ramp) v(vrst_src)
 .endc
 .end

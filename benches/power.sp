@@ -2,17 +2,19 @@ power: average supply power at 100 nA, photocurrents excluded, bias current incl
 .include benches/photodiode.sp
 .include benches/sources.sp
 .include ip/lfc_channel.spice
-.param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0
+.param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0 tscale=1
+.csparam tscale={tscale}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 
 .ic v(xdut.ramp)=0.9
-.option method=gear reltol=1e-4
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(vdd) i(vsupply)
-tran 10n 65u
+let tstep = 10n*tscale
+tran $&tstep 65u
 let isupply = -i(vsupply)
 wrdata power.dat v(pulse) v(vdd) isupply
 .endc

@@ -89,7 +89,7 @@ def linearity_folder(folder, gain_hz_per_a, offset_hz=0.0):
     for current in (1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6):
         f = gain_hz_per_a * current + offset_hz
         t, v = pulse_train(1 / f, 5)
-        write_table(folder / f"lin_{current:g}.dat", ["time", "v(pulse)"], zip(t, v))
+        write_table(folder / f"linearity_{current:g}.dat", ["time", "v(pulse)"], zip(t, v))
 
 
 def test_linearity_straight_line(tmp_path, monkeypatch):
@@ -101,7 +101,7 @@ def test_linearity_straight_line(tmp_path, monkeypatch):
 
 def test_linearity_missing_point_fails(tmp_path, monkeypatch):
     linearity_folder(tmp_path, 1e12)
-    os.remove(tmp_path / "lin_3e-07.dat")
+    os.remove(tmp_path / "linearity_3e-07.dat")
     with pytest.raises(ValueError):
         run(monkeypatch, tmp_path, "linearity")
 
@@ -111,9 +111,9 @@ def test_linearity_missing_point_fails(tmp_path, monkeypatch):
 def zero_folder(folder, rate0, rate_cal):
     t = [k * 1e-6 for k in range(211)]
     rst = [VDD if x < 0.5e-6 else 0.0 for x in t]
-    write_table(folder / "zero_dark.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
+    write_table(folder / "zero_0.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
                 zip(t, [0.2 + rate0 * x for x in t], rst))
-    write_table(folder / "zero_cal.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
+    write_table(folder / "zero_1e-09.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
                 zip(t, [0.2 + rate_cal * x for x in t], rst))
 
 
@@ -135,7 +135,7 @@ def test_zero_falling_ramp_reads_zero(tmp_path, monkeypatch):
 def test_zero_without_reset_fails(tmp_path, monkeypatch):
     zero_folder(tmp_path, 50.0, 550.0)
     t = [k * 1e-6 for k in range(211)]
-    write_table(tmp_path / "zero_dark.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
+    write_table(tmp_path / "zero_0.dat", ["time", "v(xdut.ramp)", "v(xdut.rst)"],
                 zip(t, [0.2] * len(t), [0.0] * len(t)))
     with pytest.raises(ValueError):
         run(monkeypatch, tmp_path, "zero")

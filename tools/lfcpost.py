@@ -76,7 +76,7 @@ def gain(folder, vdd):
 
 
 def linearity(folder, vdd):
-    files = numbered_files(folder, "lin_")
+    files = numbered_files(folder, "linearity_")
     if len(files) != 7:
         raise ValueError(f"{len(files)} linearity records, expected 7")
     freqs = {}
@@ -90,8 +90,11 @@ def linearity(folder, vdd):
 
 
 def zero(folder, vdd, i_cal=1e-9, start=5e-6, length=200e-6):
-    t0, ramp0, rst0 = columns(os.path.join(folder, "zero_dark.dat"))
-    t1, ramp1, rst1 = columns(os.path.join(folder, "zero_cal.dat"))
+    files = numbered_files(folder, "zero_")
+    if sorted(files) != [0.0, i_cal]:
+        raise ValueError(f"zero records at {sorted(files)} A, expected 0 and {i_cal:g}")
+    t0, ramp0, rst0 = columns(files[0.0])
+    t1, ramp1, rst1 = columns(files[i_cal])
     window = (start, start + length)
     for t, rst in ((t0, rst0), (t1, rst1)):
         if not m.crossings(t, rst, 0.5 * vdd, "fall"):

@@ -1,0 +1,45 @@
+Design notes
+============
+
+Each entry is a failure met while building the channel, with its cause and the fix. Figures are from the schematic at tt unless an entry says otherwise.
+
+Reversing mirror ran 5 to 7% high
+---------------------------------
+- **Failed:** the first core, with a plain nMOS mirror of long units (4.5 um / 20 um), left a residual of +34 nA at 500 nA on both inputs. The nMOS copy read 0.99 at a ramp of 0.2 V, 1.07 at 0.45 V and 1.18 at 0.97 V against its diode at 0.23 V.
+- **Cause:** the low-voltage nMOS in weak inversion has a large output conductance even at L = 20 um, and the copy's drain sits on the ramp while the diode's drain sits at its own gate voltage.
+- **Fix:** each side of the reversing mirror is a composite of the long unit and a wide cascode (10 um / 1 um) on the same gate. The unit's drain then stays near 0.1 V whatever the ramp does. The copy now reads 1.01 to 1.02 from 10 nA to 1 uA over the ramp's swing.
+
+nMOS off current sets a floor on the ambient path
+-------------------------------------------------
+- **Failed:** with the dark ambient photodiode, the reversing mirror took 0.67 nA out of the ramp at 27 C and 3.4 nA at 70 C (units of 4.5 um / 20 um). The zero-input run at 70 C then showed the ramp falling at the equivalent of −12.8 nA, so the first small-signal points would read low or give no output at hot corners.
+- **Cause:** the diode's own gate can't go below its source, so the copy carries at least the unit's off current at zero gate voltage, which is large for this long, low-threshold nMOS and grows about fivefold from 27 C to 70 C. At 1 nA the diode also sits at only 40 mV of gate voltage, under 4 UT, so it is not saturated and the copy read 1.3.
+- **Fix, partial:** narrower and longer units (2 um / 40 um) cut the off current by W/L to 0.16 nA at 27 C and 0.81 nA at 70 C, and raise the diode's gate voltage at low currents. The copy still saturates at 1 uA with the ramp at 0.2 V (0.96). The floor still pulls the ramp down with no input (the zero row reads 0 because the ramp falls, net −0.77 nA at tt and 70 C). A standing pedestal current through both paths, or a higher-threshold reversing device, is the next step, and the hot-corner small-signal points are listed as open.
+
+Benches ran at a 2 ns step
+--------------------------
+- **Failed:** the channel bench took 70 s for 75 us of simulation, 38,000 points.
+- **Cause:** ngspice takes the tran print step as its largest internal step, and the decks gave 2 ns.
+- **Fix:** 10 ns in the 100 kHz benches. A 20 ns step gave 'timestep too small' at the photodiode junction in the supply bench.
+
+Several runs in one deck stopped with 'timestep too small'
+----------------------------------------------------------
+- **Failed:** the linearity deck, which ran seven currents in one ngspice with alterparam and reset, stopped at 1 nA or 3 nA with 'timestep too small' at the photodiode junction or at vdd, at different times in different tries. gear or trap, reltol 1e-3 or 1e-4, itl4, rshunt, cshunt and a 100 ns step cap did not cure it. The same point run alone in a fresh ngspice completed.
+- **Cause:** not found. It followed the reset between runs, not the circuit.
+- **Fix:** the linearity, supply and zero benches run each point in a fresh ngspice (tools/points.py), and any 'timestep too small' or missing record fails the bench. The low-current points keep a 100 ns step cap.
+
+Power-up stalled at 0.19 V of supply
+------------------------------------
+- **Failed:** the start-up bench made no progress past 3.09 us, with the supply at 0.185 V, for more than ten minutes.
+- **Cause:** a numerical stall with every block deep in subthreshold. The bench's ibias source also drove its full 1 uA while the supply was at 0 V, which pulled the ibias pin above the supply.
+- **Fix:** the bench's ibias source rises with the supply, and the start-up run uses reltol = 1e-3 with 0.1 fF on every node (cshunt). With these it runs through the power-up.
+
+Comparator
+----------
+- **Diode loads in the first stage:** the trip sat 11 mV off and the rising delay was 63 ns, because the output stage's gain was only 15 to 25. Fixed with a current-mirror first stage and a common-source second stage.
+- **Hysteresis on both sides:** steering the hysteresis current to either side moved the rising trip 6 mV up, 12 ns on a 0.5 mV/ns ramp, and the rising delay was 30 ns. Fixed by applying the offset current only while the output is high, so only the falling trip moves.
+- **Bias copies do not scale with W in subthreshold:** a 4 um / 2 um copy of the 2 um / 2 um diode gave 2.74 uA, not 2 uA. Fixed by separate unit copies.
+
+One-shot
+--------
+- **A run cut short passed:** the one-shot bench counted 9 of 10 pulses at fast because the transient stopped early with 'timestep too small', and the windowed measures still passed. The bench now checks that the run reached its end, and fails otherwise.
+- **Kick on nbias:** when the discharge switch closes, its tail steps from 0 to about 0.65 V and couples about 8 mV into nbias for 1 ns. It comes after the comparator has fallen. The block bench prints it as nbias_kick_mv.

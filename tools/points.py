@@ -1,0 +1,87 @@
+"""Runs a bench deck in a fresh ngspice for each value of one parameter (or once), then prints its figures.
+
+Several runs in one deck (alterparam and reset) stopped with 'timestep too small' where the same run alone
+did not, so each point gets an ngspice of its own. A point that still stops that way is run again with its
+largest step scaled by 0.7 and then 0.5 (the deck's tscale parameter). Every attempt keeps its log.
+"""
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lfcpost  # noqa: E402
+
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+STEP_SCALES = (1.0, 0.7, 0.5)
+SOLVER_FAILURES = ("Timestep too small", "simulation(s) aborted")
+
+
+def spiceinit(root):
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(kit, name + '.osdi')}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    return "\n".join(lines) + "\n"
+
+
+def deck(body, header, netlist, overrides):
+    title, rest = body.split("\n", 1)
+    rest = rest.rstrip().removesuffix(".end").rstrip()
+    params = "".join(f".param {name}={value}\n" for name, value in overrides)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n{params}.end\n"
+
+
+def run_point(folder, body, bench, parameter, value):
+    """One point, with the step retries; returns the path of its record."""
+    tag = f"{bench}_{value}" if parameter else bench
+    record = os.path.join(folder, bench + ".dat")
+    for attempt, scale in enumerate(STEP_SCALES, 1):
+        overrides = [(parameter, value)] if parameter else []
+        overrides.append(("tscale", scale))
+        path = os.path.join(folder, f"{tag}.try{attempt}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], overrides))
+        log = path[:-3] + ".log"
+        if os.path.exists(record):
+            os.remove(record)
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=1800)
+        text = open(log).read()
+        if any(word in text for word in SOLVER_FAILURES):
+            print(f"{tag}: ngspice stopped at step scale {scale}, see {log}", file=sys.stderr)
+            continue
+        if status.returncode or not os.path.exists(record):
+            raise ValueError(f"{tag}: ngspice failed or wrote no record, see {log}")
+        if parameter:
+            kept = os.path.join(folder, tag + ".dat")
+            os.replace(record, kept)
+            return kept
+        return record
+    raise ValueError(f"{tag}: ngspice stopped at every step scale {STEP_SCALES}")
+
+
+def main(argv):
+    if len(argv) < 3 or len(argv) == 4:
+        print("usage: points.py BENCH DECK [PARAMETER VALUE...]", file=sys.stderr)
+        return 2
+    bench, deck_path = argv[1], argv[2]
+    parameter, values = (argv[3], argv[4:]) if len(argv) > 3 else (None, [None])
+    try:
+        folder = lfcpost.run_dir()
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(spiceinit(os.getcwd()))
+        body = open(deck_path).read()
+        for value in values:
+            run_point(folder, body, bench, parameter, value)
+        figures = lfcpost.BENCHES[bench](folder, lfcpost.corner_vdd())
+    except (ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"points {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,77 @@
+# errand-lux: light-to-frequency converter channel
+
+errand-lux is the analog channel of a wrist-worn optical heart-rate (PPG) front end on IHP SG13G2. It turns the difference between a signal photodiode current and a shielded ambient photodiode current (1 nA to 1 uA) into a rail-to-rail pulse train of about 1 MHz per uA, with no ADC and no amplifier in the signal path. The supply is 1.08 to 1.32 V on sg13_lv devices, from 0 to 70 C.
+
+```
+ pd_sig ──► pMOS mirror ───────────────────┐
+                                           ├──► ramp ──► comparator ──► one-shot ──┬──► pulse ──► counter (not built yet)
+ pd_amb ──► pMOS mirror ──► nMOS mirror ───┘      ▲    (inn = vth)                 │
+                                     Cint (cap_cmim) + NMOS reset switch to vrst ◄─ rst
+ ibias ──► bias ──► comparator, one-shot (nbias)
+```
+
+Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by an nMOS mirror, so the ramp node receives the signal minus the ambient current. The ramp integrates on a 1.94 pF MIM capacitor from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 26 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up.
+
+## Results
+
+Schematic with estimated wire loads, ngspice 45 through `signoff`. Every row is from the run named in the last column. RESULTS_TABLE
+
+`signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
+
+## Blocks
+
+| block | file | ports | function |
+| --- | --- | --- | --- |
+| lfc_core | ip/lfc_core.spice | vdd vss pd_sig pd_amb vrst rst ramp | two pMOS mirrors, the composite nMOS reversing mirror, Cint and the reset switch |
+| lfc_comparator | ip/lfc_comparator.spice | vdd vss inp inn nbias out | nMOS-input two-stage comparator, hysteresis on the falling trip only |
+| lfc_oneshot | ip/lfc_oneshot.spice | vdd vss trig nbias rst pulse | rst high with trig and for tp after it falls, separate rst and pulse drivers |
+| lfc_bias | ip/lfc_bias.spice | vdd vss ibias nbias | nMOS diode for ibias (1 uA), filtered nbias line for the unit copies |
+| lfc_channel | ip/lfc_channel.spice | vdd vss pd_sig pd_amb ibias vth vrst pulse | top level with estimated wire loads (not a signoff cell) |
+
+No block adds a bias line: the comparator and the one-shot take nbias alone.
+
+## Pins seen by the benches
+
+| pin | bench source | nominal |
+| --- | --- | --- |
+| vdd | supply through 1 ohm, 100 pF | 1.08, 1.20, 1.32 V |
+| pd_sig, pd_amb | the kit's ddnwpsub of 200 um × 200 um with the photocurrent in parallel, 1 pF on the pin (benches/photodiode.sp) | 1 nA to 1 uA each |
+| ibias | 1 uA from vdd with 10 Mohm and 1 pF in parallel, 1 pF on the pin | 1.0 uA |
+| vth | 0.70 V through 10 kohm, 1 pF on the pin | 0.70 V |
+| vrst | 0.20 V through 500 ohm, 1 pF on the pin | 0.20 V |
+| pulse | 50 fF and the CLK pin of the kit's sg13g2_dfrbp_1, on a supply of its own | rail to rail |
+
+## Benches
+
+One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). The linearity, supply and zero benches run each point in a fresh ngspice through tools/points.py. benches/blocks/ holds the comparator's and the one-shot's own benches, which no row uses.
+
+| bench | what it prints |
+| --- | --- |
+| channel | f_net_khz at 200 nA signal and 100 nA ambient (pulses crossing 10% and 90% of vdd), pulses_per_crossing |
+| gain | mhz_per_ua at 100 nA with the ambient dark, reset_residual_mv (ramp minus vrst as rst starts to fall) |
+| linearity | the frequency at 1, 3, 10, 30, 100, 300 and 1000 nA, nl_fs_pct and nl_rd_pct |
+| residual | residual_na, the ramp current with 500 nA on both inputs and the ramp held at 0.45 V (40 mismatch samples) |
+| jitter | rel_pct, an estimate from .noise: the ramp's current noise integrated over one period, the photocurrent's shot noise, the comparator's input noise over the ramp slope and kTC |
+| zero | ieq_na and net_na, the ramp's rise over 200 us after a reset with no photocurrent, calibrated by a run with 1 nA |
+| supply | shift_pct over 1.08, 1.20 and 1.32 V at 100 nA |
+| power | uw, supply power at 100 nA over whole periods, photocurrent excluded, ibias included |
+| startup | settle_us from the supply at 90%, ramp held above vth through power-up, ambient dark, 100 nA |
+
+The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Its period is the ramp's capacitance (from an AC run) times the 0.5 V swing over the ramp current.
+
+## Use
+
+| command | what it does |
+| --- | --- |
+| `make` | runs the channel bench at typical and prints its figures |
+| `make test` | the CI checks: the measurement tests, then `signoff run signoff/lfc.toml`, then the open items |
+| `make bench BENCH=gain CORNER=slow` | one bench at one corner |
+
+`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing and then calls `make test`. CI_WALL_TIME
+
+## Documents
+
+- doc/design_review.rst: the plan's review, R1 to R8, and what covers each row now.
+- doc/design_notes.rst: the failures met while building, with cause and fix.
+
+The reference documents are the thesis "Integrated Smart Image Sensors in Digital CMOS Technology" (M. T. Grigoleit, Simon Fraser University, 1991), sections 3.2 and 4.2 on subthreshold current mirrors and current-mode subtraction, and "Image Sensor with General Spatial Processing in a 3D Integrated Circuit Technology" (V. Gruev et al., ISCAS 2006) on receptive fields from mirrored photocurrents.
