@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(pulse) v(xdut.trig)
 let tstep = 10n*tscale
-tran $&tstep 75u
+tran $&tstep 90u
 wrdata channel.dat v(pulse) v(xdut.trig)
 .endc
 .end

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(pulse) v(xdut.rst) v(xdut.ramp) v(vrst_src)
 let tstep = 10n*tscale
-tran $&tstep 65u
+tran $&tstep 90u
 wrdata gain.dat v(pulse) v(xdut.rst) v(xdut.ramp) v(vrst_src)
 .endc
 .end

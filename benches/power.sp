@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(pulse) v(vdd) i(vsupply)
 let tstep = 10n*tscale
-tran $&tstep 65u
+tran $&tstep 90u
 let isupply = -i(vsupply)
 wrdata power.dat v(pulse) v(vdd) isupply
 .endc

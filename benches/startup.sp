@@ -13,16 +13,17 @@ vhold hold 0 pwl(0 0 2u 0.9)
 vholdctl holdctl 0 pwl(0 1 3u 1 3.01u 0)
 shold hold xdut.ramp holdctl 0 benchswitch
 .model benchswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
-* With a 20 us supply ramp the run stalled at 0.19 V of supply, in picosecond steps, under gear and
-* trap alike. It runs through with a 2 us ramp, trap and reltol=1e-3.
-.option method=trap reltol=1e-3
+
+* This deck is the power-up alone, to 5 us. Gear stalled at about 0.19 V of supply at every ramp tried,
+* so it runs in trap at reltol=1e-3. The rest of the record comes from benches/startup_run.sp, which
+* starts from every node voltage at 5 us (tools/startup.py).
+.option method=trap reltol=1e-3 abstol=1e-15
 
 .control
-set wr_singlescale
-set wr_vecnames
-save v(pulse) v(vdd)
+set filetype=ascii
+save all
 let tstep = 10n*tscale
-tran $&tstep 400u
-wrdata startup.dat v(pulse) v(vdd)
+tran $&tstep 5u
+write startup_power.raw
 .endc
 .end

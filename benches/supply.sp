@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(pulse)
 let tstep = 10n*tscale
-tran $&tstep 65u
+tran $&tstep 90u
 wrdata supply.dat v(pulse)
 .endc
 .end

@@ -23,15 +23,21 @@ Benches ran at a 2 ns step
 
 Several runs in one deck stopped with 'timestep too small'
 ----------------------------------------------------------
-- **Failed:** the linearity deck, which ran seven currents in one ngspice with alterparam and reset, stopped at 1 nA or 3 nA with 'timestep too small' at the photodiode junction or at vdd, at different times in different tries. gear or trap, reltol 1e-3 or 1e-4, itl4, rshunt, cshunt and a 100 ns step cap did not cure it. The same point run alone in a fresh ngspice completed.
-- **Cause:** not found. It followed the reset between runs, not the circuit.
-- **Fix:** the linearity, supply and zero benches run each point in a fresh ngspice (tools/points.py), and any 'timestep too small' or missing record fails the bench. The low-current points keep a 100 ns step cap.
+- **Failed:** the linearity deck, which ran seven currents in one ngspice with alterparam and reset, stopped at 1 nA or 3 nA with 'timestep too small' at the photodiode junction or at vdd. gear or trap, reltol 1e-3 or 1e-4, itl4, rshunt, cshunt and a 100 ns step cap each moved the failure without curing it.
+- **Cause:** two. The default abstol of 1 pA is coarse for a circuit whose currents reach down to picoampere dark currents, and second-order gear failed on the first reset after long steps (the failures fell on comparator edges). A failure also moved with any small change of step or circuit, so a single passing run proved little.
+- **Fix:** abstol = 1 fA and first-order gear in the transient benches (the two orders agree within 0.01% on the frequency at 100 nA). Each point runs in a fresh ngspice (tools/points.py). A point that still stops is run again with its largest step scaled by 0.7 and then 0.5, and each attempt keeps its log. A point that fails all three fails the bench.
 
 Power-up stalled at 0.19 V of supply
 ------------------------------------
-- **Failed:** the start-up bench made no progress past 3.09 us, with the supply at 0.185 V, for more than ten minutes.
-- **Cause:** a numerical stall with every block deep in subthreshold. The bench's ibias source also drove its full 1 uA while the supply was at 0 V, which pulled the ibias pin above the supply.
-- **Fix:** the bench's ibias source rises with the supply, and the start-up run uses reltol = 1e-3 with 0.1 fF on every node (cshunt). With these it runs through the power-up.
+- **Failed:** the start-up bench made no progress past 3.09 us, with the supply at 0.185 V, for more than ten minutes. The time step sat at about 1 ps, rejected and retried around the one-shot's sense node and the load flip-flop, with every block deep in subthreshold. Gear stalled there with 20 us, 2 us and 100 ns supply ramps, with and without the hold switch. Trap went through, but at reltol = 1e-3 it scattered single periods by 2 to 4% (gear gives them equal to 0.01%), which spoils a 2% settling test, and at reltol = 1e-4 it stopped at the photodiode junction after about 120 us, and ran for more than ten minutes.
+- **Cause:** not found beyond that. The bench's ibias source also drove its full 1 uA while the supply was at 0 V, which pulled the ibias pin above the supply.
+- **Fix:** the bench's ibias source rises with the supply. The start-up bench runs in two parts (tools/startup.py): the power-up to 5 us in trap at reltol = 1e-3 (benches/startup.sp, 2 us supply ramp, hold released at 3 us), then the rest in first-order gear (benches/startup_run.sp), which starts from every node voltage at 5 us through .ic. The record is the two joined. A 20 us ramp is not run.
+
+Linearity's 1 nA point ran short
+--------------------------------
+- **Failed:** the 1 nA point gave three pulses where the post needs four, at 27 C and 40 C.
+- **Cause:** the reversing mirror's dark floor (above) takes 0.16 nA at 27 C, so 1 nA reads about 0.84 kHz and 4.3 nominal periods held only three.
+- **Fix:** each point runs about six nominal periods.
 
 Comparator
 ----------

@@ -507,3 +507,25 @@ def test_rms_from_density_is_not_the_density_sum():
 def test_rms_from_density_bad_input(freqs, density):
     with pytest.raises(ValueError):
         m.rms_from_density(freqs, density)
+
+
+# read_ascii_raw
+
+def test_read_ascii_raw_good():
+    table = m.read_ascii_raw(CASES / "raw_good.txt")
+    assert list(table) == ["time", "pulse", "xdut.ramp"]
+    assert table["time"] == [0.0, 5e-6]
+    assert table["xdut.ramp"] == [0.9, 0.25]
+
+
+@pytest.mark.parametrize("name", ["raw_garbled.txt", "no_such_file.txt", "wrdata_good.txt"])
+def test_read_ascii_raw_bad(name):
+    with pytest.raises(ValueError):
+        m.read_ascii_raw(CASES / name)
+
+
+def test_read_ascii_raw_short(tmp_path):
+    text = (CASES / "raw_good.txt").read_text().splitlines()
+    (tmp_path / "short.raw").write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(ValueError):
+        m.read_ascii_raw(tmp_path / "short.raw")

@@ -213,3 +213,16 @@ def test_jitter_comparator_high_fails(tmp_path, monkeypatch):
     write_table(tmp_path / "jitter_op.dat", ["vsup_src", "iramp", "cmp_out"], [(1.2, 10e-9, 1.1)])
     with pytest.raises(ValueError):
         run(monkeypatch, tmp_path, "jitter")
+
+
+# POINT DECKS
+
+def test_point_deck_keeps_title_and_puts_overrides_last():
+    import points
+    text = points.deck("title line\n.param a=1\n.control\n.endc\n.end\n", "h.spice", "n.spice",
+                       [("isig", "3e-9"), ("tscale", 0.7)], "abstol=1e-14")
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert lines[1:3] == [".include h.spice", ".include n.spice"]
+    assert lines[-4:] == [".param isig=3e-9", ".param tscale=0.7", ".option abstol=1e-14", ".end"]
+    assert text.count(".end\n") == 1

@@ -444,3 +444,38 @@ def rms_from_density(freqs, density):
         raise ValueError("density: negative value")
     power = sum(0.5 * (d[k] ** 2 + d[k + 1] ** 2) * (f[k + 1] - f[k]) for k in range(len(f) - 1))
     return math.sqrt(power)
+
+
+def read_ascii_raw(path):
+    """Vectors of an ngspice ASCII raw file (one real plot), as {name: [values]}."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"read_ascii_raw: {error}") from None
+    try:
+        count = int(next(x for x in lines if x.startswith("No. Variables:")).split(":")[1])
+        points = int(next(x for x in lines if x.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"read_ascii_raw: {path}: not an ASCII raw file") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise ValueError(f"read_ascii_raw: bad variable line {line!r}")
+        names.append(fields[1])
+    tokens = " ".join(lines[values_at:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"read_ascii_raw: {len(tokens)} numbers, expected {points * (count + 1)}")
+    table = {name: [] for name in names}
+    for k in range(points):
+        row = tokens[k * (count + 1):(k + 1) * (count + 1)]
+        if row[0] != str(k):
+            raise ValueError(f"read_ascii_raw: point {k} is numbered {row[0]!r}")
+        for name, text in zip(names, row[1:]):
+            if not _NUMBER.fullmatch(text):
+                raise ValueError(f"read_ascii_raw: {text!r} is not a number")
+            table[name].append(float(text))
+    return table

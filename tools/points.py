@@ -2,7 +2,8 @@
 
 Several runs in one deck (alterparam and reset) stopped with 'timestep too small' where the same run alone
 did not, so each point gets an ngspice of its own. A point that still stops that way is run again with its
-largest step scaled by 0.7 and then 0.5 (the deck's tscale parameter). Every attempt keeps its log.
+largest step scaled (the deck's tscale parameter), then with abstol raised to 10 fA and 100 fA, which stay
+far below the smallest photocurrent of 1 nA. Every attempt keeps its log.
 """
 import os
 import subprocess
@@ -12,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lfcpost  # noqa: E402
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-STEP_SCALES = (1.0, 0.7, 0.5)
+ATTEMPTS = ((1.0, None), (0.7, None), (0.5, None), (1.0, "abstol=1e-14"), (0.7, "abstol=1e-13"))
 SOLVER_FAILURES = ("Timestep too small", "simulation(s) aborted")
 
 
@@ -24,41 +25,47 @@ def spiceinit(root):
     return "\n".join(lines) + "\n"
 
 
-def deck(body, header, netlist, overrides):
+def deck(body, header, netlist, overrides, option=None):
     title, rest = body.split("\n", 1)
     rest = rest.rstrip().removesuffix(".end").rstrip()
     params = "".join(f".param {name}={value}\n" for name, value in overrides)
+    if option:
+        params += f".option {option}\n"
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n{params}.end\n"
 
 
-def run_point(folder, body, bench, parameter, value):
-    """One point, with the step retries; returns the path of its record."""
-    tag = f"{bench}_{value}" if parameter else bench
-    record = os.path.join(folder, bench + ".dat")
-    for attempt, scale in enumerate(STEP_SCALES, 1):
-        overrides = [(parameter, value)] if parameter else []
-        overrides.append(("tscale", scale))
+def run_deck(folder, body, tag, record, overrides=()):
+    """Runs one deck with the retries; returns the path of the record it wrote."""
+    produced = os.path.join(folder, record)
+    for attempt, (scale, option) in enumerate(ATTEMPTS, 1):
         path = os.path.join(folder, f"{tag}.try{attempt}.sp")
         with open(path, "w") as handle:
-            handle.write(deck(body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], overrides))
+            handle.write(deck(body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                              list(overrides) + [("tscale", scale)], option))
         log = path[:-3] + ".log"
-        if os.path.exists(record):
-            os.remove(record)
+        if os.path.exists(produced):
+            os.remove(produced)
         with open(log, "w") as handle:
             status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
                                     stderr=subprocess.STDOUT, timeout=1800)
         text = open(log).read()
         if any(word in text for word in SOLVER_FAILURES):
-            print(f"{tag}: ngspice stopped at step scale {scale}, see {log}", file=sys.stderr)
+            print(f"{tag}: ngspice stopped at attempt {attempt}, see {log}", file=sys.stderr)
             continue
-        if status.returncode or not os.path.exists(record):
+        if status.returncode or not os.path.exists(produced):
             raise ValueError(f"{tag}: ngspice failed or wrote no record, see {log}")
-        if parameter:
-            kept = os.path.join(folder, tag + ".dat")
-            os.replace(record, kept)
-            return kept
-        return record
-    raise ValueError(f"{tag}: ngspice stopped at every step scale {STEP_SCALES}")
+        return produced
+    raise ValueError(f"{tag}: ngspice stopped at every one of {len(ATTEMPTS)} attempts")
+
+
+def prepare(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit(os.getcwd()))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv):
@@ -69,17 +76,20 @@ def main(argv):
     parameter, values = (argv[3], argv[4:]) if len(argv) > 3 else (None, [None])
     try:
         folder = lfcpost.run_dir()
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(spiceinit(os.getcwd()))
+        prepare(folder)
         body = open(deck_path).read()
         for value in values:
-            run_point(folder, body, bench, parameter, value)
+            if parameter is None:
+                run_deck(folder, body, bench, bench + ".dat")
+                continue
+            tag = f"{bench}_{value}"
+            record = run_deck(folder, body, tag, bench + ".dat", [(parameter, value)])
+            os.replace(record, os.path.join(folder, tag + ".dat"))
         figures = lfcpost.BENCHES[bench](folder, lfcpost.corner_vdd())
     except (ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"points {bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

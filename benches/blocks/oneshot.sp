@@ -1,6 +1,5 @@
 lfc_oneshot block bench
 .option method=gear reltol=1e-4 rshunt=1e12
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY
 vsupply vsource 0 pwl(0 0 1u {vdd})

@@ -1,0 +1,21 @@
+startup_run: the start-up record after the power-up, from every node voltage at 5 us
+.include benches/photodiode.sp
+.include benches/sources.sp
+.include ip/lfc_channel.spice
+.param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0 tscale=1
+.csparam tscale={tscale}
+xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+
+* The hold switch is open from here on, so it is left out.
+.include startup_state.sp
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(pulse) v(vdd)
+let tstep = 10n*tscale
+tran $&tstep 395u
+wrdata startup.dat v(pulse) v(vdd)
+.endc
+.end
