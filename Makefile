@@ -32,9 +32,10 @@ unit: $(PYTHON)
 signoff: tools
 	$(SIGNOFF) run $(CONFIG)
 
-test: tools unit signoff
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# The open items are printed whatever the verdict, and the verdict's exit status is kept.
+test: tools unit
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

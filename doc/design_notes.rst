@@ -25,7 +25,7 @@ Several runs in one deck stopped with 'timestep too small'
 ----------------------------------------------------------
 - **Failed:** the linearity deck, which ran seven currents in one ngspice with alterparam and reset, stopped at 1 nA or 3 nA with 'timestep too small' at the photodiode junction or at vdd. gear or trap, reltol 1e-3 or 1e-4, itl4, rshunt, cshunt and a 100 ns step cap each moved the failure without curing it.
 - **Cause:** two. The default abstol of 1 pA is coarse for a circuit whose currents reach down to picoampere dark currents, and second-order gear failed on the first reset after long steps (the failures fell on comparator edges). A failure also moved with any small change of step or circuit, so a single passing run proved little.
-- **Fix:** abstol = 1 fA and first-order gear in the transient benches (the two orders agree within 0.01% on the frequency at 100 nA). Each point runs in a fresh ngspice (tools/points.py). A point that still stops is run again with its largest step scaled by 0.7 and then 0.5, and each attempt keeps its log. A point that fails all three fails the bench.
+- **Fix:** abstol = 1 fA and first-order gear in the transient benches (the two orders agree within 0.01% on the frequency at 100 nA). Each point runs in a fresh ngspice (tools/points.py). A point that still stops is run again with its largest step scaled by 0.7 and then 0.5, then with abstol at 10 fA and 100 fA, then in trap, and each attempt keeps its log. A point that fails every attempt fails the bench. In the last full run the 3 nA point at slow_cold failed the first five attempts (trap was added after that run), so this stays open.
 
 Power-up stalled at 0.19 V of supply
 ------------------------------------

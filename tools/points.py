@@ -3,7 +3,7 @@
 Several runs in one deck (alterparam and reset) stopped with 'timestep too small' where the same run alone
 did not, so each point gets an ngspice of its own. A point that still stops that way is run again with its
 largest step scaled (the deck's tscale parameter), then with abstol raised to 10 fA and 100 fA, which stay
-far below the smallest photocurrent of 1 nA. Every attempt keeps its log.
+far below the smallest photocurrent of 1 nA, then in trap. Every attempt keeps its log.
 """
 import os
 import subprocess
@@ -13,7 +13,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lfcpost  # noqa: E402
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-ATTEMPTS = ((1.0, None), (0.7, None), (0.5, None), (1.0, "abstol=1e-14"), (0.7, "abstol=1e-13"))
+ATTEMPTS = ((1.0, None), (0.7, None), (0.5, None), (1.0, "abstol=1e-14"), (0.7, "abstol=1e-13"),
+            (1.0, "method=trap"), (0.5, "method=trap abstol=1e-14"))
 SOLVER_FAILURES = ("Timestep too small", "simulation(s) aborted")
 
 

@@ -14,7 +14,25 @@ Each photodiode's cathode sits on a long-channel pMOS diode that holds its rever
 
 ## Results
 
-Schematic with estimated wire loads, ngspice 45 through `signoff`. Every row is from the run named in the last column. RESULTS_TABLE
+Schematic with estimated wire loads, simulated in ngspice 45 through `signoff run signoff/lfc.toml` on a clean clone (CI's set-up, 2026-12-20). No layout is drawn yet, so no figure is from an extracted layout.
+
+| row | limit | tt | slow | fast | slow_cold | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 97.2 | | | | met |
+| function | 75 to 125 kHz | 97.2 | 88.2 | 108.0 | 88.1 | met |
+| count_word | 1 count at most | | | | | pending, counter not built |
+| startup | 300 us at most | 60.8 | 67.2 | 54.7 | 53.6 | met |
+| nonlinearity | 3% of the 1 uA reading at most | 0.77 | not measured | 0.84 | not measured | pending |
+| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.978 | 0.889 | 1.085 | 0.892 | met |
+| ambient_residual | sigma 15 nA at most | 4.13 (40 samples) | | | | met |
+| jitter at 10 nA (estimate) | 0.6% at most | 0.114 | 0.119 | 0.114 | 0.110 | met |
+| zero_input at 70 C | 0.2 nA at most | 0 | 0 | 0 | 0 | met |
+| supply | 2% at most | 0.026 | 0.013 | 0.027 | 0.113 | met |
+| power | 16 uW at most | 4.56 | | | | met |
+| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.47, 3.52 | | | | met, gates nothing |
+| model_agreement, counter_bench, counter_reset, counter_route, counter_setup, counter_hold | | | | | | pending, not built |
+
+The zero-input figure is 0 at every corner because the ramp falls with no input. Its signed value (net_na) is −0.77 nA at tt, −0.35 nA at slow and slow_cold, and −1.88 nA at fast, all at 70 C. This is the off current of the reversing mirror's long nMOS units at zero gate voltage, which takes that much from the ramp with the ambient photodiode dark. It leaves a dead zone at the lowest inputs at hot corners, so the 1 nA point at slow gives too few periods to measure, which keeps the nonlinearity row open (doc/design_notes.rst). At slow_cold the 3 nA point stopped with 'timestep too small' in that run. The charge left by each reset (reset_residual_mv from the gain bench) is −0.29 to −0.53 mV of the 0.5 V swing.
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
