@@ -13,13 +13,13 @@ xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 * steps, and the two agree within 0.01% on the frequency at 100 nA.
 .option method=gear maxord=1 reltol=1e-4 abstol=1e-15
 
-* About six nominal periods from a reset, so at least two settled periods are kept where the dark
+* About nine nominal periods from a reset, so at least two settled periods are kept where the dark
 * floor slows the 1 nA point. The step is held to 100 ns at the low currents.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pulse)
-let tstop = 6e-12/isig + 2e-6
+let tstop = 9e-12/isig + 2e-6
 let tstep = tstop/4000
 if tstep gt 100e-9
   let tstep = 100e-9

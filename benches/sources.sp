@@ -1,6 +1,5 @@
-* Bench sources and loads of the channel. The deck sets vsup, isig, iamb, and for a power-up vstart and tpwr.
-
 * SUPPLY
+* The deck sets vsup, isig and iamb, and vstart and tpwr for a power-up.
 vsupply vsup_src 0 dc {vstart} pwl(0 {vstart} {tpwr} {vsup})
 rsupply vsup_src vdd 1
 csupply vdd 0 100p

@@ -37,7 +37,7 @@ Linearity's 1 nA point ran short
 --------------------------------
 - **Failed:** the 1 nA point gave three pulses where the post needs four, at 27 C and 40 C.
 - **Cause:** the reversing mirror's dark floor (above) takes 0.16 nA at 27 C, so 1 nA reads about 0.84 kHz and 4.3 nominal periods held only three.
-- **Fix:** each point runs about six nominal periods.
+- **Fix:** each point runs about nine nominal periods. At slow, where the floor is 0.8 nA, six periods still held only three pulses.
 
 Comparator
 ----------

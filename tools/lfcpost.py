@@ -1,8 +1,6 @@
-"""Figures of the channel's benches from the vectors their decks write with wrdata."""
 import glob
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))

@@ -1,10 +1,3 @@
-"""Runs a bench deck in a fresh ngspice for each value of one parameter (or once), then prints its figures.
-
-Several runs in one deck (alterparam and reset) stopped with 'timestep too small' where the same run alone
-did not, so each point gets an ngspice of its own. A point that still stops that way is run again with its
-largest step scaled (the deck's tscale parameter), then with abstol raised to 10 fA and 100 fA, which stay
-far below the smallest photocurrent of 1 nA, then in trap. Every attempt keeps its log.
-"""
 import os
 import subprocess
 import sys
@@ -13,6 +6,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lfcpost  # noqa: E402
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+# Several runs in one deck (alterparam and reset) stopped with 'timestep too small' where the same run
+# alone did not, so each point gets an ngspice of its own. A point that still stops that way is run again
+# with its largest step scaled (the deck's tscale), then with abstol at 10 fA and 100 fA, far below the
+# smallest photocurrent, then in trap. Every attempt keeps its log.
 ATTEMPTS = ((1.0, None), (0.7, None), (0.5, None), (1.0, "abstol=1e-14"), (0.7, "abstol=1e-13"),
             (1.0, "method=trap"), (0.5, "method=trap abstol=1e-14"))
 SOLVER_FAILURES = ("Timestep too small", "simulation(s) aborted")

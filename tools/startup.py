@@ -1,4 +1,3 @@
-"""Start-up bench in two runs: the power-up to 5 us in trap, then the rest in gear from every node voltage."""
 import os
 import subprocess
 import sys
@@ -33,6 +32,8 @@ def joined(power, run):
     return time, power["v(pulse)"] + pulse[1:], power["v(vdd)"] + supply[1:]
 
 
+# The power-up runs to 5 us in trap, and the rest in gear from every node voltage at 5 us, because gear
+# stalls in the power-up and trap scatters the periods (doc/design_notes.rst).
 def main():
     try:
         folder = lfcpost.run_dir()
