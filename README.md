@@ -22,7 +22,7 @@ Schematic with estimated wire loads, simulated in ngspice 45 through `signoff ru
 | function | 75 to 125 kHz | 97.2 | 88.2 | 108.0 | 88.1 | met |
 | count_word | 1 count at most | | | | | pending, counter not built |
 | startup | 300 us at most | 60.8 | 67.2 | 54.7 | 53.6 | met |
-| nonlinearity | 3% of the 1 uA reading at most | 0.77 | not measured | 0.84 | not measured | pending |
+| nonlinearity | 3% of the 1 uA reading at most | 0.77 | 0.73 | 0.84 | not measured | pending |
 | gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.978 | 0.889 | 1.085 | 0.892 | met |
 | ambient_residual | sigma 15 nA at most | 4.13 (40 samples) | | | | met |
 | jitter at 10 nA (estimate) | 0.6% at most | 0.114 | 0.119 | 0.114 | 0.110 | met |
@@ -32,7 +32,7 @@ Schematic with estimated wire loads, simulated in ngspice 45 through `signoff ru
 | nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.47, 3.52 | | | | met, gates nothing |
 | model_agreement, counter_bench, counter_reset, counter_route, counter_setup, counter_hold | | | | | | pending, not built |
 
-The zero-input figure is 0 at every corner because the ramp falls with no input. Its signed value (net_na) is −0.77 nA at tt, −0.35 nA at slow and slow_cold, and −1.88 nA at fast, all at 70 C. This is the off current of the reversing mirror's long nMOS units at zero gate voltage, which takes that much from the ramp with the ambient photodiode dark. It leaves a dead zone at the lowest inputs at hot corners, so the 1 nA point at slow gives too few periods to measure, which keeps the nonlinearity row open (doc/design_notes.rst). At slow_cold the 3 nA point stopped with 'timestep too small' in that run. The charge left by each reset (reset_residual_mv from the gain bench) is −0.29 to −0.53 mV of the 0.5 V swing.
+The zero-input figure is 0 at every corner because the ramp falls with no input. Its signed value (net_na) is −0.77 nA at tt, −0.35 nA at slow and slow_cold, and −1.88 nA at fast, all at 70 C. This is the off current of the reversing mirror's long nMOS units at zero gate voltage, which takes that much from the ramp with the ambient photodiode dark. It makes the lowest inputs read low at hot corners (0.54 kHz at 1 nA at slow), which a best-fit line with an offset absorbs. At slow_cold the linearity bench's 3 nA point stops with 'timestep too small' on every reset, which keeps the nonlinearity row open (doc/design_notes.rst). The charge left by each reset (reset_residual_mv from the gain bench) is −0.29 to −0.53 mV of the 0.5 V swing.
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -61,7 +61,7 @@ No block adds a bias line: the comparator and the one-shot take nbias alone.
 
 ## Benches
 
-One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). The linearity, supply and zero benches run each point in a fresh ngspice through tools/points.py. benches/blocks/ holds the comparator's and the one-shot's own benches, which no row uses.
+One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
 
 | bench | what it prints |
 | --- | --- |
@@ -85,7 +85,7 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 | `make test` | the CI checks: the measurement tests, then `signoff run signoff/lfc.toml`, then the open items |
 | `make bench BENCH=gain CORNER=slow` | one bench at one corner |
 
-`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing and then calls `make test`. CI_WALL_TIME
+`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing and then calls `make test`. The last CI run on a clean clone took 1175 s (about 20 minutes) on 8 cores, with SIGNOFF OPEN.
 
 ## Documents
 
