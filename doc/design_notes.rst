@@ -25,7 +25,7 @@ Several runs in one deck stopped with 'timestep too small'
 ----------------------------------------------------------
 - **Failed:** the linearity deck, which ran seven currents in one ngspice with alterparam and reset, stopped at 1 nA or 3 nA with 'timestep too small' at the photodiode junction or at vdd. gear or trap, reltol 1e-3 or 1e-4, itl4, rshunt, cshunt and a 100 ns step cap each moved the failure without curing it.
 - **Cause:** two. The default abstol of 1 pA is coarse for a circuit whose currents reach down to picoampere dark currents, and second-order gear failed on the first reset after long steps (the failures fell on comparator edges). A failure also moved with any small change of step or circuit, so a single passing run proved little.
-- **Fix:** abstol = 1 fA and first-order gear in the transient benches (the two orders agree within 0.01% on the frequency at 100 nA). Each point runs in a fresh ngspice (tools/points.py). A point that still stops is run again with its largest step scaled by 0.7 and then 0.5, then with abstol at 10 fA and 100 fA, then in trap, and each attempt keeps its log. A point that fails every attempt fails the bench. At slow_cold the 3 nA point still stops in all seven attempts, each time on a reset (see below).
+- **Fix:** abstol = 1 fA and first-order gear in the transient benches (the two orders agree within 0.01% on the frequency at 100 nA). Each point runs in a fresh ngspice (tools/points.py). A point that still stops is run again with its largest step scaled by 0.7 and then 0.5, then with abstol at 10 fA and 100 fA, then in trap, and last with a fifth of the step, and each attempt keeps its log. A point that fails every attempt fails the bench.
 
 Power-up stalled at 0.19 V of supply
 ------------------------------------
@@ -41,9 +41,9 @@ Linearity's 1 nA point ran short
 
 3 nA at slow_cold stops on every reset
 --------------------------------------
-- **Failed:** the linearity bench's 3 nA point at ss, 1.08 V and 0 C stops with 'timestep too small' at the signal photodiode's junction on the first to fifth reset, in every attempt (gear and trap, three step scales, abstol from 1 fA to 100 fA, cshunt, rshunt and a lower gmin).
+- **Failed:** the linearity bench's 3 nA point at ss, 1.08 V and 0 C stopped with 'timestep too small' at the signal photodiode's junction on the first to fifth reset, in every attempt (gear and trap, steps of 100 ns down to 50 ns, abstol from 1 fA to 100 fA, cshunt, rshunt and a lower gmin).
 - **Cause, as far as it was followed:** the node values just before the stop show the comparator's output crossing mid-rail at only 0.7 mV/ns, so the one-shot's input inverter and its hold and sense latch cross their thresholds slowly and regenerate from near balance. The ramp rises only 1.5 mV/us there, and the comparator's hysteresis feedback is too weak at this corner to snap its output. The photodiode is where ngspice reports the failure, not its cause.
-- **Fix:** none yet. A faster comparator edge at small overdrive (stronger regeneration at the output) or a Schmitt input on the one-shot would remove the slow edge, and would help the jitter as well. The nonlinearity row stays open at slow_cold.
+- **Fix:** for the bench, a last attempt with a 20 ns step, which gets this point through in about 4 minutes (0.74% at slow_cold). For the circuit, none yet: a faster comparator edge at small overdrive (stronger regeneration at the output) or a Schmitt input on the one-shot would remove the slow edge, and would help the jitter as well.
 
 Comparator
 ----------

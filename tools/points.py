@@ -9,9 +9,9 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 # Several runs in one deck (alterparam and reset) stopped with 'timestep too small' where the same run
 # alone did not, so each point gets an ngspice of its own. A point that still stops that way is run again
 # with its largest step scaled (the deck's tscale), then with abstol at 10 fA and 100 fA, far below the
-# smallest photocurrent, then in trap. Every attempt keeps its log.
+# smallest photocurrent, then in trap, and last with a fifth of the step. Every attempt keeps its log.
 ATTEMPTS = ((1.0, None), (0.7, None), (0.5, None), (1.0, "abstol=1e-14"), (0.7, "abstol=1e-13"),
-            (1.0, "method=trap"), (0.5, "method=trap abstol=1e-14"))
+            (1.0, "method=trap"), (0.5, "method=trap abstol=1e-14"), (0.2, None))
 SOLVER_FAILURES = ("Timestep too small", "simulation(s) aborted")
 
 
