@@ -85,7 +85,7 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 | `make test` | the CI checks: the measurement tests, then `signoff run signoff/lfc.toml`, then the open items |
 | `make bench BENCH=gain CORNER=slow` | one bench at one corner |
 
-`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing and then calls `make test`. The last CI run on a clean clone took 1175 s (about 20 minutes) on 8 cores, with SIGNOFF OPEN.
+`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing and then calls `make test`. The last CI run on a clean clone took 1430 s (about 24 minutes) on 8 cores, with SIGNOFF OPEN. The linearity bench at slow_cold is the longest run.
 
 ## Documents
 
