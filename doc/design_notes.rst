@@ -45,6 +45,18 @@ Linearity's 1 nA point ran short
 - **Cause, as far as it was followed:** the node values just before the stop show the comparator's output crossing mid-rail at only 0.7 mV/ns, so the one-shot's input inverter and its hold and sense latch cross their thresholds slowly and regenerate from near balance. The ramp rises only 1.5 mV/us there, and the comparator's hysteresis feedback is too weak at this corner to snap its output. The photodiode is where ngspice reports the failure, not its cause.
 - **Fix:** for the bench, a last attempt with a 20 ns step, which gets this point through in about 4 minutes (0.74% at slow_cold). For the circuit, none yet: a faster comparator edge at small overdrive (stronger regeneration at the output) or a Schmitt input on the one-shot would remove the slow edge, and would help the jitter as well.
 
+Jitter bench read a false operating point
+-----------------------------------------
+- **Failed:** the first jitter deck held a copy of the core and a copy of the comparator beside a running channel, and read 0.99 nA of ramp current for a 10 nA input, with the comparator copy high despite its nodeset.
+- **Cause:** the relaxation oscillator has no stable operating point, so ngspice's op failed and fell back to a pseudo-transient one without saying so, which left the photodiode node uncharged and the comparator in either state.
+- **Fix:** the jitter deck holds no running channel. It takes the period from the ramp's capacitance (an AC run on the held core) over the 0.5 V swing, and its post fails when the comparator copy is not low.
+
+Residual printed with its sign reversed
+---------------------------------------
+- **Failed:** the residual bench printed the ambient copy minus the signal copy.
+- **Cause:** the sense source's current was negated, though it already flows out of the ramp into the hold source when the signal copy is the larger.
+- **Fix:** the sign is taken as it comes. The row is a sigma, so its figure did not change.
+
 Comparator
 ----------
 - **Diode loads in the first stage:** the trip sat 11 mV off and the rising delay was 63 ns, because the output stage's gain was only 15 to 25. Fixed with a current-mirror first stage and a common-source second stage.

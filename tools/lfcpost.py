@@ -24,6 +24,18 @@ def corner_vdd():
     return float(text)
 
 
+def corner_temp():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise ValueError("SIGNOFF_TEMP is not set")
+    return float(text)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def columns(path):
     table = m.read_table(path)
     return list(table.values())
@@ -160,7 +172,7 @@ def jitter(folder, vdd, current=10e-9, swing=0.5):
     gain_lf = stage_noise[0] / m._positive("comparator input noise", input_noise[0])
     vn = m.rms_from_density(freqs, stage_noise) / gain_lf
 
-    temp_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    temp_k = corner_temp() + 273.15
     return {
         "rel_pct": m.period_jitter_pct(period, i_ramp, charge_var, vn, cap, temp_k),
         "period_us": period * 1e6,
@@ -191,8 +203,7 @@ def main(argv):
     except (ValueError, OSError) as error:
         print(f"lfcpost {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

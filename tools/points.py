@@ -61,11 +61,6 @@ def prepare(folder):
         handle.write(spiceinit(os.getcwd()))
 
 
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 def main(argv):
     if len(argv) < 3 or len(argv) == 4:
         print("usage: points.py BENCH DECK [PARAMETER VALUE...]", file=sys.stderr)
@@ -87,7 +82,7 @@ def main(argv):
     except (ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"points {bench}: {error}", file=sys.stderr)
         return 1
-    print_figures(figures)
+    lfcpost.print_figures(figures)
     return 0
 
 

@@ -53,7 +53,7 @@ def main():
     except (ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    points.print_figures(figures)
+    lfcpost.print_figures(figures)
     return 0
 
 
