@@ -6,10 +6,22 @@ PYTHON := $(VENV)/bin/python
 
 ROW_BENCHES := channel gain linearity residual jitter zero supply power startup
 
-.PHONY: all bench benches tools unit signoff test clean
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_BENCHES := comparator_block oneshot_block residual gain zero lowpoint
+# ss at 1.08 V and 0 C; ff at 1.08 V and 70 C; each process with the passives at the other end
+CROSSINGS := slow_cold fast,temp=70,vdd=1.08 slow_bcs fast_wcs
 
+.PHONY: all bench benches tools unit signoff test clean crossings
+
+# The channel's figures at typical. A row that is not met fails this run unless signoff/pending lists
+# it (count_word until the counter exists).
 all: tools
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	@mkdir -p build
+	@status=0; $(SIGNOFF) sim $(CONFIG) channel --corner tt > build/channel_tt.log 2>&1 || status=$$?; \
+	cat build/channel_tt.log; grep -q 'f_net_khz=' build/channel_tt.log || exit 1; \
+	[ $$status -eq 0 ] && exit 0; \
+	for row in $$(grep '^row ' build/channel_tt.log | grep -v ', met' | sed 's/^row \([a-z_0-9]*\),.*/\1/'); do \
+	  grep -q "^lfc:spec:$$row " signoff/pending || { echo "row $$row is not met"; exit 1; }; done
 
 # One bench at one corner: make bench BENCH=gain CORNER=slow
 bench: tools
@@ -17,6 +29,23 @@ bench: tools
 
 benches: tools
 	for name in $(ROW_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$name --corner $(CORNER) || exit 1; done
+
+# Crossings outside CI, one log a bench under build/crossings: make -j6 crossings
+crossings: $(addprefix crossing-,$(CROSSING_BENCHES)) crossing-zero-mismatch
+
+crossing-%: tools
+	@mkdir -p build/crossings
+	@rm -f build/crossings/$*.log
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%,*}; at=$$(echo $$crossing | tr ',' ' ' | cut -s -d' ' -f2- | sed 's/[^ ]*/--at &/g'); \
+	  echo "== signoff sim $(CROSSING_CONFIG) $* --corner $$corner $$at" | tee -a build/crossings/$*.log; \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) $* --corner $$corner $$at 2>&1 | tee -a build/crossings/$*.log; \
+	done
+
+# The zero bench over 40 mismatch samples at 70 C, in a folder of its own
+crossing-zero-mismatch: crossing-zero
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim $(CROSSING_CONFIG) zero --corner tt --at temp=70 --samples 40 2>&1 | tee build/crossings/zero_mismatch.log
 
 tools:
 	@for tool in $(SIGNOFF) ngspice python3; do \

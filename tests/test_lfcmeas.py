@@ -180,6 +180,38 @@ def test_full_pulses_bad(args):
         m.full_pulses(*args)
 
 
+# rise_times
+
+def test_rise_times_two_edges_both_orders():
+    # a 10 ns edge then a 40 ns edge, and the same two the other way round
+    slow_second = pwl([(0, 0.0), (100e-9, 0.0), (110e-9, VDD), (200e-9, VDD), (201e-9, 0.0),
+                       (300e-9, 0.0), (340e-9, VDD), (400e-9, VDD)])
+    slow_first = pwl([(0, 0.0), (100e-9, 0.0), (140e-9, VDD), (200e-9, VDD), (201e-9, 0.0),
+                      (300e-9, 0.0), (310e-9, VDD), (400e-9, VDD)])
+    for (t, v), want in ((slow_second, [8e-9, 32e-9]), (slow_first, [32e-9, 8e-9])):
+        got = m.rise_times(t, v, 0.1 * VDD, 0.9 * VDD)
+        assert all_near(got, want, 1e-15)
+        assert max(got) == pytest.approx(32e-9, rel=1e-9)
+
+
+def test_rise_times_falling_edge_and_glitch_not_counted():
+    # a fall, then a rise to 60% that falls back, then a 20 ns rise
+    t, v = pwl([(0, VDD), (10e-9, VDD), (20e-9, 0.0), (50e-9, 0.0), (60e-9, 0.6 * VDD),
+                (70e-9, 0.0), (100e-9, 0.0), (120e-9, VDD)])
+    assert all_near(m.rise_times(t, v, 0.1 * VDD, 0.9 * VDD), [16e-9], 1e-15)
+
+
+@pytest.mark.parametrize("args", [
+    ([0, 1, 2], [0, 1, 0], 0.9, 0.1),
+    ([0, 1, 2], [0, 1], 0.1, 0.9),
+    ([0, 1, 2], [0, float("nan"), 0], 0.1, 0.9),
+    ([], [], 0.1, 0.9),
+])
+def test_rise_times_bad(args):
+    with pytest.raises(ValueError):
+        m.rise_times(*args)
+
+
 # pulses_per_crossing
 
 def pulses_for(counts, spacing=10.0):

@@ -85,11 +85,18 @@ def test_gain_at_100_khz_is_one(tmp_path, monkeypatch):
 
 # LINEARITY
 
-def linearity_folder(folder, gain_hz_per_a, offset_hz=0.0):
+def linearity_folder(folder, gain_hz_per_a, offset_hz=0.0, edges=None):
+    """Four pulses a point; trig rises over 10 ns before each pulse, or over edges[current]."""
     for current in (1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6):
         f = gain_hz_per_a * current + offset_hz
-        t, v = pulse_train(1 / f, 5)
-        write_table(folder / f"linearity_{current:g}.dat", ["time", "v(pulse)"], zip(t, v))
+        t, v = pulse_train(1 / f, 4)
+        rise = (edges or {}).get(current, 10e-9)
+        starts = [(k + 1) / f - 20e-9 - rise for k in range(4)]
+        trig = [VDD if any(s + rise <= x <= s + rise + 60e-9 for s in starts)
+                else VDD * (x - s) / rise if any(s < x < s + rise for s in starts) else 0.0 for x in t]
+        extra = [(s + d, VDD * d / rise) for s in starts for d in (0.0, rise)]
+        rows = sorted(list(zip(t, v, trig)) + [(x, 0.0, level) for x, level in extra])
+        write_table(folder / f"linearity_{current:g}.dat", ["time", "v(pulse)", "v(xdut.trig)"], rows)
 
 
 def test_linearity_straight_line(tmp_path, monkeypatch):
@@ -97,11 +104,57 @@ def test_linearity_straight_line(tmp_path, monkeypatch):
     figures = run(monkeypatch, tmp_path, "linearity")
     assert figures["nl_fs_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["f_1000na_khz"] == pytest.approx(1000.05, rel=1e-6)
+    # 1.05 kHz over 100.05 kHz per 100 nA
+    assert figures["read_1na_na"] == pytest.approx(1.05 / 100.05 * 100, rel=1e-6)
+    assert figures["trig_edge_1na_ns"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["pulses_per_crossing_1000na"] == 1
+
+
+def test_linearity_edges_kept_apart_both_orders(tmp_path, monkeypatch):
+    for slow, fast in ((1e-9, 1e-6), (1e-6, 1e-9)):
+        linearity_folder(tmp_path, 1e12, edges={slow: 50e-9, fast: 5e-9})
+        figures = run(monkeypatch, tmp_path, "linearity")
+        assert figures[f"trig_edge_{slow * 1e9:g}na_ns"] == pytest.approx(40.0, rel=1e-6)
+        assert figures[f"trig_edge_{fast * 1e9:g}na_ns"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_linearity_offset_reads_through_zero(tmp_path, monkeypatch):
+    # 0.2 kHz of offset at 1 MHz/uA reads 1 nA as 1.2 nA
+    linearity_folder(tmp_path, 1e12, offset_hz=200.0)
+    assert run(monkeypatch, tmp_path, "linearity")["read_1na_na"] == pytest.approx(1.2 / 100.2 * 100, rel=1e-6)
 
 
 def test_linearity_missing_point_fails(tmp_path, monkeypatch):
     linearity_folder(tmp_path, 1e12)
     os.remove(tmp_path / "linearity_3e-07.dat")
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "linearity")
+
+
+def test_lowpoint_reads_one_na_and_its_edge(tmp_path, monkeypatch):
+    linearity_folder(tmp_path, 1e12, offset_hz=-200.0, edges={1e-9: 25e-9})
+    for current in (3e-9, 1e-8, 3e-8, 3e-7, 1e-6):
+        os.remove(tmp_path / f"linearity_{current:g}.dat")
+    for path in tmp_path.glob("linearity_*.dat"):
+        path.rename(tmp_path / path.name.replace("linearity_", "lowpoint_"))
+    figures = run(monkeypatch, tmp_path, "lowpoint")
+    assert figures["f_1na_khz"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["read_1na_na"] == pytest.approx(0.8 / 99.8 * 100, rel=1e-6)
+    assert figures["trig_edge_1na_ns"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["pulses_per_crossing_1na"] == 1
+
+
+def test_lowpoint_needs_its_reference(tmp_path, monkeypatch):
+    linearity_folder(tmp_path, 1e12)
+    (tmp_path / "linearity_1e-09.dat").rename(tmp_path / "lowpoint_1e-09.dat")
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "lowpoint")
+
+
+def test_linearity_short_record_fails(tmp_path, monkeypatch):
+    linearity_folder(tmp_path, 1e12)
+    t, v = pulse_train(1e-3, 3)
+    write_table(tmp_path / "linearity_1e-09.dat", ["time", "v(pulse)", "v(xdut.trig)"], zip(t, v, v))
     with pytest.raises(ValueError):
         run(monkeypatch, tmp_path, "linearity")
 

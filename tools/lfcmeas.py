@@ -165,6 +165,26 @@ def full_pulses(t, v, low, high):
     return out
 
 
+def rise_times(t, v, low, high):
+    """Time from low to high of each rising edge that goes from below low to above high."""
+    t, v = _waveform(t, v)
+    low = _real("low", low)
+    high = _real("high", high)
+    if not low < high:
+        raise ValueError(f"low ({low}) must be below high ({high})")
+    out = []
+    t_low = None
+    for i in range(1, len(v)):
+        if v[i - 1] < low <= v[i]:
+            t_low = _lerp(t[i - 1], v[i - 1], t[i], v[i], low)
+        if t_low is not None and v[i - 1] < high <= v[i]:
+            out.append(_lerp(t[i - 1], v[i - 1], t[i], v[i], high) - t_low)
+            t_low = None
+        if v[i] < low:
+            t_low = None
+    return out
+
+
 def frequency(times, skip=0):
     """Mean frequency over whole periods after dropping `skip` edges."""
     skip = _count("skip", skip, 0)

@@ -85,17 +85,53 @@ def gain(folder, vdd):
     }
 
 
-def linearity(folder, vdd):
-    files = numbered_files(folder, "linearity_")
-    if len(files) != 7:
-        raise ValueError(f"{len(files)} linearity records, expected 7")
-    freqs = {}
+def point_records(folder, prefix, vdd, expected):
+    """Settled frequency and record of each point run, keyed by current; every expected current must be there."""
+    files = numbered_files(folder, prefix)
+    if sorted(files) != sorted(expected):
+        raise ValueError(f"{prefix} records at {sorted(files)} A, expected {sorted(expected)}")
+    freqs, records = {}, {}
     for current, path in files.items():
-        t, pulse = columns(path)
-        freqs[current] = settled_frequency(t, pulse, vdd, skip=1, least=2)
+        t, pulse, trig = columns(path)
+        # Each run starts at vrst, so every period from the first pulse on is a settled one.
+        freqs[current] = settled_frequency(t, pulse, vdd, skip=0, least=3)
+        records[current] = (t, pulse, trig)
+    return freqs, records
+
+
+def low_point_figures(freqs, records, vdd, low, reference, edges):
+    # The lowest point is read through zero on the reference point's gain, since a least-squares
+    # line's intercept absorbs the dead-time compression.
+    figures = {f"read_{low * 1e9:g}na_na": freqs[low] * reference / freqs[reference] * 1e9}
+    for current in edges:
+        t, pulse, trig = records[current]
+        rises = m.rise_times(t, trig, 0.1 * vdd, 0.9 * vdd)
+        if not rises:
+            raise ValueError(f"no whole rising edge of trig at {current:g} A")
+        crossings = m.crossings(t, trig, 0.5 * vdd, "rise")
+        label = f"{current * 1e9:g}na"
+        figures[f"trig_edge_{label}_ns"] = max(rises) * 1e9
+        figures[f"pulses_per_crossing_{label}"] = m.pulses_per_crossing(pulse_times(t, pulse, vdd), crossings)
+    return figures
+
+
+def frequency_figures(freqs):
+    return {f"f_{current * 1e9:g}na_khz": f / 1e3 for current, f in freqs.items()}
+
+
+def linearity(folder, vdd, currents=(1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6)):
+    freqs, records = point_records(folder, "linearity_", vdd, currents)
     nl_fs, nl_rd = m.linearity(list(freqs), list(freqs.values()))
-    figures = {f"f_{current * 1e9:g}na_khz": f / 1e3 for current, f in freqs.items()}
+    figures = frequency_figures(freqs)
     figures.update(nl_fs_pct=nl_fs, nl_rd_pct=nl_rd)
+    figures.update(low_point_figures(freqs, records, vdd, 1e-9, 1e-7, (1e-9, 1e-6)))
+    return figures
+
+
+def lowpoint(folder, vdd):
+    freqs, records = point_records(folder, "lowpoint_", vdd, (1e-9, 1e-7))
+    figures = frequency_figures(freqs)
+    figures.update(low_point_figures(freqs, records, vdd, 1e-9, 1e-7, (1e-9,)))
     return figures
 
 
@@ -187,6 +223,7 @@ BENCHES = {
     "channel": channel,
     "gain": gain,
     "linearity": linearity,
+    "lowpoint": lowpoint,
     "zero": zero,
     "supply": supply,
     "power": power,

@@ -33,7 +33,7 @@ def deck(body, header, netlist, overrides, option=None):
 
 
 def run_deck(folder, body, tag, record, overrides=()):
-    """Runs one deck with the retries; returns the path of the record it wrote."""
+    """Runs one deck with the retries; returns the path of the record it wrote and the retries it took."""
     produced = os.path.join(folder, record)
     for attempt, (scale, option) in enumerate(ATTEMPTS, 1):
         path = os.path.join(folder, f"{tag}.try{attempt}.sp")
@@ -52,7 +52,7 @@ def run_deck(folder, body, tag, record, overrides=()):
             continue
         if status.returncode or not os.path.exists(produced):
             raise ValueError(f"{tag}: ngspice failed or wrote no record, see {log}")
-        return produced
+        return produced, attempt - 1
     raise ValueError(f"{tag}: ngspice stopped at every one of {len(ATTEMPTS)} attempts")
 
 
@@ -71,14 +71,21 @@ def main(argv):
         folder = lfcpost.run_dir()
         prepare(folder)
         body = open(deck_path).read()
+        # A deck writes its record under its own name, so one deck can serve several benches.
+        written = os.path.splitext(os.path.basename(deck_path))[0] + ".dat"
+        retries = 0
         for value in values:
             if parameter is None:
-                run_deck(folder, body, bench, bench + ".dat")
+                record, tries = run_deck(folder, body, bench, written)
+                os.replace(record, os.path.join(folder, bench + ".dat"))
+                retries += tries
                 continue
             tag = f"{bench}_{value}"
-            record = run_deck(folder, body, tag, bench + ".dat", [(parameter, value)])
+            record, tries = run_deck(folder, body, tag, written, [(parameter, value)])
             os.replace(record, os.path.join(folder, tag + ".dat"))
+            retries += tries
         figures = lfcpost.BENCHES[bench](folder, lfcpost.corner_vdd())
+        figures["retries"] = retries
     except (ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"points {bench}: {error}", file=sys.stderr)
         return 1

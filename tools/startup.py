@@ -38,11 +38,11 @@ def main():
     try:
         folder = lfcpost.run_dir()
         points.prepare(folder)
-        raw = points.run_deck(folder, open(POWER_DECK).read(), "startup_power", "startup_power.raw")
+        raw, retries = points.run_deck(folder, open(POWER_DECK).read(), "startup_power", "startup_power.raw")
         power = m.read_ascii_raw(raw)
         with open(os.path.join(folder, "startup_state.sp"), "w") as handle:
             handle.write("\n".join(state_lines(power)) + "\n")
-        record = points.run_deck(folder, open(RUN_DECK).read(), "startup_run", "startup.dat")
+        record, more = points.run_deck(folder, open(RUN_DECK).read(), "startup_run", "startup.dat")
         os.replace(record, os.path.join(folder, "startup_run.dat"))
         time, pulse, supply = joined(power, m.read_table(os.path.join(folder, "startup_run.dat")))
         with open(record, "w") as handle:
@@ -50,6 +50,7 @@ def main():
             for row in zip(time, pulse, supply):
                 handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
         figures = lfcpost.startup(folder, lfcpost.corner_vdd())
+        figures["retries"] = retries + more
     except (ValueError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
