@@ -48,7 +48,7 @@ crossing-zero-mismatch: crossing-zero
 	$(SIGNOFF) sim $(CROSSING_CONFIG) zero --corner tt --at temp=70 --samples 40 2>&1 | tee build/crossings/zero_mismatch.log
 
 tools:
-	@for tool in $(SIGNOFF) ngspice python3; do \
+	@for tool in $(SIGNOFF) ngspice magic netgen klayout python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 $(PYTHON):
@@ -61,9 +61,20 @@ unit: $(PYTHON)
 signoff: tools
 	$(SIGNOFF) run $(CONFIG)
 
-# The open items are printed whatever the verdict, and the verdict's exit status is kept.
-test: tools unit
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# Every configuration in signoff/ runs whole, side by side, each to a log of its own. The open items are
+# printed whatever the verdicts, and the run fails when any verdict is SIGNOFF FAIL or ERROR.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: tools unit layout
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.status)" = 0 ] || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

@@ -32,13 +32,18 @@ def joined(power, run):
     return time, power["v(pulse)"] + pulse[1:], power["v(vdd)"] + supply[1:]
 
 
-# The power-up runs to 5 us in trap, and the rest in gear from every node voltage at 5 us, because gear
-# stalls in the power-up and trap scatters the periods (doc/design_notes.rst).
-def main():
+# The power-up runs to 3 us after the supply ramp in trap, and the rest in gear from every node voltage
+# there, because gear stalls in the power-up and trap scatters the periods (doc/design_notes.rst).
+def main(argv):
+    if len(argv) > 2:
+        print("usage: startup.py [SUPPLY_RAMP_SECONDS]", file=sys.stderr)
+        return 2
     try:
+        ramp = [("tpwr", float(argv[1]))] if len(argv) == 2 else []
         folder = lfcpost.run_dir()
         points.prepare(folder)
-        raw, retries = points.run_deck(folder, open(POWER_DECK).read(), "startup_power", "startup_power.raw")
+        raw, retries = points.run_deck(folder, open(POWER_DECK).read(), "startup_power", "startup_power.raw",
+                                       ramp)
         power = m.read_ascii_raw(raw)
         with open(os.path.join(folder, "startup_state.sp"), "w") as handle:
             handle.write("\n".join(state_lines(power)) + "\n")
@@ -59,4 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
