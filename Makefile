@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 
 ROW_BENCHES := channel gain linearity residual jitter zero supply power startup
 
-.PHONY: all bench benches tools unit signoff test clean
+.PHONY: all bench benches tools unit signoff test layout layout-plot clean
 
 all: tools
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
@@ -36,6 +36,20 @@ signoff: tools
 test: tools unit
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# LAYOUT
+# A Tcl error leaves Magic's exit status at 0, so the GDS is removed first and looked for after.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/lfc_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lfc_core.tcl </dev/null
+	@test -s build/layout/lfc_core.gds || { echo "layout/lfc_core.tcl wrote no GDS"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lfc_core.gds doc/lfc_core_layout.png
 
 clean:
 	rm -rf build

@@ -67,3 +67,10 @@ One-shot
 --------
 - **A run cut short passed:** the one-shot bench counted 9 of 10 pulses at fast because the transient stopped early with 'timestep too small', and the windowed measures still passed. The bench now checks that the run reached its end, and fails otherwise.
 - **Kick on nbias:** when the discharge switch closes, its tail steps from 0 to about 0.65 V and couples about 8 mV into nbias for 1 ns. It comes after the comparator has fallen. The block bench prints it as nbias_kick_mv.
+
+Drawn core
+----------
+- **Composite rows split their inner nodes:** the first layout joined each cascode to the unit beside it and to nothing else, so LVS counted 13 nMOS against 7 and found nad, nao and nrc each in two pieces. The schematic ties both units of a side and both cascodes to one node. Fixed by one Metal4 line for each side that joins the links of its two rows.
+- **vss label off its bar:** the vss port label sat 1 um beyond the end of the vss bar. KLayout flagged Pin.f_M4, and LVS put the substrate ring and every nMOS body on a net of its own (untied_substrate). Fixed by placing the label on the bar.
+- **Minimum metal area:** the generator's source and drain strips of a narrow device are under Metal1's 0.09 um² or Metal2's 0.144 um² (the 0.5 um return mirror, and 0.7 um reversing units in a trial of smaller sizes), and so were the single vias on the reset switch's gate pad and on the well taps. Fixed by an outward pad on each strip of every unit that is not turned, and larger pads in the via stacks.
+- **TopMetal1 notch:** the first strap from the ramp's TopVia1 to Cint's lower left plate left a 1.3 um notch against the plate (TM1.b, 1.64 um). Fixed by starting the strap's leg along the plate at the plate's lower edge.

@@ -24,13 +24,20 @@ xmna_o2 nao namb vss vss sg13_lv_nmos w=2u l=40u
 xmnc_o1 ramp namb nao vss sg13_lv_nmos w=10u l=1u
 xmnc_o2 ramp namb nao vss sg13_lv_nmos w=10u l=1u
 
-* INTEGRATOR AND RESET
-xcint ramp vss cap_cmim w=36u l=36u                     ; 1.94 pF, plus about 60 fF on the node
-xmrst ramp rst vrst vss sg13_lv_nmos w=8u l=0.13u       ; Ron under 500 ohm at ss, 1.08 V, 0 C
+* LEAKAGE REPLICA
+* A copy of the reversing output held off. Its off current is returned to the ramp by the pMOS mirror.
+xmnr_1 nrc vss vss vss sg13_lv_nmos w=2u l=40u        ; same as the reversing units
+xmnr_2 nrc vss vss vss sg13_lv_nmos w=2u l=40u
+xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=10u l=1u      ; same as the cascodes
+xmnrc_2 nrep vss nrc vss sg13_lv_nmos w=10u l=1u
+xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=0.5u l=20u    ; narrow and long, sizes provisional
+xmpr_o ramp nrep vdd vdd sg13_lv_pmos w=0.5u l=20u
 
-* WIRE LOADS
-xwire_ramp ramp vss cparasitic c=20f      ; Cint, switch and copies
-xwire_namb namb vss cparasitic c=5f
-xwire_sig pd_sig vss cparasitic c=5f
-xwire_amb pd_amb vss cparasitic c=5f
+* INTEGRATOR AND RESET
+* Four units of 18 um, since the kit's Magic generator clamps a cap_cmim at 30 um a side.
+xcint_1 ramp vss cap_cmim w=18u l=18u                   ; 2.0 pF in all, plus the extracted ramp wiring
+xcint_2 ramp vss cap_cmim w=18u l=18u
+xcint_3 ramp vss cap_cmim w=18u l=18u
+xcint_4 ramp vss cap_cmim w=18u l=18u
+xmrst ramp rst vrst vss sg13_lv_nmos w=8u l=0.13u       ; Ron under 500 ohm at ss, 1.08 V, 0 C
 .ends lfc_core
