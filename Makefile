@@ -11,7 +11,7 @@ CROSSING_BENCHES := comparator_block oneshot_block residual gain zero lowpoint
 # ss at 1.08 V and 0 C; ff at 1.08 V and 70 C; each process with the passives at the other end
 CROSSINGS := slow_cold fast,temp=70,vdd=1.08 slow_bcs fast_wcs
 
-.PHONY: all bench benches tools unit signoff test clean crossings
+.PHONY: all bench benches tools unit signoff test layout layout-plot clean crossings
 
 # The channel's figures at typical. A row that is not met fails this run unless signoff/pending lists
 # it (count_word until the counter exists).
@@ -76,6 +76,20 @@ test: tools unit layout
 	  [ "$$(cat build/logs/signoff_$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# LAYOUT
+# A Tcl error leaves Magic's exit status at 0, so the GDS is removed first and looked for after.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/lfc_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lfc_core.tcl </dev/null
+	@test -s build/layout/lfc_core.gds || { echo "layout/lfc_core.tcl wrote no GDS"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lfc_core.gds doc/lfc_core_layout.png
 
 clean:
 	rm -rf build
