@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel's plan was reviewed before design work from the specification and the plan alone. Each row below is a fault that was shown with a failing case, and the plan was changed before any circuit was drawn. The last column says which bench or run covers the row now.
+The channel's plan was reviewed before design work from the specification and the plan alone. Each row below is a fault that was shown with a failing case, and the plan was changed before any circuit was drawn. R9 to R15 come from a second review of the first cut, its netlists and its CI run, and were fixed in the circuits after it. The last column says which bench or run covers each row now.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The channel's plan was reviewed before design work from the specification and th
      - A one-shot that fires on the comparator's rising edge and fires again while its input stays high races the comparator's falling edge. At slow_cold and 1.08 V the comparator falls 7 to 15 ns after the reset starts, tp ends after about 12 ns, so each crossing gives two pulses and the function point reads about 200 kHz.
      - high
      - rst rises with the comparator, stays high while the comparator is high and falls tp after it falls. One pulse per crossing, and no lock-up with the ramp above vth.
-     - channel bench prints pulses_per_crossing at every corner (1 at tt). The startup bench begins with the ramp held above vth. The 1 uA point at slow_cold is run by the linearity bench, which does not count pulses per crossing yet.
+     - channel bench prints pulses_per_crossing at every corner (1 at tt). The startup bench begins with the ramp held above vth. The linearity bench prints pulses_per_crossing at 1 nA and at 1 uA at every corner.
    * - R2
      - The reset time constant left out the vrst pin's 1 pF and the switch's source at about 0.37 V after charge sharing. With 1 kohm and tp = 15 ns tracking vdd, the charge left on Cint moves from 1.4% of the swing at 1.08 V to 0.1% at 1.32 V, a supply shift of 1.3 to 1.9% from this term alone.
      - medium
@@ -52,3 +52,38 @@ The channel's plan was reviewed before design work from the specification and th
      - low
      - No detector in this release. The datasheet states the behaviour.
      - Not run yet. The datasheet is on the pending list.
+   * - R9
+     - With the ambient photodiode dark, the reversing mirror's output sinks its units' off current while its diode sits near zero volts. The ramp fell with no input at −0.77 nA (tt, 70 C) and −1.86 nA (ff, 1.08 V, 70 C), where 1 nA gave no pulse and 3 nA read 1.41 kHz. The zero row read 0 because a falling ramp counts as no output, so no row caught it. A pedestal through both paths leaves −0.6 to −1.0 nA, because the mirror's excess falls only as I0·(Iin/I0)^(1−n).
+     - high
+     - Reversing units' W/L cut about threefold, and the rest cancelled by a replica of the reversing output held off, returned to the ramp by a narrow, long pMOS mirror. Target: net_na within ±0.2 nA at 70 C at every corner and at ff, 1.08 V, 70 C.
+     - zero bench's net_na at 70 C on every corner (printed beside the row's figure); crossing runs of the zero and lowpoint benches at ff, 1.08 V, 70 C (doc/crossings.rst).
+   * - R10
+     - At ss, 1.08 V, 0 C and 3 nA the comparator's output crossed mid-rail at 0.7 mV/ns, so the one-shot regenerated from near balance, and 7 of 24 linearity runs stopped in ngspice and were retried, with the retries reported on stderr only.
+     - medium
+     - Positive feedback in the comparator with a loop gain above one at every corner. trig's 10 to 90% edge within 5 ns at 1 nA.
+     - linearity bench prints trig_edge_1na_ns, trig_edge_1000na_ns, pulses_per_crossing at 1 nA and 1 uA, and retries, at every corner; the comparator block bench prints the edge on a slow ramp.
+   * - R11
+     - CI took 1458 s, 1215 s of it in the linearity bench at slow_cold (nine periods of 1 ms at 1 nA, and retries). The drawn core, the model, the counter and its flow would take it past 30 minutes.
+     - medium
+     - Each linearity point starts at vrst and runs four pulses, with a largest step of a 500th of the nominal period. Faults aim at short benches, and the configurations run side by side.
+     - CI wall time and each bench's time, in the README.
+   * - R12
+     - The kit's Magic generator clamps a cap_cmim to 30 um a side with only a warning, so a 36 um Cint comes out at 1.37 pF, and LVS fails on size or the gain reads about 1.37 MHz/uA.
+     - medium
+     - Cint is a 2 × 2 array of 18 um units, four instances in the schematic. The layout script reads back each device's size and stops on a difference.
+     - the core's LVS in signoff/lfc_core.toml; gain row on the extracted core.
+   * - R13
+     - A least-squares line over the seven log-spaced points has an intercept of about +2 kHz at 45 ns of dead time, so the 1 nA point can't be judged against it.
+     - medium
+     - 1 nA is judged by its reading divided by the 100 nA gain through zero, within 0.25 nA of 1 nA.
+     - linearity bench prints read_1na_na at every corner; lowpoint crossing runs.
+   * - R14
+     - The model plan named 3 nA where the locked row names 1 nA, and a floor taken as a line's intercept misses 1 nA by about 11%.
+     - medium
+     - The model bench runs 1, 10, 100, 300 and 1000 nA, takes I_floor at zero signal over the ramp's swing and the gains from single points.
+     - Not built yet. The model and its row are on the pending list.
+   * - R15
+     - A model fault aimed at the model row reruns the model bench at every corner, about 20 CPU-minutes.
+     - low
+     - The circuit fault that moves a model figure is aimed at the gain row.
+     - Not built yet. The second circuit fault waits for the model and is on the pending list.
