@@ -74,3 +74,4 @@ Drawn core
 - **vss label off its bar:** the vss port label sat 1 um beyond the end of the vss bar. KLayout flagged Pin.f_M4, and LVS put the substrate ring and every nMOS body on a net of its own (untied_substrate). Fixed by placing the label on the bar.
 - **Minimum metal area:** the generator's source and drain strips of a narrow device are under Metal1's 0.09 um² or Metal2's 0.144 um² (the 0.5 um return mirror, and 0.7 um reversing units in a trial of smaller sizes), and so were the single vias on the reset switch's gate pad and on the well taps. Fixed by an outward pad on each strip of every unit that is not turned, and larger pads in the via stacks.
 - **TopMetal1 notch:** the first strap from the ramp's TopVia1 to Cint's lower left plate left a 1.3 um notch against the plate (TM1.b, 1.64 um). Fixed by starting the strap's leg along the plate at the plate's lower edge.
+- **Return mirror at 60 um stretched the core:** at 1.5 um / 60 um, the return pair lying along the top of the pMOS column widened the n-well to its 61 um length and pushed the reset switch and Cint beyond the reversing units' source track, so the script stopped with "reversing units too short to feed the bottom plates". Fixed by standing the pair on end beside the column, both units turned alike and side by side, drains down to the ramp bar and sources up to the vdd bar, so its length sets only the well's height. Its turned strips of 1.5 um are over the minimum metal area and get no pads. Magic DRC, the KLayout deck and LVS pass at lengths of 10, 20, 30, 40, 46, 48, 50, 60, 70 and 80 um. The core is 5098 um² up to 40 um, 6200 um² at 60 um and 7473 um² at 80 um (5673 um² with the 0.5 um / 20 um pair along the top), and at 60 um its wiring is 220 fF against 190 fF before, mostly between nrep and vdd along the two gate strips.

@@ -30,8 +30,8 @@ xmnr_1 nrc vss vss vss sg13_lv_nmos w=2u l=40u        ; same as the reversing un
 xmnr_2 nrc vss vss vss sg13_lv_nmos w=2u l=40u
 xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=10u l=1u      ; same as the cascodes
 xmnrc_2 nrep vss nrc vss sg13_lv_nmos w=10u l=1u
-xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=0.5u l=20u    ; narrow and long, sizes provisional
-xmpr_o ramp nrep vdd vdd sg13_lv_pmos w=0.5u l=20u
+xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; 90 um2 for the offset spread, W/L 1/40
+xmpr_o ramp nrep vdd vdd sg13_lv_pmos w=1.5u l=60u
 
 * INTEGRATOR AND RESET
 * Four units of 18 um, since the kit's Magic generator clamps a cap_cmim at 30 um a side.

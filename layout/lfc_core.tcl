@@ -5,8 +5,8 @@ set rev_w 2           ;# reversing and replica units
 set rev_l 40
 set casc_w 10         ;# cascodes, reversing and replica
 set casc_l 1
-set ret_w 0.5         ;# return mirror
-set ret_l 20
+set ret_w 1.5         ;# return mirror
+set ret_l 60
 set rst_w 8           ;# reset switch
 set rst_l 0.13
 set cap_side 18       ;# Cint units, 2 x 2
@@ -196,8 +196,9 @@ foreach name {vss_col vss_unit vss_source} {
 # PHOTODIODE MIRRORS AND RETURN MIRROR
 bar namb [expr {$ring_top + 1.0}]
 bar ramp [expr {$ring_top + 2.0}]
-set y [expr {$ring_top + 3.5}]
-set well_bottom [expr {$y - 0.6}]
+set pmos_y [expr {$ring_top + 3.5}]
+set well_bottom [expr {$pmos_y - 0.6}]
+set y $pmos_y
 set i 0
 foreach kind $prow {
     set b [place MP$i sg13_lv_pmos $x0 $y 0 w $mirror_w l $mirror_l botc 0]
@@ -206,21 +207,13 @@ foreach kind $prow {
     set column_w [expr {[lindex $b 2] - $x0}]
     incr i
 }
-# The return mirror is left-aligned with the column, or right-aligned when its source strips would land beside the vdd track.
-if {$ret_l < $mirror_l - 1} { error "return mirror units must be at most 1 um shorter than the mirror units" }
-set ret_x [expr {$ret_l < $mirror_l + 1 ? $x0 + $mirror_l - $ret_l : $x0}]
-set b [place MRO sg13_lv_pmos $ret_x $y 0 w $ret_w l $ret_l botc 0]
-pad MRO
-set y [expr {[lindex $b 3] + $row_gap}]
-set b [place MRD sg13_lv_pmos $ret_x $y 0 w $ret_w l $ret_l botc 0]
-pad MRD
-set well_left [expr {min($x0, $ret_x)}]
-set well_w [expr {max($column_w + $x0, [lindex $b 2]) - $well_left}]
-bar vdd [expr {[lindex $b 3] + 0.8}]
-
+# The return pair stands turned beside the column, drains down, so its length only sets the well's height.
+set b [place MRD sg13_lv_pmos [expr {$x0 + $column_w + 1.0}] $pmos_y 270 w $ret_w l $ret_l botc 0]
+set b [place MRO sg13_lv_pmos [expr {[lindex $b 2] + $row_gap}] $pmos_y 270 w $ret_w l $ret_l botc 0]
+set well_left $x0
+set well_w [expr {[lindex $b 2] - $x0}]
+bar vdd [expr {max($y - $row_gap, [lindex $b 3]) + 0.8}]
 track vdd [lindex [pin MP0/S] 0]
-track vdd_return [lindex [pin MRO/S] 0]
-set ret_vdd [expr {$ret_x == $x0 ? "vdd_return" : "vdd"}]
 
 proc diode {inst} {
     lassign [pin $inst/D] lx ly
@@ -249,15 +242,22 @@ foreach kind $prow {
     incr i
 }
 
-lassign [pin MRO/D] lx ly
-via via2 $lx $ly m2 v m3 h
-rect m3 [expr {$lx - 0.1}] [expr {$ly - 0.1}] $::tx(ramp) [expr {$ly + 0.1}]
-reach ramp $ly
-rise nrep [lindex [pin MRO/G] 1] h
-rise $ret_vdd [lindex [pin MRO/S] 1] v
-diode MRD
-rise nrep [lindex [pin MRD/G] 1] h
-rise $ret_vdd [lindex [pin MRD/S] 1] v
+# The return pair's gates and the diode's drain meet nrep on a Metal2 line under the first row.
+set ny [expr {$pmos_y - 0.3}]
+rise nrep $ny h
+lassign [pin MRD/D] dx dy
+lassign [pin MRD/G] gx gy
+rect m2 [expr {$gx - 0.145}] [expr {$ny - 0.1}] $dx [expr {$dy + 0.7}]      ;# diode
+lassign [pin MRO/G] gx gy
+rect m2 $::tx(nrep) [expr {$ny - 0.1}] $gx [expr {$ny + 0.1}]
+rect m2 [expr {$gx - 0.45}] [expr {$ny - 0.1}] $gx [expr {$dy + 0.7}]       ;# 0.25 from the drain strip
+lassign [pin MRO/D] dx dy
+track ramp_return $dx
+rise ramp_return $dy h
+foreach inst {MRD MRO} {
+    track vdd_$inst [lindex [pin $inst/S] 0]
+    rise vdd_$inst [lindex [pin $inst/S] 1] h
+}
 
 # Well taps on both sides, tied to the vdd bar.
 set well_top [expr {$::by(vdd) + 0.3}]
@@ -269,8 +269,7 @@ foreach strip [list [expr {$well_left - 1.0}] [expr {$well_left + $well_w + 0.7}
 }
 set well_right [expr {$well_left + $well_w + 1.6}]
 rect nwell [expr {$well_left - 1.6}] $well_bottom $well_right [expr {$well_top + 0.6}]
-cross vdd vdd
-if {$ret_vdd eq "vdd_return"} { cross vdd_return vdd }
+foreach name {vdd vdd_MRD vdd_MRO} { cross $name vdd }
 
 # INTEGRATOR AND RESET SWITCH
 # The switch stands on the ramp bar beside the well, and the ramp goes up to TopMetal1 at Cint's lower left corner.
@@ -321,6 +320,7 @@ bar vss [expr {$ring_bottom - 0.9}]
 cross namb namb
 cross namb_unit namb
 cross ramp ramp
+cross ramp_return ramp
 cross vss_source vss_cap
 foreach name {vss_col vss_unit vss_source} { cross $name vss }
 
