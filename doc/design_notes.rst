@@ -15,6 +15,14 @@ nMOS off current sets a floor on the ambient path
 - **Cause:** the diode's own gate can't go below its source, so the copy carries at least the unit's off current at zero gate voltage, which is large for this long, low-threshold nMOS and grows about fivefold from 27 C to 70 C. At 1 nA the diode also sits at only 40 mV of gate voltage, under 4 UT, so it is not saturated and the copy read 1.3.
 - **Fix, partial:** narrower and longer units (2 um / 40 um) cut the off current by W/L to 0.16 nA at 27 C and 0.81 nA at 70 C, and raise the diode's gate voltage at low currents. The copy still saturates at 1 uA with the ramp at 0.2 V (0.96). The floor still pulls the ramp down with no input (the zero row reads 0 because the ramp falls, net −0.77 nA at tt and 70 C). A standing pedestal current through both paths, or a higher-threshold reversing device, is the next step, and the hot-corner small-signal points are listed as open.
 
+Floor replica, attempt 1: units cut threefold
+---------------------------------------------
+- **Tried:** the reversing units cut from 2 um / 40 um to 1 um / 60 um (W/L a third, 120 um2 a side), and a replica of the reversing output held off (two units and two cascodes of the output's sizes, gates at vss) whose current a pMOS mirror of 0.5 um / 20 um returns to the ramp. Cint became four 18 um x 18 um units.
+- **Figures:** the zero bench's net_na at 70 C was +0.057 nA at tt, +0.045 at slow and slow_cold, +0.128 at fast and +0.079 at ff, 1.08 V. The 1 nA reading over the 100 nA gain was 1.003 nA at tt, 1.007 at slow, 1.023 at fast, 1.004 at slow_cold and 0.966 at ff, 1.08 V, 70 C. namb was 0.616 V at ss, 1.08 V, 0 C with 1 uA of ambient (the pMOS copy at 0.46 V of Vsd against 0.19 V of Vdsat). Gain 0.977 MHz/uA at tt.
+- **Failed:** a DC sweep of the ramp with 1 uA on both inputs showed the reversing output losing saturation at the bottom of the swing. The ramp current read +284 nA at 0.2 V and +58 nA averaged over 0.2 to 0.7 V at slow, against +79 nA and +9 nA with the 2 um / 40 um units. At 500 nA the average was +10 nA against 0. No row runs the ambient above 100 nA with the ramp moving, so no bench caught it.
+- **Cause:** a third of the W/L triples the units' current density at 1 uA, so the diode unit's drain sits at 0.40 to 0.45 V. The output unit needs about as much, and its drain can't rise above the ramp, which starts at 0.2 V.
+- **What it showed:** the replica alone cancels the floor. With the 2 um / 40 um units and the same replica the DC offset at 0.2 V was within 0.03 nA of the cut units' at every 70 C corner. What the cut still bought was a smaller mismatch spread of the offset, 21 pA of sigma against 46 pA at ff, 1.32 V, 70 C (40 samples, ramp held at 0.2 V), most of it from the small return mirror.
+
 Benches ran at a 2 ns step
 --------------------------
 - **Failed:** the channel bench took 70 s for 75 us of simulation, 38,000 points.
