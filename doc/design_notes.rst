@@ -21,7 +21,26 @@ Floor replica, attempt 1: units cut threefold
 - **Figures:** the zero bench's net_na at 70 C was +0.057 nA at tt, +0.045 at slow and slow_cold, +0.128 at fast and +0.079 at ff, 1.08 V. The 1 nA reading over the 100 nA gain was 1.003 nA at tt, 1.007 at slow, 1.023 at fast, 1.004 at slow_cold and 0.966 at ff, 1.08 V, 70 C. namb was 0.616 V at ss, 1.08 V, 0 C with 1 uA of ambient (the pMOS copy at 0.46 V of Vsd against 0.19 V of Vdsat). Gain 0.977 MHz/uA at tt.
 - **Failed:** a DC sweep of the ramp with 1 uA on both inputs showed the reversing output losing saturation at the bottom of the swing. The ramp current read +284 nA at 0.2 V and +58 nA averaged over 0.2 to 0.7 V at slow, against +79 nA and +9 nA with the 2 um / 40 um units. At 500 nA the average was +10 nA against 0. No row runs the ambient above 100 nA with the ramp moving, so no bench caught it.
 - **Cause:** a third of the W/L triples the units' current density at 1 uA, so the diode unit's drain sits at 0.40 to 0.45 V. The output unit needs about as much, and its drain can't rise above the ramp, which starts at 0.2 V.
-- **What it showed:** the replica alone cancels the floor. With the 2 um / 40 um units and the same replica the DC offset at 0.2 V was within 0.03 nA of the cut units' at every 70 C corner. What the cut still bought was a smaller mismatch spread of the offset, 21 pA of sigma against 46 pA at ff, 1.32 V, 70 C (40 samples, ramp held at 0.2 V), most of it from the small return mirror.
+- **What it showed:** the replica alone cancels the floor. With the 2 um / 40 um units and the same replica the DC offset at 0.2 V was within 0.01 nA of the cut units' at every 70 C corner, and the zero bench at fast, 70 C read +0.128 nA with either. The cut still halved the mismatch spread of the offset (sigma 21 pA against 46 pA at ff, 1.32 V, 70 C, 40 samples of the core alone with the ramp held at 0.2 V), and with the 2 um / 40 um units most of that spread came from the small return mirror.
+
+Zero bench stopped at the first reset at tt, 70 C
+-------------------------------------------------
+- **Failed:** with the 2 um / 40 um units and a 1 um / 40 um return mirror, the zero bench's dark run at tt and 70 C stopped with 'timestep too small' at 26.39 ns in all eight attempts.
+- **Cause, as far as it was followed:** at that instant the one-shot's hold node falls through the sense inverter's threshold and xmsnap regenerates. No node of the core moves then (nrep and nrc are settled, namb recovers slowly from the ramp's fall). The attempts change only the largest step, abstol and the method, and none of them changes the steps taken around an event 26 ns into the run, so all eight repeat it. The same deck ran through with a return mirror of 0.5 um / 20 um, 0.8 um / 32 um, 1.5 um / 60 um or 2 um / 80 um, without the replica, or with one 36 um Cint.
+- **Fix:** none for the cause. The return mirror became 1.5 um / 60 um, which of the sizes that ran has the smaller offset spread (next entry), and every zero run of that core passed on its first attempt. The stop can come back with any change of the core or the one-shot. A one-shot that snaps its sense node harder would remove the near-balanced crossing.
+
+Floor replica, attempt 2: units kept at 2 um / 40 um
+----------------------------------------------------
+- **Tried:** the reversing units stay at 2 um / 40 um, so the output keeps the first cut's headroom, and the same replica cancels their off current through a return mirror of 1.5 um / 60 um (W/L 1/40, 90 um2 a device). Cint stays as four 18 um units.
+- **Figures:** the zero bench's net_na at 70 C is +0.058 nA at tt, +0.053 at slow and slow_cold, +0.105 at fast and +0.059 at ff, 1.08 V. The 1 nA reading over the 100 nA gain is 1.002 nA at tt, 1.010 at slow, 1.018 at fast, 1.004 at slow_cold and 0.942 at ff, 1.08 V, 70 C. With 1 uA on both inputs the ramp current averaged over 0.2 to 0.7 V is +1.6 to +9.0 nA at tt, slow, slow_cold and fast, against +27 to +58 nA in attempt 1. namb is 0.451 V at ss, 1.08 V, 0 C with 1 uA of ambient. The offset spread of the core alone (40 samples, ramp at 0.2 V, 70 C) is 13 pA of sigma at tt and 24 pA at ff, 1.08 V and at ff, 1.32 V. At ff, 1.32 V a 1 um / 40 um return mirror gave 29 pA and 0.5 um / 20 um gave 46 pA. The ambient residual sigma is 4.13 nA.
+- **Still open:** the replica returns its current in bright ambient too, where the mirror's excess has faded, so it adds at most its own current, about 1.7 nA at ff and 70 C (0.2% of 1 uA).
+- **Cint:** the four 18 um units add 5.8 fF of edge capacitance to the kit's 1.950 pF (1.956 pF), and the ramp's capacitance from the jitter bench's AC run went from 2.020 to 2.026 pF. The gain at tt went from 0.978 to 0.976 MHz/uA with the four units alone and is 0.977 with the replica.
+
+1 nA runs stopped on the comparator's edge
+------------------------------------------
+- **Failed:** once the floor was cancelled, the linearity bench's 1 nA point stopped with 'timestep too small' up to six times a corner before an attempt ran through (in attempt 2, three times at tt, once at slow, twice at slow_cold and six times at ff, 1.08 V, 70 C).
+- **Cause:** the stops examined (slow_cold, and ff at 1.08 V and 70 C) fall where the ramp sits at the trip (0.698 V) and trig crosses mid-rail slowly, the comparator's slow edge at small overdrive noted under the 3 nA entry. With the floor gone the 1 nA point crosses more often in its nine periods at the hot corners (about 1.7 times as often at slow), and every crossing at 1 nA is near-balanced.
+- **Fix:** none in the core. The retries got every point through, and the comparator's edge is its own item.
 
 Benches ran at a 2 ns step
 --------------------------

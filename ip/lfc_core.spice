@@ -14,26 +14,26 @@ xmpa_o2 namb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
 * REVERSING MIRROR
 * Each side is a composite: a long matched unit under a wide cascode of the same gate. The cascode holds
 * the unit's drain near 0.1 V whatever the ramp does, since a plain long nMOS copy ran 5% high at mid-ramp.
-* The units are narrow and long because their off current at zero gate voltage sets the floor of the
-* ambient path.
-xmna_d1 nad namb vss vss sg13_lv_nmos w=1u l=60u      ; W/L a third of 2u/40u, 120 um2 per side
-xmna_d2 nad namb vss vss sg13_lv_nmos w=1u l=60u
-xmnc_d1 namb namb nad vss sg13_lv_nmos w=10u l=1u     ; W/L 600 times the unit's
+* A smaller unit W/L would cut the units' off current, but the output unit then leaves saturation at
+* 1 uA with the ramp near vrst, so the replica below cancels the off current instead.
+xmna_d1 nad namb vss vss sg13_lv_nmos w=2u l=40u      ; 160 um2 per side, nMOS Avt is larger
+xmna_d2 nad namb vss vss sg13_lv_nmos w=2u l=40u
+xmnc_d1 namb namb nad vss sg13_lv_nmos w=10u l=1u     ; W/L 200 times the unit's
 xmnc_d2 namb namb nad vss sg13_lv_nmos w=10u l=1u
-xmna_o1 nao namb vss vss sg13_lv_nmos w=1u l=60u
-xmna_o2 nao namb vss vss sg13_lv_nmos w=1u l=60u
+xmna_o1 nao namb vss vss sg13_lv_nmos w=2u l=40u
+xmna_o2 nao namb vss vss sg13_lv_nmos w=2u l=40u
 xmnc_o1 ramp namb nao vss sg13_lv_nmos w=10u l=1u
 xmnc_o2 ramp namb nao vss sg13_lv_nmos w=10u l=1u
 
 * FLOOR REPLICA
-* A copy of the reversing output held off. It carries the units' off current, which the output sinks
-* from the ramp when the ambient photodiode is dark, and the pMOS mirror returns it to the ramp.
-xmnr_1 nrc vss vss vss sg13_lv_nmos w=1u l=60u        ; same units as the output
-xmnr_2 nrc vss vss vss sg13_lv_nmos w=1u l=60u
-xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=10u l=1u      ; same cascodes as the output
+* With the ambient photodiode dark, the output sinks its units' off current from the ramp. This copy of
+* the output, held off, carries the same current, and the pMOS mirror returns it to the ramp.
+xmnr_1 nrc vss vss vss sg13_lv_nmos w=2u l=40u        ; output's units
+xmnr_2 nrc vss vss vss sg13_lv_nmos w=2u l=40u
+xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=10u l=1u      ; output's cascodes
 xmnrc_2 nrep vss nrc vss sg13_lv_nmos w=10u l=1u
-xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=0.5u l=20u    ; own off current far under the replica's
-xmpr_o ramp nrep vdd vdd sg13_lv_pmos w=0.5u l=20u
+xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; W/L 1/40, off current far under the replica's
+xmpr_o ramp nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; 90 um2, sets the offset spread
 
 * INTEGRATOR AND RESET
 xcint_1 ramp vss cap_cmim w=18u l=18u                   ; 2 x 2 units, the generator clamps at 30 um
