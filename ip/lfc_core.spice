@@ -14,7 +14,8 @@ xmpa_o2 namb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
 * REVERSING MIRROR
 * Each side is a composite: a long matched unit under a wide cascode of the same gate. The cascode holds
 * the unit's drain near 0.1 V whatever the ramp does, since a plain long nMOS copy ran 5% high at mid-ramp.
-* The units are narrow because their off current at zero gate voltage sets the floor of the ambient path.
+* A smaller unit W/L would cut the units' off current, but the output unit then leaves saturation at
+* 1 uA with the ramp near vrst, so the replica below cancels the off current instead.
 xmna_d1 nad namb vss vss sg13_lv_nmos w=2u l=40u      ; 160 um2 per side, nMOS Avt is larger
 xmna_d2 nad namb vss vss sg13_lv_nmos w=2u l=40u
 xmnc_d1 namb namb nad vss sg13_lv_nmos w=10u l=1u     ; W/L 200 times the unit's
@@ -24,18 +25,18 @@ xmna_o2 nao namb vss vss sg13_lv_nmos w=2u l=40u
 xmnc_o1 ramp namb nao vss sg13_lv_nmos w=10u l=1u
 xmnc_o2 ramp namb nao vss sg13_lv_nmos w=10u l=1u
 
-* LEAKAGE REPLICA
-* A copy of the reversing output held off. Its off current is returned to the ramp by the pMOS mirror.
-xmnr_1 nrc vss vss vss sg13_lv_nmos w=2u l=40u        ; same as the reversing units
+* FLOOR REPLICA
+* With the ambient photodiode dark, the output sinks its units' off current from the ramp. This copy of
+* the output, held off, carries the same current, and the pMOS mirror returns it to the ramp.
+xmnr_1 nrc vss vss vss sg13_lv_nmos w=2u l=40u        ; output's units
 xmnr_2 nrc vss vss vss sg13_lv_nmos w=2u l=40u
-xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=10u l=1u      ; same as the cascodes
+xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=10u l=1u      ; output's cascodes
 xmnrc_2 nrep vss nrc vss sg13_lv_nmos w=10u l=1u
-xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; 90 um2 for the offset spread, W/L 1/40
-xmpr_o ramp nrep vdd vdd sg13_lv_pmos w=1.5u l=60u
+xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; W/L 1/40, off current far under the replica's
+xmpr_o ramp nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; 90 um2, sets the offset spread
 
 * INTEGRATOR AND RESET
-* Four units of 18 um, since the kit's Magic generator clamps a cap_cmim at 30 um a side.
-xcint_1 ramp vss cap_cmim w=18u l=18u                   ; 2.0 pF in all, plus the extracted ramp wiring
+xcint_1 ramp vss cap_cmim w=18u l=18u                   ; 2 x 2 units, the generator clamps at 30 um
 xcint_2 ramp vss cap_cmim w=18u l=18u
 xcint_3 ramp vss cap_cmim w=18u l=18u
 xcint_4 ramp vss cap_cmim w=18u l=18u
