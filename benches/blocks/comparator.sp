@@ -33,6 +33,14 @@ xwire out 0 cparasitic c=5f
 .control
 save v(out) v(inp) v(vdd) i(vmeter)
 tran 1n 362u 0 20n
+
+* A run that stops early still measures, so check it reached the end.
+let t_end = time[length(time)-1]
+if t_end lt 361.9u
+  echo "simulation stopped early"
+  quit 1
+end
+
 let supply = v(vdd)[length(v(vdd))-1]
 let half = supply/2
 let low = 0.1*supply
@@ -53,6 +61,10 @@ let t_cross_up = -1
 let t_out_up = -1
 let t_cross_down = -1
 let t_out_down = -1
+let t_edge_low = -1
+let t_edge_high = -1
+let t_fall_high = -1
+let t_fall_low = -1
 
 * power-up state, range ends
 meas tran v_up find v(out) at=4u
@@ -83,6 +95,14 @@ meas tran v_trip_down find v(inp) at=t_down
 let trip_mv = 1e3*(v_trip_up - 0.7)
 let hyst_mv = 1e3*(v_trip_up - v_trip_down)
 
+* 10 to 90% edges on the slow ramps, 0.5 mV/us
+meas tran t_edge_low when v(out)=$&low rise=1 from=6u to=166u
+meas tran t_edge_high when v(out)=$&high rise=1 from=6u to=166u
+meas tran t_fall_high when v(out)=$&high fall=1 from=176u to=336u
+meas tran t_fall_low when v(out)=$&low fall=1 from=176u to=336u
+let edge_ns = 1e9*(t_edge_high - t_edge_low)
+let edge_fall_ns = 1e9*(t_fall_low - t_fall_high)
+
 * rising and falling delay, fast case
 meas tran t_cross_up when v(inp)=0.7 rise=1 from=360u
 meas tran t_out_up when v(out)=$&half rise=1 from=360u
@@ -92,7 +112,7 @@ let t_rise_ns = 1e9*(t_out_up - t_cross_up)
 let t_fall_ns = 1e9*(t_out_down - t_cross_down)
 
 * missing measurements
-foreach name v_up v_high v_low i_low i_high t_up t_down v_trip_up v_trip_down t_cross_up t_out_up t_cross_down t_out_down
+foreach name v_up v_high v_low i_low i_high t_up t_down v_trip_up v_trip_down t_edge_low t_edge_high t_fall_high t_fall_low t_cross_up t_out_up t_cross_down t_out_down
   if $name lt -0.5
     echo "measurement $name failed"
     let missing = missing + 1
@@ -160,6 +180,8 @@ end
 echo "idd_ua = $&tran1.idd_ua"
 echo "idd_low_ua = $&tran1.idd_low_ua"
 echo "idd_high_ua = $&tran1.idd_high_ua"
+echo "edge_ns = $&tran1.edge_ns"
+echo "edge_fall_ns = $&tran1.edge_fall_ns"
 echo "t_rise_ns = $&tran1.t_rise_ns"
 echo "t_fall_ns = $&tran1.t_fall_ns"
 echo "hyst_mv = $&tran1.hyst_mv"
