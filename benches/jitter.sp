@@ -40,7 +40,8 @@ vcmp_inp cmp_inp 0 dc 0.696 ac 1
 xcomparator vdd 0 cmp_inp vth nbias cmp_out lfc_comparator
 xload_p cmp_load cmp_out vdd vdd sg13_lv_pmos w=1u l=0.13u
 xload_n cmp_load cmp_out 0 0 sg13_lv_nmos w=0.5u l=0.13u
-.nodeset v(cmp_out)=0
+* The Schmitt trigger inside the comparator holds its state too, so its input is set as well.
+.nodeset v(cmp_out)=0 v(xcomparator.drive)=0
 
 .control
 set wr_singlescale

@@ -8,13 +8,14 @@ xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 
 * The hold switch is open from here on, so it is left out.
 .include startup_state.sp
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15
+* chgtol at 0.1 fC: with 1 fC this record still stopped at a comparator snap after about 40 us.
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(vdd)
-let tstep = 10n*tscale
+let tstep = 50n*tscale
 tran $&tstep 395u
 wrdata startup.dat v(pulse) v(vdd)
 .endc

@@ -7,13 +7,15 @@ supply: frequency at 100 nA at one supply
 xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 
 .ic v(xdut.ramp)=0.9
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15
+* chgtol at 1 fC instead of 10 fC: the comparator's Schmitt trigger snaps on nodes of a few fF, and a
+* step that met the snap unprepared stopped ngspice with 'timestep too small'.
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-15
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pulse)
-let tstep = 10n*tscale
+let tstep = 50n*tscale
 tran $&tstep 90u
 wrdata supply.dat v(pulse)
 .endc

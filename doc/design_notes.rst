@@ -70,7 +70,7 @@ Linearity's 1 nA point ran short
 --------------------------------------
 - **Failed:** the linearity bench's 3 nA point at ss, 1.08 V and 0 C stopped with 'timestep too small' at the signal photodiode's junction on the first to fifth reset, in every attempt (gear and trap, steps of 100 ns down to 50 ns, abstol from 1 fA to 100 fA, cshunt, rshunt and a lower gmin).
 - **Cause, as far as it was followed:** the node values just before the stop show the comparator's output crossing mid-rail at only 0.7 mV/ns, so the one-shot's input inverter and its hold and sense latch cross their thresholds slowly and regenerate from near balance. The ramp rises only 1.5 mV/us there, and the comparator's hysteresis feedback is too weak at this corner to snap its output. The photodiode is where ngspice reports the failure, not its cause.
-- **Fix:** for the bench, a last attempt with a 20 ns step, which gets this point through in about 4 minutes (0.74% at slow_cold). For the circuit, none yet: a faster comparator edge at small overdrive (stronger regeneration at the output) or a Schmitt input on the one-shot would remove the slow edge, and would help the jitter as well.
+- **Fix:** for the bench, a last attempt with a 20 ns step, which gets this point through in about 4 minutes (0.74% at slow_cold). For the circuit, the comparator now snaps through a Schmitt trigger (Comparator, below), and the linearity bench's step follows the comparator's nodes into each trip.
 
 Jitter bench read a false operating point
 -----------------------------------------
@@ -89,6 +89,19 @@ Comparator
 - **Diode loads in the first stage:** the trip sat 11 mV off and the rising delay was 63 ns, because the output stage's gain was only 15 to 25. Fixed with a current-mirror first stage and a common-source second stage.
 - **Hysteresis on both sides:** steering the hysteresis current to either side moved the rising trip 6 mV up, 12 ns on a 0.5 mV/ns ramp, and the rising delay was 30 ns. Fixed by applying the offset current only while the output is high, so only the falling trip moves.
 - **Bias copies do not scale with W in subthreshold:** a 4 um / 2 um copy of the 2 um / 2 um diode gave 2.74 uA, not 2 uA. Fixed by separate unit copies.
+
+- **Slow edge at small overdrive:** at ss, 1.08 V and 0 C the block bench's out took 2.05 us from 10 to 90% on the 0.5 mV/us ramp, and the linearity bench's 1 nA point stopped at 2.28 ms with 'timestep too small' while trig was at 0.52 V. The hysteresis current was steered by out against its inverse, so that loop's gain passed one only once out reached the inverter's threshold, about half the supply. Below that, out followed the input through the two stages' gain of about 500, and the one-shot's input sat near its own threshold for microseconds. Attempts 1 to 7 below came before the present circuit.
+- **Attempt 1, out buffered behind the loop:** the second stage's output became an inner node (drive), the hysteresis loop stayed on drive and its inverter, and out was that inverter's output inverted once more. The edge was 2.4 ns at slow_cold and 3.2 ns at fast, and the 1 nA point at slow_cold ran in one attempt. It failed the jitter bench, which holds the comparator 4 mV under vth with a nodeset on out alone. The operating point came out high at tt, because inside the hysteresis band the state is held by a loop that no longer passed through out. The channel bench at tt also needed a second attempt.
+- **Attempt 2, a small regeneration current beside the hysteresis current:** an inner loop of 0.05 uA steered by drive and its inverter, with the 0.19 uA hysteresis current steered by out again. The edge was 7.3 ns at slow_cold. As out rose, the gate of the 0.5 um hysteresis switch kicked the stage node up by about 3 mV, more than 0.05 uA could take back, and out stalled between 0.3 and 0.5 V for 4 ns. With about 25 nA and a minimum-width switch the edge was 1.9 to 3.9 ns, but the inner loop's own hysteresis (about 2.6 mV) reached the block bench's noise point 3 mV under the trip at fast, and the operating point there came out high.
+- **Attempt 3, capacitive regeneration:** a minimum MIM (about 2 fF) from drive's inverter to the stage node, which adds no static hysteresis. The edge was 0.2 to 0.9 ns, the jitter bench found the comparator low at every corner, and the 1 nA and 3 nA points at slow_cold each ran in one attempt. It failed on the solver at 100 and 200 nA: the channel bench needed three attempts at tt and two at slow_cold, and the gain bench two at tt and two at slow_cold, where the first cut needs one, two, one and one.
+- **Attempt 4, a latch at drive:** half of the second stage's sink was switched off by drive's inverter and dumped by out. The edge was 0.5 to 1.0 ns, but the 1 nA point at slow_cold stopped in six attempts in a row, each time at a crossing. The same latch steered by drive against its inverter also stopped there.
+- **Attempt 5, the latch steered by drive against its inverter, with 5 fF on drive:** the 1 nA point at slow_cold and the channel and gain benches at tt and slow_cold ran in one attempt each, but the 3 nA point at slow_cold stopped three times, each time just as the latch started to switch, and the falling delay rose to 8.7 ns.
+- **Attempt 6, the latch referred to the mirror node:** the half unit of the sink is steered between drive and vdd by a matched pair whose other gate is the first stage's mirror node, the level where drive starts to rise. No inverter is in this loop, so its gain rises smoothly through one, and it adds under 1 mV of hysteresis (0 to 0.8 mV with the hysteresis current removed), so the nodeset on out still picks the state. The edge was 0.25 to 1.96 ns, the rising delay 9.9 to 11.6 ns and the falling delay 6.1 to 6.5 ns, and the channel, gain and power benches ran in one attempt. The 3 nA point at slow_cold stopped in all eight attempts, so the linearity row would have failed there, and the 1 nA and 3 nA points at tt each needed a second attempt. With the same circuit written in another device order, the 3 nA point at slow_cold had run in one attempt and the 1 nA point had needed two.
+- **Attempt 7, slowing the start of the latch:** a 3 nA slow_cold deck run at six step scales (1 to 0.55) to 1.9 ms stopped in four of five runs with attempt 6. With 5 fF on drive one of six stopped, and with 10 fF or 20 fF none did, but 10 fF gave a falling delay of 10.4 to 11.1 ns and a 28 ns edge at tt, where the latch's own loop gain is close to one. Filtering the latch's gate instead (300 kohm and 100 fF) gave edges of 10 to 29 ns and falling delays of 17 to 35 ns. 10 fF on the pair's common node left four of six runs stopping. Referring the pair to the stage node, or a second stage of 1 um / 1 um devices, raised the rising delay past 20 ns.
+- **Where the stops come from:** they name the signal photodiode's junction, and it takes part. The kit's ddnwpsub model has an area diode with a series resistance and no capacitance on its inner node, run here at abstol = 1 fA. With a copy of the model without that series resistance, the six-scale 3 nA deck of attempt 6 stopped in two of six runs instead of four of five, and with the junction replaced by a linear 10 pF the one stopped crossing tried went through (diagnostic runs only, the bench is unchanged). At 1 to 3 nA the step is at its 100 ns limit when the comparator reaches its trip, so the step that meets the start of the regeneration fails to converge, and the retries at smaller steps then fail at the photodiode. The comparator can make the start of its regeneration slower, which helps, but not remove it.
+- **Attempt 6 in the channel:** the linearity bench's trig edge at 1 nA at tt was 36 ns, against 0.25 to 1.96 ns on the block bench. In the channel drive crept through the output inverter's threshold (about 0.58 V) while the latch waits for the mirror node's level (0.69 V), so out rose at the creep's pace before the latch engaged.
+- **Attempt 8, a Schmitt trigger at the output (the present circuit):** drive feeds a six-transistor Schmitt trigger of minimum devices, whose own feedback pair snaps its output once drive reaches its threshold, and an inverter drives out. The hysteresis current is steered by out and by the Schmitt's output, so the falling trip still moves and the rising trip stays at inn. trig's edge at 1 nA is 0.7 ns at slow_cold and 0.36 ns at tt in the channel, 1.9 ns on the block bench at slow_cold, with one pulse per crossing at 1 nA and 1 uA. The Schmitt's hysteresis at drive is divided by the two stages' gain, under 1 mV at the input.
+- **Stops that remained with attempt 8:** with the steps of the linearity bench (a 500th of the period, capped at 100 ns), the 1 to 10 nA points still stopped at slow_cold and fast, each at a trip. Just before a stop the step was still at its 100 ns cap while drive slewed 60 mV a step into the Schmitt's threshold: the charges on the comparator's nodes of a few fF stay under ngspice's charge tolerance (chgtol, 10 fC), so the truncation error never shortened the step before the snap. With chgtol = 0.1 fC and no cap, the 1 nA and 3 nA points at slow_cold ran in one attempt each (95 s and 90 s), and their frequencies agree with the retried runs within 0.01%. The linearity bench runs so. Abstol at 0.1 pA instead did not help.
 
 One-shot
 --------
