@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 save v(pulse) v(xdut.trig)
 let tstep = 50n*tscale
-tran $&tstep 90u
+tran $&tstep 160u
 wrdata channel.dat v(pulse) v(xdut.trig)
 .endc
 .end

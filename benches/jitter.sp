@@ -33,14 +33,14 @@ xcore vdd 0 pd_sig pd_amb vrst rst ramp lfc_core
 xwire_ramp ramp 0 cparasitic c=20f
 
 * COMPARATOR NOISE
-* The comparator held 4 mV under vth with its output low, inside the hysteresis band, where its
-* input stage is a linear amplifier.
+* The comparator held 15 mV under vth, below its falling trip, so its output is low at the operating
+* point. Inside the hysteresis band the operating point came out high at tt and fast, because the
+* Schmitt trigger holds either state there. The noise is referred to the input by the measured gain.
 xbias vdd 0 ibias nbias lfc_bias
-vcmp_inp cmp_inp 0 dc 0.696 ac 1
+vcmp_inp cmp_inp 0 dc 0.685 ac 1
 xcomparator vdd 0 cmp_inp vth nbias cmp_out lfc_comparator
 xload_p cmp_load cmp_out vdd vdd sg13_lv_pmos w=1u l=0.13u
 xload_n cmp_load cmp_out 0 0 sg13_lv_nmos w=0.5u l=0.13u
-* The Schmitt trigger inside the comparator holds its state too, so its input is set as well.
 .nodeset v(cmp_out)=0 v(xcomparator.drive)=0
 
 .control

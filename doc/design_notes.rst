@@ -64,7 +64,7 @@ Linearity's 1 nA point ran short
 --------------------------------
 - **Failed:** the 1 nA point gave three pulses where the post needs four, at 27 C and 40 C.
 - **Cause:** the reversing mirror's dark floor (above) takes 0.16 nA at 27 C, so 1 nA reads about 0.84 kHz and 4.3 nominal periods held only three.
-- **Fix:** each point runs about nine nominal periods. At slow, where the floor is 0.8 nA, six periods still held only three pulses.
+- **Fix:** each point runs about nine nominal periods. At slow, where the floor is 0.8 nA, six periods still held only three pulses. With the floor cancelled (Floor replica, above) the bench was cut back to four pulses (Linearity took twenty minutes, below).
 
 3 nA at slow_cold stops on every reset
 --------------------------------------
@@ -115,3 +115,29 @@ Drawn core
 - **Minimum metal area:** the generator's source and drain strips of a narrow device are under Metal1's 0.09 um² or Metal2's 0.144 um² (the 0.5 um return mirror, and 0.7 um reversing units in a trial of smaller sizes), and so were the single vias on the reset switch's gate pad and on the well taps. Fixed by an outward pad on each strip of every unit that is not turned, and larger pads in the via stacks.
 - **TopMetal1 notch:** the first strap from the ramp's TopVia1 to Cint's lower left plate left a 1.3 um notch against the plate (TM1.b, 1.64 um). Fixed by starting the strap's leg along the plate at the plate's lower edge.
 - **Return mirror at 60 um stretched the core:** at 1.5 um / 60 um, the return pair lying along the top of the pMOS column widened the n-well to its 61 um length and pushed the reset switch and Cint beyond the reversing units' source track, so the script stopped with "reversing units too short to feed the bottom plates". Fixed by standing the pair on end beside the column, both units turned alike and side by side, drains down to the ramp bar and sources up to the vdd bar, so its length sets only the well's height. Its turned strips of 1.5 um are over the minimum metal area and get no pads. Magic DRC, the KLayout deck and LVS pass at lengths of 10, 20, 30, 40, 46, 48, 50, 60, 70 and 80 um. The core is 5098 um² up to 40 um, 6200 um² at 60 um and 7473 um² at 80 um (5673 um² with the 0.5 um / 20 um pair along the top), and at 60 um its wiring is 220 fF against 190 fF before, mostly between nrep and vdd along the two gate strips.
+
+Linearity took twenty minutes
+-----------------------------
+- **Failed:** the whole CI run took 1458 s, 1215 s of it in the linearity bench at slow_cold: nine nominal periods a point at a step of at most 100 ns, and retries.
+- **Cause:** the nine periods were there for the dark floor, and the retries came from the comparator's slow edge.
+- **Fix:** each point now starts at vrst, so the first pulse ends a whole period and three settled periods need four pulses (5.5 nominal periods and 2 us of record). The largest step is a 500th of the nominal period, with no 100 ns cap. The bench prints trig's 10 to 90% edge and pulses_per_crossing at 1 nA and 1 uA, the 1 nA reading through zero on the 100 nA gain (read_1na_na), and retries, the number of ngspice attempts that had to be repeated.
+
+Channel benches stopped on the Schmitt trigger's snap
+-----------------------------------------------------
+- **Failed:** with the Schmitt trigger in the comparator, the first whole run on the extracted core needed a second attempt for the channel bench at tt, and the start-up record stopped in all eight attempts at tt, slow and fast. The first cut's comparator ran the same decks in one attempt each (channel 73 s, start-up 322 s at tt).
+- **Cause:** as in the linearity bench (Comparator, attempt 8), a step that was still long when the Schmitt trigger snapped failed to converge, and the shorter steps after it failed at the photodiode's junction. Each stop fell on a snap. A copy of the photodiode model without its series resistance stopped too, as did 0.1 fF on every node (cshunt), a gmin of 1 fA/V, rshunt, trap, second-order gear and 100 Newton iterations a step (diagnostic runs only).
+- **Fix:** chgtol at 1 fC in the channel, gain, supply and power decks (the channel at tt ran in 67 s with a 50 ns step, and its frequency moved 0.004% against the 10 ns step), and 0.1 fC in the start-up record, which stopped at about 40 us with 1 fC (817 s at tt with 0.1 fC). These decks now run at a largest step of 50 ns, a 200th of the period at 100 nA.
+
+Circuit fault no longer reached the rows
+----------------------------------------
+- **Failed:** with the drawn core extracted for every channel row, the planted fault that left one reversing output unit out of ip/lfc_core.spice moved nothing, and the faults check failed.
+- **Cause:** the channel rows simulate the extracted layout, not the core's schematic. A matching change to the layout script (an output row drawn as a dummy or as a replica unit) left a Metal4 stub under its minimum area, so the layout build refused it.
+- **Fix:** the circuit fault is now a slip in the top level, which stays a schematic: the ramp's estimated wire load typed as 2 pF instead of 20 fF. The layout's own fault (a copy unit's drain on the diode net) is caught by LVS in signoff/lfc_core.toml.
+- **Also found:** with the typo the channel read about 49 kHz, and its 90 us record held only four pulses where the post needs six, so the row gave no value instead of a failing one. The channel bench now records 160 us, which reads down to about 40 kHz (49.5 kHz with the typo at tt, 96.85 kHz without).
+
+Jitter bench found the comparator high
+--------------------------------------
+- **Failed:** with the Schmitt trigger in the comparator, the jitter bench's comparator copy came out high at three of four corners, and the post refused the run.
+- **Cause:** the nodeset on out no longer picks the state, because the Schmitt trigger holds its own inside the hysteresis band.
+- **Fix:** a nodeset on the Schmitt trigger's nodes was not enough at tt and fast. The comparator copy is now held 15 mV under vth, below its falling trip (10.8 mV of hysteresis at tt), where only the low state exists, and its noise is referred to the input by the gain measured there.
+

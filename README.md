@@ -10,7 +10,7 @@ errand-lux is the analog channel of a wrist-worn optical heart-rate (PPG) front 
  ibias ──► bias ──► comparator, one-shot (nbias)
 ```
 
-Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by an nMOS mirror, so the ramp node receives the signal minus the ambient current. The ramp integrates on a 1.94 pF MIM capacitor from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 26 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up.
+Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by an nMOS mirror, so the ramp node receives the signal minus the ambient current. A replica of the reversing output, held off, carries the same off current as that output and returns it to the ramp through a long pMOS mirror, so the dark floor of the subtraction cancels. The ramp integrates on four 18 um MIM units (1.96 pF) from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there and snaps through a Schmitt trigger at its output, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 26 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up.
 
 ## Results
 
@@ -40,8 +40,8 @@ The zero-input figure is 0 at every corner because the ramp falls with no input.
 
 | block | file | ports | function |
 | --- | --- | --- | --- |
-| lfc_core | ip/lfc_core.spice | vdd vss pd_sig pd_amb vrst rst ramp | two pMOS mirrors, the composite nMOS reversing mirror, Cint and the reset switch |
-| lfc_comparator | ip/lfc_comparator.spice | vdd vss inp inn nbias out | nMOS-input two-stage comparator, hysteresis on the falling trip only |
+| lfc_core | ip/lfc_core.spice, layout/lfc_core.tcl | vdd vss pd_sig pd_amb vrst rst ramp | two pMOS mirrors, the composite nMOS reversing mirror, its off-current replica and return mirror, Cint (four units) and the reset switch; drawn |
+| lfc_comparator | ip/lfc_comparator.spice | vdd vss inp inn nbias out | nMOS-input two-stage comparator, hysteresis on the falling trip only, Schmitt trigger before the output inverter |
 | lfc_oneshot | ip/lfc_oneshot.spice | vdd vss trig nbias rst pulse | rst high with trig and for tp after it falls, separate rst and pulse drivers |
 | lfc_bias | ip/lfc_bias.spice | vdd vss ibias nbias | nMOS diode for ibias (1 uA), filtered nbias line for the unit copies |
 | lfc_channel | ip/lfc_channel.spice | vdd vss pd_sig pd_amb ibias vth vrst pulse | top level with estimated wire loads (not a signoff cell) |
@@ -61,13 +61,13 @@ No block adds a bias line: the comparator and the one-shot take nbias alone.
 
 ## Benches
 
-One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
+One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks set ngspice's charge tolerance to 1 fC (0.1 fC in the linearity and start-up records) so that the step follows the comparator's Schmitt trigger into each snap. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
 
 | bench | what it prints |
 | --- | --- |
 | channel | f_net_khz at 200 nA signal and 100 nA ambient (pulses crossing 10% and 90% of vdd), pulses_per_crossing |
 | gain | mhz_per_ua at 100 nA with the ambient dark, reset_residual_mv (ramp minus vrst as rst starts to fall) |
-| linearity | the frequency at 1, 3, 10, 30, 100, 300 and 1000 nA, nl_fs_pct and nl_rd_pct |
+| linearity | the frequency at 1, 3, 10, 30, 100, 300 and 1000 nA (four pulses from a start at vrst), nl_fs_pct, nl_rd_pct, read_1na_na (the 1 nA reading through zero on the 100 nA gain), trig's 10 to 90% edge and pulses_per_crossing at 1 nA and 1 uA |
 | residual | residual_na, the ramp current with 500 nA on both inputs and the ramp held at 0.45 V (40 mismatch samples) |
 | jitter | rel_pct, an estimate from .noise: the ramp's current noise integrated over one period, the photocurrent's shot noise, the comparator's input noise over the ramp slope and kTC |
 | zero | ieq_na and net_na, the ramp's rise over 200 us after a reset with no photocurrent, calibrated by a run with 1 nA |
@@ -81,15 +81,19 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 
 | command | what it does |
 | --- | --- |
-| `make` | runs the channel bench at typical and prints its figures |
-| `make test` | the CI checks: the measurement tests, then `signoff run signoff/lfc.toml`, then the open items |
+| `make` | runs the channel bench at typical and prints its figures; exits 0 unless a row outside signoff/pending is missed |
+| `make test` | the CI checks: the measurement tests, the drawn core, then `signoff run` on every configuration in signoff/ side by side, then the open items |
 | `make bench BENCH=gain CORNER=slow` | one bench at one corner |
+| `make layout` | draws lfc_core in Magic and writes build/layout/lfc_core.gds |
+| `make layout-plot` | writes doc/lfc_core_layout.png from that GDS (KLayout) |
+| `make -j6 crossings` | the crossing runs outside CI, one log a bench under build/crossings (doc/crossings.rst) |
 
-`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing and then calls `make test`. The last CI run on a clean clone took 1430 s (about 24 minutes) on 8 cores, with SIGNOFF OPEN. The linearity bench at slow_cold is the longest run.
+`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing, checks that signoff, ngspice, Magic, netgen and KLayout are on the machine, and then calls `make test`.
 
 ## Documents
 
-- doc/design_review.rst: the plan's review, R1 to R8, and what covers each row now.
+- doc/design_review.rst: the plan's two reviews, R1 to R15, and what covers each row now.
+- doc/crossings.rst: the crossing runs outside CI, each with the command that made it.
 - doc/design_notes.rst: the failures met while building, with cause and fix.
 
 The reference documents are the thesis "Integrated Smart Image Sensors in Digital CMOS Technology" (M. T. Grigoleit, Simon Fraser University, 1991), sections 3.2 and 4.2 on subthreshold current mirrors and current-mode subtraction, and "Image Sensor with General Spatial Processing in a 3D Integrated Circuit Technology" (V. Gruev et al., ISCAS 2006) on receptive fields from mirrored photocurrents.
