@@ -14,25 +14,60 @@ Each photodiode's cathode sits on a long-channel pMOS diode that holds its rever
 
 ## Results
 
-Schematic with estimated wire loads, simulated in ngspice 45 through `signoff run signoff/lfc.toml` on a clean clone (CI's set-up, 2026-12-20). No layout is drawn yet, so no figure is from an extracted layout.
+The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. All figures come from one `bash .ci/run` on a clean clone (2026-12-21, ngspice 45, `signoff run` on both configurations), except where a note says otherwise. That run took 1758 s of wall time on 8 cores and ended in SIGNOFF FAIL on signoff/lfc.toml, because the jitter bench found its comparator copy high at tt and fast and the circuit fault read 49 kHz with too short a record, so it gave no value. Both were mended after it (doc/design_notes.rst). The four jitter figures and the fault's 49.5 kHz come from `signoff sim` runs of the mended benches.
 
-| row | limit | tt | slow | fast | slow_cold | status |
+| row | limit | tt | slow | fast | slow_cold | view |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 97.2 | | | | met |
-| function | 75 to 125 kHz | 97.2 | 88.2 | 108.0 | 88.1 | met |
+| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 96.9 | | | | extracted core |
+| function | 75 to 125 kHz | 96.9 | 88.2 | 107.5 | 87.7 | extracted core |
 | count_word | 1 count at most | | | | | pending, counter not built |
-| startup | 300 us at most | 60.8 | 67.2 | 54.7 | 53.6 | met |
-| nonlinearity | 3% of the 1 uA reading at most | 0.77 | 0.73 | 0.84 | 0.74 | met on the schematic (the row wants the extracted core, not drawn yet) |
-| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.978 | 0.889 | 1.085 | 0.892 | met |
-| ambient_residual | sigma 15 nA at most | 4.13 (40 samples) | | | | met |
-| jitter at 10 nA (estimate) | 0.6% at most | 0.114 | 0.119 | 0.114 | 0.110 | met |
-| zero_input at 70 C | 0.2 nA at most | 0 | 0 | 0 | 0 | met |
-| supply | 2% at most | 0.026 | 0.013 | 0.027 | 0.113 | met |
-| power | 16 uW at most | 4.56 | | | | met |
-| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.47, 3.52 | | | | met, gates nothing |
+| startup | 300 us at most | 61.3 | 79.3 | 55.2 | 54.0 | extracted core |
+| nonlinearity | 3% of the 1 uA reading at most | 0.76 | 0.71 | 0.83 | 0.72 | extracted core |
+| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.974 | 0.888 | 1.079 | 0.887 | extracted core |
+| ambient_residual | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core |
+| core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core alone |
+| jitter at 10 nA (estimate) | 0.6% at most | 0.126 | 0.125 | 0.135 | 0.114 | schematic (the deck holds its own core copy) |
+| zero_input at 70 C | 0.2 nA at most | 0.068 | 0.064 | 0.101 | 0.064 | extracted core |
+| supply | 2% at most | 0.092 | 0.063 | 0.111 | 0.167 | extracted core |
+| power | 16 uW at most | 4.57 | | | | extracted core |
+| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.37, 3.36 | | | | extracted core, gates nothing |
 | model_agreement, counter_bench, counter_reset, counter_route, counter_setup, counter_hold | | | | | | pending, not built |
 
-The zero-input figure is 0 at every corner because the ramp falls with no input. Its signed value (net_na) is −0.77 nA at tt, −0.35 nA at slow and slow_cold, and −1.88 nA at fast, all at 70 C. This is the off current of the reversing mirror's long nMOS units at zero gate voltage, which takes that much from the ramp with the ambient photodiode dark. It makes the lowest inputs read low at hot corners (0.54 kHz at 1 nA at slow), which a best-fit line with an offset absorbs. At slow_cold the linearity bench's 3 nA point needs a 20 ns step to get through its resets (doc/design_notes.rst). The charge left by each reset (reset_residual_mv from the gain bench) is −0.29 to −0.53 mV of the 0.5 V swing.
+The floor of the subtraction is cancelled: with no photocurrent the ramp now rises slightly, at +0.06 to +0.10 nA (net_na) at 70 C on every corner, and at +0.066 nA at ff, 1.08 V and 70 C, where the first cut fell at −1.86 nA. The 1 nA point reads 1.00 to 1.01 nA through zero on the 100 nA gain at every corner. The linearity bench's figures for the comparator's edge:
+
+| linearity figure | tt | slow | fast | slow_cold |
+| --- | --- | --- | --- | --- |
+| read_1na_na | 1.002 | 1.010 | 1.013 | 1.003 |
+| trig_edge_1na_ns | 0.27 | 0.56 | 0.16 | 0.58 |
+| trig_edge_1000na_ns | 0.16 | 0.24 | 0.11 | 0.22 |
+| pulses_per_crossing at 1 nA and 1 uA | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| retries | 0 | 0 | 0 | 0 |
+
+No linearity, channel, start-up, zero or power run needed a retry. The gain bench needed 2 at slow and 1 at slow_cold, and the supply bench 2, 1 and 1 at slow, fast and slow_cold, each at a comparator snap (doc/design_notes.rst). The charge left by each reset (reset_residual_mv) is −0.21 to −0.39 mV of the 0.5 V swing.
+
+The drawn core (signoff/lfc_core.toml) is SIGNOFF PASS: Magic and KLayout DRC clean, LVS match (27 devices), 6199.5 um², its residual row met on the extracted core and its layout fault caught by LVS. The crossings are in doc/crossings.rst.
+
+## Layout
+
+![lfc_core layout](doc/lfc_core_layout.png)
+
+The plot is made from the drawn layout (build/layout/lfc_core.gds) by `make layout-plot` (layout/plot.py). The pMOS column on the left holds the two photodiode mirrors as one common-centroid row with dummies (sd ad so ao ao so ad sd between dummies) and the return mirror standing beside it. The nMOS array below holds the reversing units, their cascodes and the replica in rows x r d o o d r x inside a substrate ring. Cint is the 2 × 2 array of 18 um units on the right, with the reset switch at its ramp corner.
+
+## CI time
+
+| bench | slowest corner | time in the CI run (s) |
+| --- | --- | --- |
+| startup | fast | 1094 |
+| linearity | fast | 1026 |
+| supply | fast | 285 |
+| gain | slow | 195 |
+| channel | fast | 166 (90 us record; 160 us now) |
+| power | tt | 77 |
+| zero | fast, 70 C | 14 |
+| jitter, residual | | under 2 a run |
+| signoff/lfc_core.toml, whole | | about 60 |
+
+The benches share 8 cores, so each time includes waiting. The whole CI run took 1758 s (29 minutes), against an aim of 20 minutes, which is not met. Most of it is the start-up record and the linearity points, which run with the finer charge tolerance that the Schmitt trigger's snaps need.
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
