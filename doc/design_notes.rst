@@ -100,7 +100,7 @@ Comparator
 - **Attempt 7, slowing the start of the latch:** a 3 nA slow_cold deck run at six step scales (1 to 0.55) to 1.9 ms stopped in four of five runs with attempt 6. With 5 fF on drive one of six stopped, and with 10 fF or 20 fF none did, but 10 fF gave a falling delay of 10.4 to 11.1 ns and a 28 ns edge at tt, where the latch's own loop gain is close to one. Filtering the latch's gate instead (300 kohm and 100 fF) gave edges of 10 to 29 ns and falling delays of 17 to 35 ns. 10 fF on the pair's common node left four of six runs stopping. Referring the pair to the stage node, or a second stage of 1 um / 1 um devices, raised the rising delay past 20 ns.
 - **Where the stops come from:** they name the signal photodiode's junction, and it takes part. The kit's ddnwpsub model has an area diode with a series resistance and no capacitance on its inner node, run here at abstol = 1 fA. With a copy of the model without that series resistance, the six-scale 3 nA deck of attempt 6 stopped in two of six runs instead of four of five, and with the junction replaced by a linear 10 pF the one stopped crossing tried went through (diagnostic runs only, the bench is unchanged). At 1 to 3 nA the step is at its 100 ns limit when the comparator reaches its trip, so the step that meets the start of the regeneration fails to converge, and the retries at smaller steps then fail at the photodiode. The comparator can make the start of its regeneration slower, which helps, but not remove it.
 - **Attempt 6 in the channel:** the linearity bench's trig edge at 1 nA at tt was 36 ns, against 0.25 to 1.96 ns on the block bench. In the channel drive crept through the output inverter's threshold (about 0.58 V) while the latch waits for the mirror node's level (0.69 V), so out rose at the creep's pace before the latch engaged.
-- **Attempt 8, a Schmitt trigger at the output (the present circuit):** drive feeds a six-transistor Schmitt trigger of minimum devices, whose own feedback pair snaps its output once drive reaches its threshold, and an inverter drives out. The hysteresis current is steered by out and by the Schmitt's output, so the falling trip still moves and the rising trip stays at inn. trig's edge at 1 nA is 0.7 ns at slow_cold and 0.36 ns at tt in the channel, 1.9 ns on the block bench at slow_cold, with one pulse per crossing at 1 nA and 1 uA. The Schmitt's hysteresis at drive is divided by the two stages' gain, under 1 mV at the input.
+- **Attempt 8, a Schmitt trigger at the output (the present circuit):** drive feeds a six-transistor Schmitt trigger of minimum devices, whose own feedback pair snaps its output once drive reaches its threshold, and an inverter drives out. The hysteresis current is steered by out and by the Schmitt's output, so the falling trip still moves and the rising trip stays at inn. trig's edge at 1 nA is 0.16 to 0.58 ns in the channel at the four corners (linearity bench, clean-clone run) and 1.9 ns on the block bench at slow_cold, with one pulse per crossing at 1 nA and 1 uA. The Schmitt's hysteresis at drive is divided by the two stages' gain, under 1 mV at the input.
 - **Stops that remained with attempt 8:** with the steps of the linearity bench (a 500th of the period, capped at 100 ns), the 1 to 10 nA points still stopped at slow_cold and fast, each at a trip. Just before a stop the step was still at its 100 ns cap while drive slewed 60 mV a step into the Schmitt's threshold: the charges on the comparator's nodes of a few fF stay under ngspice's charge tolerance (chgtol, 10 fC), so the truncation error never shortened the step before the snap. With chgtol = 0.1 fC and no cap, the 1 nA and 3 nA points at slow_cold ran in one attempt each (95 s and 90 s), and their frequencies agree with the retried runs within 0.01%. The linearity bench runs so. Abstol at 0.1 pA instead did not help.
 
 One-shot
