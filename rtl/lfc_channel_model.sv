@@ -1,0 +1,79 @@
+// Real-number model of the light-to-frequency channel, with parameters fitted per corner.
+`timescale 1ns / 1ps
+
+module lfc_channel_model #(
+  parameter real G_SIG   = 1.0,      // signal path gain
+  parameter real G_AMB   = 1.0,      // ambient path gain, through the reversing mirror
+  parameter real I_FLOOR = 0.0,      // current lost by the ramp at zero signal (A)
+  parameter real C_RAMP  = 1.0e-12,  // ramp node capacitance (F)
+  parameter real V_OFFSET = 0.0,     // rising trip minus vth (V)
+  parameter real T_RISE  = 10.0e-9,  // ramp at trip to rst high (s)
+  parameter real T_FALL  = 5.0e-9,   // rst high to comparator low (s)
+  parameter real T_HOLD  = 25.0e-9,  // comparator low to rst low (s)
+  parameter real V_SINK  = 0.05      // lowest ramp when ambient wins (V)
+) (
+  input  real i_sig,                 // signal photocurrent (A)
+  input  real i_amb,                 // ambient photocurrent (A)
+  input  real vth,                   // comparator threshold (V)
+  input  real vrst,                  // reset level (V)
+  output bit  pulse
+);
+
+  real i_ramp;                       // I_ramp = G_sig*I_sig - G_amb*I_amb - I_floor
+  real v_ramp;
+  real v_trip;
+  realtime t_mark;                   // time of the last ramp update (ns)
+  realtime t_trip;                   // ideal time of the next trip (ns)
+
+  assign i_ramp = G_SIG * i_sig - G_AMB * i_amb - I_FLOOR;
+  assign v_trip = vth + V_OFFSET;
+
+  // RAMP UPDATE
+  task automatic advance();
+    v_ramp = v_ramp + i_ramp * ($realtime - t_mark) * 1.0e-9 / C_RAMP;
+    if (v_ramp < V_SINK) v_ramp = V_SINK;
+    t_mark = $realtime;
+  endtask
+
+  // LOOP
+  // Each pass integrates from the reset level to the trip, then runs the dead time
+  // T = C_ramp*(V_trip - V_rst)/I_ramp + T_rise + T_fall + T_hold.
+  // An input change in mid-ramp ends the wait, and the trip time is computed again.
+  initial begin
+    pulse = 1'b0;
+    #0;
+    forever begin
+      v_ramp = vrst;
+      t_mark = $realtime;
+      forever begin
+        if (v_ramp >= v_trip) break;
+        if (i_ramp > 0.0) begin
+          t_trip = t_mark + (v_trip - v_ramp) * C_RAMP / i_ramp * 1.0e9;
+          fork : wait_trip
+            begin
+              #(t_trip - $realtime);
+              disable wait_trip;
+            end
+            begin
+              @(i_ramp or v_trip);
+              disable wait_trip;
+            end
+          join
+          if ($realtime >= t_trip) begin
+            v_ramp = v_trip;
+            t_mark = $realtime;
+          end else begin
+            advance();
+          end
+        end else begin
+          @(i_ramp or v_trip);
+          advance();
+        end
+      end
+
+      #(T_RISE * 1.0e9) pulse = 1'b1;
+      #((T_FALL + T_HOLD) * 1.0e9) pulse = 1'b0;
+    end
+  end
+
+endmodule
