@@ -11,7 +11,7 @@ CROSSING_BENCHES := comparator_block oneshot_block residual gain zero lowpoint
 # ss at 1.08 V and 0 C; ff at 1.08 V and 70 C; each process with the passives at the other end
 CROSSINGS := slow_cold fast,temp=70,vdd=1.08 slow_bcs fast_wcs
 
-.PHONY: all bench benches tools unit signoff test layout layout-plot clean crossings
+.PHONY: all bench benches tools unit signoff test layout layout-plot clean crossings model-curves datasheet-records plots
 
 # The channel's figures at typical. A row that is not met fails this run unless signoff/pending lists
 # it (count_word until the counter exists).
@@ -48,12 +48,30 @@ crossing-zero-mismatch: crossing-zero
 	$(SIGNOFF) sim $(CROSSING_CONFIG) zero --corner tt --at temp=70 --samples 40 2>&1 | tee build/crossings/zero_mismatch.log
 
 tools:
-	@for tool in $(SIGNOFF) ngspice magic netgen klayout python3; do \
+	@for tool in $(SIGNOFF) ngspice magic netgen klayout iverilog vvp python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet pytest==8.3.4
+
+$(VENV)/.matplotlib: $(PYTHON)
+	$(VENV)/bin/pip install --quiet matplotlib==3.9.4
+	touch $@
+
+# MODEL AND DATASHEET RECORDS
+# Outside CI. The model is fitted at each corner, supply and temperature by signoff sim, and run in
+# Icarus for the long records; the plots in doc/plots are made from these by doc/plots.py.
+model-curves: tools
+	python3 tools/model_curves.py build/model
+
+datasheet-records: tools
+	@mkdir -p build/datasheet
+	$(SIGNOFF) sim $(CONFIG) reset_waveform --corner tt --out build/datasheet/reset | tee build/datasheet/reset.log
+	$(SIGNOFF) sim $(CONFIG) ibias_open gain --corner tt --out build/datasheet/ibias_open | tee build/datasheet/ibias_open.log
+
+plots: $(VENV)/.matplotlib
+	$(PYTHON) doc/plots.py build/model build/datasheet doc/plots
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

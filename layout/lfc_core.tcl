@@ -20,7 +20,7 @@ set nrow {x r d o o d r x}
 # SPACING
 set row_gap 0.8       ;# between stacked devices
 set ring_gap 1.2      ;# devices to the substrate ring
-set cap_pitch 19.3    ;# TopMetal1 plates 1.7 apart, Metal5 plates joined
+set cap_pitch [expr {$cap_side + 1.3}]  ;# TopMetal1 plates 1.7 apart, Metal5 plates joined
 set out build/layout
 
 # Metal3 tracks, from the left edge of the cascode and pMOS column and from the units' left end.

@@ -7,6 +7,7 @@ module lfc_channel_model #(
   parameter real I_FLOOR = 0.0,      // current lost by the ramp at zero signal (A)
   parameter real C_RAMP  = 1.0e-12,  // ramp node capacitance (F)
   parameter real V_OFFSET = 0.0,     // rising trip minus vth (V)
+  parameter real V_STEP  = 0.0,      // ramp start minus vrst, from the switch's charge (V)
   parameter real T_RISE  = 10.0e-9,  // ramp at trip to rst high (s)
   parameter real T_FALL  = 5.0e-9,   // rst high to comparator low (s)
   parameter real T_HOLD  = 25.0e-9,  // comparator low to rst low (s)
@@ -20,38 +21,45 @@ module lfc_channel_model #(
 );
 
   real i_ramp;                       // I_ramp = G_sig*I_sig - G_amb*I_amb - I_floor
+  real i_held;                       // I_ramp since the last update
   real v_ramp;
   real v_trip;
   realtime t_mark;                   // time of the last ramp update (ns)
   realtime t_trip;                   // ideal time of the next trip (ns)
+  bit tripped;
 
   assign i_ramp = G_SIG * i_sig - G_AMB * i_amb - I_FLOOR;
   assign v_trip = vth + V_OFFSET;
 
   // RAMP UPDATE
+  // The interval since the last update ran on the current held then, not on the new one.
   task automatic advance();
-    v_ramp = v_ramp + i_ramp * ($realtime - t_mark) * 1.0e-9 / C_RAMP;
+    v_ramp = v_ramp + i_held * ($realtime - t_mark) * 1.0e-9 / C_RAMP;
     if (v_ramp < V_SINK) v_ramp = V_SINK;
     t_mark = $realtime;
+    i_held = i_ramp;
   endtask
 
   // LOOP
   // Each pass integrates from the reset level to the trip, then runs the dead time
-  // T = C_ramp*(V_trip - V_rst)/I_ramp + T_rise + T_fall + T_hold.
+  // T = C_ramp*(V_trip - V_rst - V_step)/I_ramp + T_rise + T_fall + T_hold.
   // An input change in mid-ramp ends the wait, and the trip time is computed again.
   initial begin
     pulse = 1'b0;
     #0;
     forever begin
-      v_ramp = vrst;
+      v_ramp = vrst + V_STEP;
       t_mark = $realtime;
+      i_held = i_ramp;
       forever begin
         if (v_ramp >= v_trip) break;
-        if (i_ramp > 0.0) begin
-          t_trip = t_mark + (v_trip - v_ramp) * C_RAMP / i_ramp * 1.0e9;
+        if (i_held > 0.0) begin
+          t_trip = t_mark + (v_trip - v_ramp) * C_RAMP / i_held * 1.0e9;
+          tripped = 1'b0;
           fork : wait_trip
             begin
               #(t_trip - $realtime);
+              tripped = 1'b1;
               disable wait_trip;
             end
             begin
@@ -59,9 +67,11 @@ module lfc_channel_model #(
               disable wait_trip;
             end
           join
-          if ($realtime >= t_trip) begin
+          // The delay rounds to the time precision, so the trip is taken from the timer, not from the time.
+          if (tripped) begin
             v_ramp = v_trip;
             t_mark = $realtime;
+            i_held = i_ramp;
           end else begin
             advance();
           end

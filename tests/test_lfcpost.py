@@ -70,6 +70,23 @@ def test_channel_too_few_pulses_fails(tmp_path, monkeypatch):
         run(monkeypatch, tmp_path, "channel")
 
 
+# IBIAS OPEN
+
+def test_ibias_open_reads_gain_at_100_na(tmp_path, monkeypatch):
+    # 92 kHz at 100 nA is 0.92 MHz/uA
+    t, v = pulse_train(1 / 92e3, 8)
+    write_table(tmp_path / "ibias_open.dat", ["time", "v(pulse)", "v(xdut.trig)"], zip(t, v, v))
+    figures = run(monkeypatch, tmp_path, "ibias_open")
+    assert figures["mhz_per_ua"] == pytest.approx(0.92, rel=1e-6)
+    assert figures["pulses_per_crossing"] == 1
+
+
+def test_ibias_open_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert lfcpost.main(["lfcpost.py", "ibias_open"]) == 1
+
+
 # GAIN
 
 def test_gain_at_100_khz_is_one(tmp_path, monkeypatch):

@@ -72,6 +72,16 @@ def channel(folder, vdd):
     }
 
 
+def ibias_open(folder, vdd):
+    t, pulse, trig = columns(os.path.join(folder, "ibias_open.dat"))
+    times = pulse_times(t, pulse, vdd)
+    crossings = m.crossings(t, trig, 0.5 * vdd, "rise")
+    return {
+        "mhz_per_ua": settled_frequency(t, pulse, vdd) / 1e6 / 0.1,
+        "pulses_per_crossing": m.pulses_per_crossing(times, crossings),
+    }
+
+
 def gain(folder, vdd):
     t, pulse, rst, ramp, vrst = columns(os.path.join(folder, "gain.dat"))
     f = settled_frequency(t, pulse, vdd)
@@ -222,6 +232,7 @@ BENCHES = {
     "jitter": jitter,
     "channel": channel,
     "gain": gain,
+    "ibias_open": ibias_open,
     "linearity": linearity,
     "lowpoint": lowpoint,
     "zero": zero,

@@ -1,0 +1,103 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import model  # noqa: E402
+
+VOLTS = [0.2 + 0.02 * k for k in range(25)]  # 0.2 to 0.68 V
+
+
+# FIT
+
+def test_fit_known_gains_and_floor():
+    # floor falls linearly from +10 pA to -14 pA over the swing, so it averages -2 pA into the ramp
+    floor = [10e-12 - 50e-12 * (v - 0.2) for v in VOLTS]
+    sig = [f + 1.02 * 100e-9 for f in floor]
+    amb = [f - 0.97 * 100e-9 for f in floor]
+    params = model.fit_paths(VOLTS, floor, sig, amb)
+    assert params["g_sig"] == pytest.approx(1.02, rel=1e-9)
+    assert params["g_amb"] == pytest.approx(0.97, rel=1e-9)
+    assert params["i_floor"] == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_fit_signs_kept_apart():
+    # a path that pushes into the ramp and one that pulls from it; swapping them flips both gains
+    floor = [0.0] * len(VOLTS)
+    sig = [100e-9] * len(VOLTS)
+    amb = [-50e-9] * len(VOLTS)
+    forward = model.fit_paths(VOLTS, floor, sig, amb)
+    swapped = model.fit_paths(VOLTS, floor, amb, sig)
+    assert (forward["g_sig"], forward["g_amb"]) == pytest.approx((1.0, 0.5))
+    assert (swapped["g_sig"], swapped["g_amb"]) == pytest.approx((-0.5, -1.0))
+
+
+def test_fit_floor_lost_by_the_ramp_is_positive():
+    floor = [-3e-12] * len(VOLTS)
+    params = model.fit_paths(VOLTS, floor, floor, floor)
+    assert params["i_floor"] == pytest.approx(3e-12)
+
+
+def test_fit_short_sweep_fails():
+    with pytest.raises(ValueError):
+        model.fit_paths([0.2, 0.3], [0.0, 0.0], [1e-7, 1e-7], [-1e-7, -1e-7])
+
+
+# MODEL OUTPUT
+
+def test_parse_model_reads_every_current():
+    text = "\n".join(f"f_model {i:e} {i * 1e12:.9e}" for i in model.CURRENTS) + "\nother line\n"
+    found = model.parse_model(text)
+    assert found[1e-9] == pytest.approx(1e3)
+    assert found[1e-6] == pytest.approx(1e6)
+
+
+def test_parse_model_missing_current_fails():
+    text = "\n".join(f"f_model {i:e} 1.0e3" for i in model.CURRENTS[:-1])
+    with pytest.raises(ValueError):
+        model.parse_model(text)
+
+
+@pytest.mark.parametrize("text", ["", "f_model 1e-9 nan", "f_model 1e-9 -5.0", "f_model abc 1.0"])
+def test_parse_model_garbled_fails(text):
+    with pytest.raises(ValueError):
+        model.parse_model(text, currents=(1e-9,))
+
+
+# AGREEMENT
+
+def test_error_known_answer_both_orders():
+    transistor = {1e-9: 1000.0, 1e-6: 1.0e6}
+    high = {1e-9: 1010.0, 1e-6: 0.97e6}
+    assert model.error_pct(high, transistor) == pytest.approx(3.0)
+    low = {1e-9: 970.0, 1e-6: 1.01e6}
+    assert model.error_pct(low, transistor) == pytest.approx(3.0)
+
+
+def test_error_is_relative_to_the_transistor_channel():
+    # 2.0 kHz against 1.0 kHz is 100% off, not 50%
+    assert model.error_pct({1e-9: 2000.0}, {1e-9: 1000.0}) == pytest.approx(100.0)
+
+
+def test_error_needs_the_same_currents():
+    with pytest.raises(ValueError):
+        model.error_pct({1e-9: 1000.0}, {1e-8: 1000.0})
+    with pytest.raises(ValueError):
+        model.error_pct({}, {})
+
+
+def test_parse_model_matches_printed_currents_to_a_ppm():
+    text = "f_model 1.000000e-09 1.0e3\nf_model 3.000000e-07 3.0e5\n"
+    found = model.parse_model(text, currents=(3e-7, 1e-9))
+    assert list(found) == [1e-9, 3e-7]
+    with pytest.raises(ValueError):
+        model.parse_model("f_model 1.1e-09 1.0e3\n", currents=(1e-9,))
+
+
+def test_parse_model_curve_takes_any_currents_in_order():
+    text = "f_model 3.162278e-09 3.1e3\nf_model 1.000000e-09 1.0e3\n"
+    found = model.parse_model(text, currents=None)
+    assert list(found) == [1e-9, 3.162278e-9]
+    with pytest.raises(ValueError):
+        model.parse_model("f_model 1.0e-09 1.0e3\n", currents=None)
