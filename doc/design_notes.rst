@@ -141,3 +141,15 @@ Jitter bench found the comparator high
 - **Cause:** the nodeset on out no longer picks the state, because the Schmitt trigger holds its own inside the hysteresis band.
 - **Fix:** a nodeset on the Schmitt trigger's nodes was not enough at tt and fast. The comparator copy is now held 15 mV under vth, below its falling trip (10.8 mV of hysteresis at tt), where only the low state exists, and its noise is referred to the input by the gain measured there.
 
+
+Model read 0.8 to 1.4% high
+---------------------------
+- **Failed:** the first fit (each path's gain at 100 nA, the floor averaged over 0.2 to 0.68 V, the ramp capacitance from an AC run at 0.45 V, the comparator's trip and delays, tp) put the model 1.41% above the transistor channel at 1 nA and 0.78 to 0.92% above it from 100 nA to 1 uA, at tt.
+- **Cause:** the difference in period grew as 1/I, so it was charge: about 9 fC a period. When the reset switch opens, its channel charge and gate overlap pull the ramp 2.9 mV under vrst (tt), which lengthens the swing by 0.58%. The rest is the signal mirror's gain, which is 1.0000 at 1 nA, 1.0034 at 10 nA and 1.0062 at 100 nA. The ramp capacitance moves by under 0.7% over the swing.
+- **Fix:** a third block run (benches/model/reset.sp) fires the one-shot once into the core and takes the ramp's level 0.5 us after the switch opens, and the model starts each ramp there (V_STEP). The model then agrees within 0.55% (slow), 1.33% (fast) and 0.48% (slow_cold); the gains stay single points at 100 nA, so the 1 nA point carries the mirror's 0.3 to 0.9% and is the worst at every corner.
+
+Model stopped advancing time
+----------------------------
+- **Failed:** the model's testbench hung at its third current when the parameters came from a fit, and ran with round numbers.
+- **Cause:** a real delay rounds to the 1 ps time precision. The wait for the trip woke a fraction of a picosecond early, the loop found the ramp just short of the trip and asked for a delay that rounded to zero, and so on forever.
+- **Fix:** the trip is taken from the timer that ended the wait, not from comparing times. A second fault was in the same place: a change of input in mid-ramp integrated the past interval at the new current. The ramp now keeps the current that held since its last update.
