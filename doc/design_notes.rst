@@ -141,3 +141,20 @@ Jitter bench found the comparator high
 - **Cause:** the nodeset on out no longer picks the state, because the Schmitt trigger holds its own inside the hysteresis band.
 - **Fix:** a nodeset on the Schmitt trigger's nodes was not enough at tt and fast. The comparator copy is now held 15 mV under vth, below its falling trip (10.8 mV of hysteresis at tt), where only the low state exists, and its noise is referred to the input by the gain measured there.
 
+Comparator block bench stopped at slow_bcs
+------------------------------------------
+- **Failed:** the comparator's block bench at slow_bcs (ss, 1.08 V, 70 C, passives at bcs) stopped with 'timestep too small' at node ib at 84.05 us, on the slow ramp up.
+- **Cause:** the bench ran at ngspice's default charge tolerance (10 fC). Just before the stop the step was still at its 20 ns cap while drive slewed 4 mV a step into the Schmitt trigger's threshold, and the step that met the snap failed to converge, as in the linearity deck before its finer tolerance (Comparator, attempt 8). ib is where ngspice reports it, not the cause: nothing moved there (0.305 V over the last microsecond).
+- **Fix:** chgtol at 0.1 fC in benches/blocks/comparator.sp, the linearity deck's value for the same 0.5 mV/us ramp. It ran at all four crossings in one attempt. The edge at slow_cold now reads 0.56 ns against 1.9 ns before, which the 20 ns step could not resolve; the other figures moved by at most 0.2 ns.
+
+One-shot block bench stopped at fast_wcs
+----------------------------------------
+- **Failed:** the one-shot's block bench at fast_wcs (ff, 1.32 V, 0 C, passives at wcs) stopped with 'timestep too small' at vdd at 20.0275 us, 25 ns after trig fell at the end of the 10 us hold.
+- **Cause:** the same as the comparator's. hold fell at 25 mV/ns through 1 ns steps, the bench's cap, into the sense inverter's threshold, where xmsnap regenerates, and the step collapsed at that snap. The charges on hold and sense stay under the default 10 fC, so the truncation error never shortened the step before it. vdd sits behind 1 ohm and 100 pF and carries the sense inverter's crowbar current (11 uA there), so ngspice names it.
+- **Fix:** chgtol at 1 fC in benches/blocks/oneshot.sp, as in the channel decks. It ran at all four crossings in one attempt, with tp within 0.1 ns of the earlier runs and one rst pulse for each trig pulse.
+
+Start-up with a 20 us supply ramp stopped once
+----------------------------------------------
+- **Failed:** the first attempt of the power-up part (benches/startup.sp, trap at reltol = 1e-3) stopped with 'timestep too small' at the signal photodiode's junction at 15.47 us, with the supply at 0.93 V. The second attempt, at 0.7 of the step, ran through, and the record settled in 60.3 us from the supply at 90% (tt). The stall at 0.19 V of supply met in gear did not come back, so tools/startup.py is unchanged.
+- **Cause:** the bench's hold source rises with the supply to 0.9 V, so during a 20 us ramp it passes vth at about 15.5 us. In a diagnostic copy of the first attempt with chgtol at 1 fC (below) the comparator tripped there four times in 0.2 us: each trip closes the reset switch, which pulls the held ramp about 20 mV down through the hold's 100 ohm and under the falling trip, and the ramp comes back when rst falls. From 15.66 us the pulled ramp stays above the falling trip, and rst stays on until the hold is released, as designed. The power-up deck has no chgtol, so its 10 ns steps meet each Schmitt snap, as in the block benches above. Trap also rings point to point after each snap (about ±10 mV on trig and rst). With the 2 us ramp the same window lasts a tenth as long.
+- **Fix:** none in the committed benches. A diagnostic copy of the first attempt with chgtol at 1 fC ran through at the full step. benches/startup.sp is a row bench and is unchanged here; chgtol at 1 fC there is the proposed fix.

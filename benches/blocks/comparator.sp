@@ -26,7 +26,9 @@ xloadp trigger out vdd vdd sg13_lv_pmos w=1u l=0.13u
 xloadn trigger out 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xwire out 0 cparasitic c=5f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
+* chgtol at 0.1 fC, as in the linearity deck: with the default 10 fC the step stayed at its 20 ns cap while
+* drive slewed into the Schmitt trigger's threshold, and ngspice stopped at the snap at slow_bcs.
 * the noise point sits inside the hysteresis band, so its state is given
 .nodeset v(out)=0
 

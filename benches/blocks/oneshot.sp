@@ -1,5 +1,5 @@
 lfc_oneshot block bench
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15
 
 * SUPPLY
 vsupply vsource 0 pwl(0 0 1u {vdd})
@@ -47,6 +47,8 @@ xff q qn pulse vdd vdd vdd 0 sg13g2_dfrbp_1
 .save v(trig) v(rst) v(pulse) v(nbias) i(vmeter)
 .tran 0.1n 33u 0 1n
 * Without rshunt and the 1 ns step limit, runs at fast stopped with 'timestep too small' on vdd.
+* chgtol at 1 fC, as in the channel decks: with the default 10 fC the step stayed at 1 ns while hold
+* slewed into the sense inverter's threshold, and ngspice stopped at xmsnap's snap at fast_wcs.
 
 .control
 run
