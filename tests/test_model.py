@@ -101,3 +101,39 @@ def test_parse_model_curve_takes_any_currents_in_order():
     assert list(found) == [1e-9, 3.162278e-9]
     with pytest.raises(ValueError):
         model.parse_model("f_model 1.0e-09 1.0e3\n", currents=None)
+
+
+# LONG RECORDS
+
+import model_curves  # noqa: E402
+
+SIM_TEXT = """model_fit tt vdd=1.08: g_sig=1.0047, c_ramp_pf=2.0429
+model_fit tt vdd=1.32: g_sig=1.0076, c_ramp_pf=2.0426
+row model_agreement, met: 1 % (at most 2) at tt
+Not a sign-off. Schematic of lfc_bias
+"""
+
+
+def test_parse_sim_reads_each_run():
+    runs = model_curves.parse_sim(SIM_TEXT, "model_fit")
+    assert list(runs) == ["tt vdd=1.08", "tt vdd=1.32"]
+    assert runs["tt vdd=1.32"]["g_sig"] == pytest.approx(1.0076)
+
+
+def test_parse_sim_other_bench_or_nothing_fails():
+    with pytest.raises(ValueError):
+        model_curves.parse_sim(SIM_TEXT, "model")
+    with pytest.raises(ValueError):
+        model_curves.parse_sim("model_fit tt: g_sig=abc\n", "model_fit")
+
+
+def test_parameters_scale_to_si_and_need_every_one():
+    figures = {"g_sig": 1.0, "g_amb": 1.01, "i_floor_pa": -2.0, "c_ramp_pf": 2.0, "v_offset_mv": -0.5,
+               "v_step_mv": -3.0, "t_rise_ns": 18.0, "t_fall_ns": 6.0, "t_hold_ns": 27.0}
+    params = model_curves.parameters(figures)
+    assert params["c_ramp"] == pytest.approx(2e-12)
+    assert params["i_floor"] == pytest.approx(-2e-12)
+    assert params["t_hold"] == pytest.approx(27e-9)
+    del figures["v_step_mv"]
+    with pytest.raises(ValueError):
+        model_curves.parameters(figures)

@@ -17,7 +17,7 @@ PARAMETERS = ("g_sig", "g_amb", "i_floor", "c_ramp", "v_offset", "v_step", "t_ri
 SCALES = {"g_sig": ("g_sig", 1.0), "g_amb": ("g_amb", 1.0), "i_floor_pa": ("i_floor", 1e-12),
           "c_ramp_pf": ("c_ramp", 1e-12), "v_offset_mv": ("v_offset", 1e-3), "v_step_mv": ("v_step", 1e-3),
           "t_rise_ns": ("t_rise", 1e-9), "t_fall_ns": ("t_fall", 1e-9), "t_hold_ns": ("t_hold", 1e-9)}
-_LINE = re.compile(r"^(\w+) (\S+): (.*)$")
+_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 
 
 def parse_sim(text, bench):
@@ -47,12 +47,15 @@ def parameters(figures):
     return {key: figures[name] * scale for name, (key, scale) in SCALES.items()}
 
 
-def sim(bench, out, corners, at=None, cores=4):
+def sim(bench, out, corners, at=None, cores=4, reuse=False):
+    log = os.path.join(os.path.dirname(out), os.path.basename(out) + ".log")
+    if reuse and os.path.exists(log):
+        return parse_sim(open(log).read(), bench)
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(cores), "--out", out]
     if at:
         command += ["--at", at]
     result = subprocess.run(command, capture_output=True, text=True, timeout=7200)
-    with open(os.path.join(os.path.dirname(out), os.path.basename(out) + ".log"), "w") as handle:
+    with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     return parse_sim(result.stdout, bench)
 
@@ -71,14 +74,16 @@ def write(path, header, rows):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: model_curves.py OUT_DIR", file=sys.stderr)
+    # --reuse takes the figures of an earlier run's logs in OUT_DIR instead of simulating again
+    reuse = argv[2:] == ["--reuse"]
+    if len(argv) != 2 and not reuse:
+        print("usage: model_curves.py OUT_DIR [--reuse]", file=sys.stderr)
         return 2
     out = argv[1]
     os.makedirs(out, exist_ok=True)
     try:
         # corners: the whole model bench, so the transistor points come with the fit
-        runs = sim("model", os.path.join(out, "corners"), CORNERS)
+        runs = sim("model", os.path.join(out, "corners"), CORNERS, reuse=reuse)
         rows, agreement = [], []
         for corner in CORNERS:
             figures = runs[corner]
@@ -94,10 +99,11 @@ def main(argv):
 
         # supply and temperature at tt, fitted at each point
         for name, at, values in (("supply", "vdd", SUPPLIES), ("temperature", "temp", TEMPERATURES)):
-            fits = sim("model_fit", os.path.join(out, name), ("tt",), f"{at}={','.join(map(str, values))}")
+            fits = sim("model_fit", os.path.join(out, name), ("tt",), f"{at}={','.join(map(str, values))}",
+                       reuse=reuse)
             rows = []
             for run, figures in sorted(fits.items()):
-                value = float(run.rsplit("_", 1)[1])
+                value = float(run.rsplit("=", 1)[1])
                 points = model_points(os.path.join(out, "icarus", run), parameters(figures))
                 rows += [(value, current, points[current]) for current in SWEEP_CURRENTS]
             write(os.path.join(out, f"{name}.csv"), (at, "current_a", "frequency_hz"), rows)
