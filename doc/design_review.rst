@@ -51,7 +51,7 @@ The channel's plan was reviewed before design work from the specification and th
      - With ibias open the bench's 10 Mohm still feeds about 70 nA. The dead time grows about tenfold and 100 nA reads 6 to 9% low with nothing flagging it.
      - low
      - No detector in this release. The datasheet states the behaviour.
-     - Not run yet. The datasheet is on the pending list.
+     - The ibias_open record (benches/datasheet/ibias_open.sp, `make datasheet-records`) with only the 10 Mohm feeding the pin: 0.948 MHz/uA at 100 nA against 0.974 with the source, 2.7% low, at tt. Stated in doc/datasheet.rst.
    * - R9
      - With the ambient photodiode dark, the reversing mirror's output sinks its units' off current while its diode sits near zero volts. The ramp fell with no input at −0.77 nA (tt, 70 C) and −1.86 nA (ff, 1.08 V, 70 C), where 1 nA gave no pulse and 3 nA read 1.41 kHz. The zero row read 0 because a falling ramp counts as no output, so no row caught it. A pedestal through both paths leaves −0.6 to −1.0 nA, because the mirror's excess falls only as I0·(Iin/I0)^(1−n).
      - high
@@ -81,9 +81,9 @@ The channel's plan was reviewed before design work from the specification and th
      - The model plan named 3 nA where the locked row names 1 nA, and a floor taken as a line's intercept misses 1 nA by about 11%.
      - medium
      - The model bench runs 1, 10, 100, 300 and 1000 nA, takes I_floor at zero signal over the ramp's swing and the gains from single points.
-     - Not built yet. The model and its row are on the pending list.
+     - model bench (tools/model.py) and its model_agreement row at every corner. The fit also takes the comparator's falling delay and the ramp's start after the switch opens (V_STEP), which the first fit missed (doc/design_notes.rst).
    * - R15
      - A model fault aimed at the model row reruns the model bench at every corner, about 20 CPU-minutes.
      - low
      - The circuit fault that moves a model figure is aimed at the gain row.
-     - Not built yet. The second circuit fault waits for the model and is on the pending list.
+     - fault cint_unit_size in signoff/lfc.toml: Cint's units at 15 um in the schematic and the layout script, rebuilt in the fault's copy. It moves the model's fitted ramp capacitance (model.c_ramp_pf) and so every model frequency, and the gain row fails (1.37 MHz/uA at tt).
