@@ -91,3 +91,185 @@ Operating conditions
      - 3.8 uA (4.57 uW), photocurrent excluded
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C), fast (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C), with resistors and capacitors at wcs beside ss and at bcs beside ff.
+
+Transfer
+--------
+
+.. image:: plots/transfer.png
+
+.. image:: plots/nonlinearity.png
+
+The lines come from the model fitted at each corner (61 points from 1 nA to 1 uA, `make model-curves`), and the circles from the transistor channel with the drawn core extracted (the model bench's five points at each corner). The error is taken against each corner's least-squares line over the model's points and given in percent of the 1 uA reading. Its shape is the dead time: the reading at 1 uA is compressed by about 5%, which the line spreads over the range.
+
+Model
+-----
+
+The model bench (`signoff sim signoff/lfc.toml model`) fits the parameters from three block runs at the corner, runs the transistor channel at 1, 10, 100, 300 and 1000 nA, runs the model in Icarus at the same currents, and prints the largest difference. The runs are benches/model/ramp.sp (the core with its ramp held by a source: each path's DC transfer at 100 nA and 0.45 V, the floor at zero signal averaged over 0.20 to 0.68 V, and the ramp capacitance from an AC run), benches/model/timing.sp (the comparator into the one-shot on ramps at 1 nA's and 1 uA's slope, and a 2 ns fall as the reset gives) and benches/model/reset.sp (the one-shot fired once into the core).
+
+.. list-table:: Fitted parameters and agreement (model bench, extracted core)
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+     - slow_cold
+   * - G_sig
+     - 1.0063
+     - 1.0037
+     - 1.0092
+     - 1.0037
+   * - G_amb
+     - 1.0116
+     - 1.0101
+     - 1.0131
+     - 1.0144
+   * - I_floor (pA, current lost by the ramp)
+     - −2.0
+     - −8.0
+     - −18.3
+     - −0.4
+   * - C_ramp (pF)
+     - 2.043
+     - 2.240
+     - 1.845
+     - 2.240
+   * - V_trip − vth (mV)
+     - −0.65
+     - −0.97
+     - −0.48
+     - −0.57
+   * - V_step, ramp start − vrst (mV)
+     - −2.90
+     - −2.23
+     - −3.78
+     - −2.20
+   * - t_rise, t_fall, t_hold (ns)
+     - 17.7, 6.4, 26.7
+     - 19.4, 6.3, 25.9
+     - 16.5, 6.6, 27.9
+     - 18.0, 6.4, 28.1
+   * - model.error_pct (limit 2%)
+     - 0.82
+     - 0.55
+     - 1.33
+     - 0.48
+
+The worst point is 1 nA at every corner, because the gains are taken at 100 nA and the signal mirror's gain is 0.3 to 0.9% lower at 1 nA. The figures above come from `make model-curves` (2026-12-21), which runs the model bench at the four corners.
+
+Error budget
+------------
+
+Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from the fitted parameters above. Their sum gives the gain bench's figure within 0.3%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - source
+   * - Cint and the ramp's parasitics (2.0 pF nominal)
+     - −2.1
+     - −10.7
+     - +8.4
+     - −10.7
+     - C_ramp, AC run; the MIM at wcs beside ss and at bcs beside ff
+   * - signal mirror gain
+     - +0.6
+     - +0.4
+     - +0.9
+     - +0.4
+     - G_sig, DC run
+   * - swing: comparator offset and the switch's charge
+     - −0.7
+     - −0.6
+     - −0.9
+     - −0.6
+     - V_trip − vth and V_step, block runs
+   * - dead time (f·t_dead)
+     - −0.5
+     - −0.5
+     - −0.6
+     - −0.5
+     - t_rise + t_fall + t_hold, block runs
+   * - sum
+     - −2.7
+     - −11.5
+     - +7.9
+     - −11.4
+     -
+   * - gain bench
+     - −2.6
+     - −11.2
+     - +7.9
+     - −11.3
+     - gain row
+   * - signal mirror mismatch (1 sigma, estimate)
+     - ±0.7
+     -
+     -
+     -
+     - residual bench's 0.93% of 500 nA over two paths
+
+The function point (200 nA signal, 100 nA ambient) sees the mirrors as 2·G_sig − G_amb, which is 1.001 at tt and 0.993 to 1.005 at the other corners, so it follows the gain.
+
+Offset. With no photocurrent the ramp rises at +0.064 to +0.101 nA at 70 C on every corner (zero bench, net_na), +0.066 nA at ff, 1.08 V, 70 C, and +0.067 nA with a sigma of 0.012 nA over 40 mismatch samples at tt and 70 C (doc/crossings.rst). At 27 C the model's floor is −2 pA. The floor's replica over-cancels slightly, so the offset is positive and the lowest input always gives pulses. The 1 nA point reads 1.00 to 1.013 nA through zero on the 100 nA gain at the four corners, and 0.945 nA at ff, 1.08 V, 70 C.
+
+Nonlinearity against a best-fit line over the seven points 1, 3, 10, 30, 100, 300 and 1000 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - source
+   * - dead time
+     - 0.79
+     - 0.73
+     - 0.87
+     - 0.74
+     - the model's equation with the fitted parameters; 0 with t_dead = 0
+   * - floor
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - the same with I_floor = 0
+   * - linearity bench (nl_fs_pct, limit 3%)
+     - 0.76
+     - 0.71
+     - 0.83
+     - 0.72
+     - nonlinearity row, extracted core
+
+The mirror gain's drift over the range (1.000 at 1 nA, 1.006 at 100 nA, 1.003 at 1 uA at tt) is not in the model and accounts for the remaining 0.03 to 0.04%. The charge left by each reset (reset_residual_mv, −0.2 to −0.4 mV of the 0.5 V swing) is constant and moves the gain, not the linearity.
+
+Supply and temperature
+----------------------
+
+.. image:: plots/supply_temperature.png
+
+The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`). Over 1.08 to 1.32 V the frequency moves by 0.14% at 10 nA, 0.06% at 100 nA and 0.32% at 1 uA, where the one-shot's hold time follows the supply. From 0 to 70 C it moves by under 0.05%. The supply row on transistors gives 0.06 to 0.17% at 100 nA at the four corners (limit 2%).
+
+One reset
+---------
+
+.. image:: plots/reset.png
+
+At 1 uA and tt the comparator trips 17.7 ns before rst rises, the switch pulls the ramp to vrst in about 5 ns, trig falls and rst follows 26 ns later. rst and pulse are 31.4 ns wide (reset_waveform record). From the transistor channel with the extracted core.
+
+Jitter
+------
+
+The relative period jitter at 10 nA is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the ramp's current noise (the mirrors and the photocurrent's shot noise) over one period and adds the comparator's input noise over the ramp's slope and kTC on the ramp. It gives 0.114 to 0.135% at the four corners (limit 0.6%).
+
+Bias pin open
+-------------
+
+With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA and tt the channel then reads 0.948 MHz/uA against 0.974 MHz/uA with 1 uA of bias, 2.7% low, one pulse per crossing (ibias_open record). The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
