@@ -255,14 +255,14 @@ Supply and temperature
 
 .. image:: plots/supply_temperature.png
 
-The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`). Over 1.08 to 1.32 V the frequency moves by 0.14% at 10 nA, 0.06% at 100 nA and 0.32% at 1 uA, where the one-shot's hold time follows the supply. From 0 to 70 C it moves by under 0.05%. The supply row on transistors gives 0.06 to 0.17% at 100 nA at the four corners (limit 2%).
+The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`). Over 1.08 to 1.32 V the frequency moves by 0.14% at 10 nA, 0.06% at 100 nA and 0.32% at 1 uA, where the dead time grows with the supply (t_rise + t_fall + t_hold is 48.7 ns at 1.08 V and 53.2 ns at 1.32 V). From 0 to 70 C it moves by under 0.05%. The supply row on transistors gives 0.06 to 0.17% at 100 nA at the four corners (limit 2%).
 
 One reset
 ---------
 
 .. image:: plots/reset.png
 
-At 1 uA and tt the comparator trips 17.7 ns before rst rises, the switch pulls the ramp to vrst in about 5 ns, trig falls and rst follows 26 ns later. rst and pulse are 31.4 ns wide (reset_waveform record). From the transistor channel with the extracted core.
+At 1 uA and tt the comparator trips 17.7 ns before rst rises, the switch pulls the ramp to vrst within about 10 ns, trig falls and rst follows 26 ns later. rst and pulse are 31.4 ns wide (reset_waveform record). From the transistor channel with the extracted core.
 
 Jitter
 ------
