@@ -272,4 +272,4 @@ The relative period jitter at 10 nA is an estimate from .noise, because ngspice 
 Bias pin open
 -------------
 
-With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA and tt the channel then reads 0.948 MHz/uA against 0.974 MHz/uA with 1 uA of bias, 2.7% low, one pulse per crossing (ibias_open record). The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
+With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA the channel then reads 0.948 MHz/uA against 0.974 MHz/uA with 1 uA of bias at tt (2.7% low), and 0.860 against 0.887 MHz/uA at slow_cold (3.1% low), with one pulse per crossing (ibias_open record beside the gain bench, `make datasheet-records` and the same at `--corner slow_cold`). The plan expected 6 to 9%. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.

@@ -51,7 +51,7 @@ The channel's plan was reviewed before design work from the specification and th
      - With ibias open the bench's 10 Mohm still feeds about 70 nA. The dead time grows about tenfold and 100 nA reads 6 to 9% low with nothing flagging it.
      - low
      - No detector in this release. The datasheet states the behaviour.
-     - The ibias_open record (benches/datasheet/ibias_open.sp, `make datasheet-records`) with only the 10 Mohm feeding the pin: 0.948 MHz/uA at 100 nA against 0.974 with the source, 2.7% low, at tt. Stated in doc/datasheet.rst.
+     - The ibias_open record (benches/datasheet/ibias_open.sp, `make datasheet-records`) with only the 10 Mohm feeding the pin: 0.948 MHz/uA at 100 nA against 0.974 with the source at tt (2.7% low), 0.860 against 0.887 at slow_cold (3.1% low). Stated in doc/datasheet.rst.
    * - R9
      - With the ambient photodiode dark, the reversing mirror's output sinks its units' off current while its diode sits near zero volts. The ramp fell with no input at −0.77 nA (tt, 70 C) and −1.86 nA (ff, 1.08 V, 70 C), where 1 nA gave no pulse and 3 nA read 1.41 kHz. The zero row read 0 because a falling ramp counts as no output, so no row caught it. A pedestal through both paths leaves −0.6 to −1.0 nA, because the mirror's excess falls only as I0·(Iin/I0)^(1−n).
      - high
