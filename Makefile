@@ -11,10 +11,10 @@ CROSSING_BENCHES := comparator_block oneshot_block residual gain zero lowpoint
 # ss at 1.08 V and 0 C; ff at 1.08 V and 70 C; each process with the passives at the other end
 CROSSINGS := slow_cold fast,temp=70,vdd=1.08 slow_bcs fast_wcs
 
-.PHONY: all bench benches tools unit signoff test layout layout-plot clean crossings
+.PHONY: all bench benches counter tools unit signoff test layout layout-plot clean crossings
 
-# The channel's figures at typical. A row that is not met fails this run unless signoff/pending lists
-# it (count_word until the counter exists).
+# The channel's figures at typical, with the counter's count word. A row that is not met fails this
+# run unless signoff/pending lists it.
 all: tools
 	@mkdir -p build
 	@status=0; $(SIGNOFF) sim $(CONFIG) channel --corner tt > build/channel_tt.log 2>&1 || status=$$?; \
@@ -26,6 +26,11 @@ all: tools
 # One bench at one corner: make bench BENCH=gain CORNER=slow
 bench: tools
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The counter's Icarus benches and its flow
+counter: tools
+	$(SIGNOFF) sim $(CONFIG) counter_bench --corner tt
+	$(SIGNOFF) sim $(CONFIG) counter_flow --corner tt
 
 benches: tools
 	for name in $(ROW_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$name --corner $(CORNER) || exit 1; done
@@ -48,7 +53,7 @@ crossing-zero-mismatch: crossing-zero
 	$(SIGNOFF) sim $(CROSSING_CONFIG) zero --corner tt --at temp=70 --samples 40 2>&1 | tee build/crossings/zero_mismatch.log
 
 tools:
-	@for tool in $(SIGNOFF) ngspice magic netgen klayout python3; do \
+	@for tool in $(SIGNOFF) ngspice magic netgen klayout iverilog vvp yosys openroad python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 $(PYTHON):

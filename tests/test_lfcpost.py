@@ -1,3 +1,4 @@
+import bisect
 import math
 import os
 import sys
@@ -39,9 +40,64 @@ def run(monkeypatch, folder, bench, vdd=VDD):
 
 # CHANNEL
 
+CLK_PERIOD = 100e-9  # short, so that a window of 1024 cycles is a small record
+CHANNEL_COLUMNS = ["time", "v(pulse)", "v(xdut.trig)", "v(clk)", "v(valid)", "v(word)"]
+
+
+def level_at(points, x):
+    """Piecewise-linear level through (time, level) points, flat beyond them."""
+    i = points.find(x)
+    if i == 0:
+        return points[0][1]
+    if i == len(points):
+        return points[-1][1]
+    (t0, v0), (t1, v1) = points[i - 1], points[i]
+    return v0 + (v1 - v0) * (x - t0) / (t1 - t0)
+
+
+class Points(list):
+    """(time, level) points with their times kept for bisection."""
+
+    def __init__(self, points):
+        super().__init__(points)
+        self.times = [p[0] for p in self]
+
+    def find(self, x):
+        return bisect.bisect_left(self.times, x)
+
+
+def counter_signals(flag_edge, word, edges=1100, high=1.0):
+    """clk with its rising mid-points at k * CLK_PERIOD, valid rising 1 ns after flag_edge for one
+    period, and the word stepping to its value there; each as (time, level) points."""
+    clk = [(0.0, 0.0)]
+    for k in range(1, edges):
+        x = k * CLK_PERIOD
+        clk += [(x - 0.5e-9, 0.0), (x + 0.5e-9, VDD), (x + 0.5 * CLK_PERIOD - 0.5e-9, VDD),
+                (x + 0.5 * CLK_PERIOD + 0.5e-9, 0.0)]
+    rise = flag_edge * CLK_PERIOD + 1e-9
+    valid = [(0.0, 0.0), (rise, 0.0), (rise + 1e-9, high), (rise + CLK_PERIOD, high),
+             (rise + CLK_PERIOD + 1e-9, 0.0)]
+    level = [(0.0, 0.0), (rise, 0.0), (rise + 1e-9, word)]
+    return clk, valid, level
+
+
+def write_channel(path, t, pulse, trig, flag_edge=1030, word=None, **options):
+    """A channel record whose counter flags a window ending at flag_edge; by default the word is
+    the number of pulse rises from edge flag_edge - 1026 to flag_edge - 2."""
+    if word is None:
+        start, end = (flag_edge - 1026) * CLK_PERIOD, (flag_edge - 2) * CLK_PERIOD
+        rises = [t[i] for i in range(1, len(t)) if pulse[i - 1] < 0.5 * VDD <= pulse[i]]
+        word = sum(1 for x in rises if start <= x < end)
+    clk, valid, level = counter_signals(flag_edge, word, **options)
+    times = sorted(set(t) | {x for x, _ in clk + valid + level})
+    signals = [Points(points) for points in (zip(t, pulse), zip(t, trig), clk, valid, level)]
+    rows = [(x, *(level_at(points, x) for points in signals)) for x in times]
+    write_table(path, CHANNEL_COLUMNS, rows)
+
+
 def test_channel_frequency_and_one_pulse_per_crossing(tmp_path, monkeypatch):
     t, v = pulse_train(10e-6, 8)
-    write_table(tmp_path / "channel.dat", ["time", "v(pulse)", "v(xdut.trig)"], zip(t, v, v))
+    write_channel(tmp_path / "channel.dat", t, v, v)
     figures = run(monkeypatch, tmp_path, "channel")
     assert figures["f_net_khz"] == pytest.approx(100.0, rel=1e-6)
     assert figures["pulses_per_crossing"] == 1
@@ -53,7 +109,7 @@ def test_channel_two_pulses_per_crossing(tmp_path, monkeypatch):
     t, pulse = pulse_train(10e-6, 0, edges=edges, width=40e-9)
     crossings = [10e-6 * (k + 1) for k in range(8)]
     trig = [VDD if any(c <= x <= c + 140e-9 for c in crossings) else 0.0 for x in t]
-    write_table(tmp_path / "channel.dat", ["time", "v(pulse)", "v(xdut.trig)"], zip(t, pulse, trig))
+    write_channel(tmp_path / "channel.dat", t, pulse, trig)
     assert run(monkeypatch, tmp_path, "channel")["pulses_per_crossing"] == 2
 
 
@@ -65,7 +121,55 @@ def test_channel_missing_record_fails(tmp_path, monkeypatch):
 
 def test_channel_too_few_pulses_fails(tmp_path, monkeypatch):
     t, v = pulse_train(10e-6, 3)
-    write_table(tmp_path / "channel.dat", ["time", "v(pulse)", "v(xdut.trig)"], zip(t, v, v))
+    write_channel(tmp_path / "channel.dat", t, v, v)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "channel")
+
+
+# COUNT WORD
+
+def test_count_word_known_answer(tmp_path, monkeypatch):
+    # Pulses every 1 us from 0.55 us; the window runs from edge 4 (0.4 us) to edge 1028 (102.8 us),
+    # so it holds the pulses at 0.55 to 102.55 us: 103.
+    t, v = pulse_train(1e-6, 110, start=-0.45e-6, width=100e-9)
+    write_channel(tmp_path / "channel.dat", t, v, v, word=103)
+    figures = run(monkeypatch, tmp_path, "channel")
+    assert (figures["count_word"], figures["window_pulses"], figures["count_error"]) == (103, 103, 0)
+
+
+def test_count_error_is_absolute_both_ways(tmp_path, monkeypatch):
+    t, v = pulse_train(1e-6, 110, start=-0.45e-6, width=100e-9)
+    for word, error in ((105, 2), (101, 2), (104, 1)):
+        write_channel(tmp_path / "channel.dat", t, v, v, word=word)
+        assert run(monkeypatch, tmp_path, "channel")["count_error"] == error
+
+
+def test_count_window_edges(tmp_path, monkeypatch):
+    # A pulse crossing at the window's first sampling edge is in it, one at its last is not.
+    edges = [0.4e-6 + 2.5e-9, 5e-6, 102.8e-6 + 2.5e-9, 104e-6, 105e-6, 106e-6, 107e-6]
+    t, v = pulse_train(1e-6, 0, edges=edges, width=100e-9)
+    write_channel(tmp_path / "channel.dat", t, v, v, word=2)
+    figures = run(monkeypatch, tmp_path, "channel")
+    assert (figures["window_pulses"], figures["count_error"]) == (2, 0)
+
+
+def test_count_word_without_valid_fails(tmp_path, monkeypatch):
+    t, v = pulse_train(1e-6, 110, start=-0.45e-6, width=100e-9)
+    write_channel(tmp_path / "channel.dat", t, v, v, word=103, high=0.0)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "channel")
+
+
+def test_count_word_before_a_whole_window_fails(tmp_path, monkeypatch):
+    t, v = pulse_train(1e-6, 110, start=-0.45e-6, width=100e-9)
+    write_channel(tmp_path / "channel.dat", t, v, v, flag_edge=900, word=90)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "channel")
+
+
+def test_count_word_between_counts_fails(tmp_path, monkeypatch):
+    t, v = pulse_train(1e-6, 110, start=-0.45e-6, width=100e-9)
+    write_channel(tmp_path / "channel.dat", t, v, v, word=102.5)
     with pytest.raises(ValueError):
         run(monkeypatch, tmp_path, "channel")
 

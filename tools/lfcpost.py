@@ -8,6 +8,8 @@ import lfcmeas as m  # noqa: E402
 
 SETTLE_SKIP = 2  # pulses dropped after the first reset
 ELECTRON = 1.602176634e-19  # C
+COUNTER_WINDOW = 1024  # clk cycles at win_sel = 0
+COUNTER_LATENCY = 2  # clk edges from the sample that ends a window to valid: the two synchronizer flops
 
 
 def run_dir():
@@ -62,13 +64,38 @@ def numbered_files(folder, prefix):
 
 # BENCHES
 
+def first_window(t, pulse, clk, valid, word, vdd, cycles=COUNTER_WINDOW, latency=COUNTER_LATENCY):
+    """(count word, pulses) of the first window that valid flags. The word is read half a clk period
+    after valid rises; the pulses are the rising crossings of vdd/2 from the clk edge that sampled
+    the window's start to the one that sampled its end, latency edges before valid."""
+    edges = m.crossings(t, clk, 0.5 * vdd, "rise")
+    flags = m.crossings(t, valid, 0.5, "rise")
+    if not flags:
+        raise ValueError("valid never rose, so the record holds no whole window")
+    before = [k for k, x in enumerate(edges) if x < flags[0]]
+    if len(before) < cycles + latency + 1:
+        raise ValueError(f"valid rose after {len(before)} clk edges, before a whole window of {cycles}")
+    last = before[-1]
+    start, end = edges[last - latency - cycles], edges[last - latency]
+    level = m.value_at(t, word, flags[0] + 0.5 * (edges[last] - edges[last - 1]))
+    count = round(level)
+    if abs(level - count) > 0.01:
+        raise ValueError(f"the count word reads {level:g}, not a whole count")
+    pulses = sum(1 for x in m.crossings(t, pulse, 0.5 * vdd, "rise") if start <= x < end)
+    return count, pulses
+
+
 def channel(folder, vdd):
-    t, pulse, trig = columns(os.path.join(folder, "channel.dat"))
+    t, pulse, trig, clk, valid, word = columns(os.path.join(folder, "channel.dat"))
     times = pulse_times(t, pulse, vdd)
     crossings = m.crossings(t, trig, 0.5 * vdd, "rise")
+    count, pulses = first_window(t, pulse, clk, valid, word, vdd)
     return {
         "f_net_khz": settled_frequency(t, pulse, vdd) / 1e3,
         "pulses_per_crossing": m.pulses_per_crossing(times, crossings),
+        "count_error": abs(count - pulses),
+        "count_word": count,
+        "window_pulses": pulses,
     }
 
 

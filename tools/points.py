@@ -3,6 +3,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cosim  # noqa: E402
 import lfcpost  # noqa: E402
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -70,6 +71,7 @@ def main(argv):
     try:
         folder = lfcpost.run_dir()
         prepare(folder)
+        cosim.prepare(folder, bench)
         body = open(deck_path).read()
         # A deck writes its record under its own name, so one deck can serve several benches.
         written = os.path.splitext(os.path.basename(deck_path))[0] + ".dat"
