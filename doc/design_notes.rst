@@ -141,3 +141,21 @@ Jitter bench found the comparator high
 - **Cause:** the nodeset on out no longer picks the state, because the Schmitt trigger holds its own inside the hysteresis band.
 - **Fix:** a nodeset on the Schmitt trigger's nodes was not enough at tt and fast. The comparator copy is now held 15 mV under vth, below its falling trip (10.8 mV of hysteresis at tt), where only the low state exists, and its noise is referred to the input by the gain measured there.
 
+
+Counter bench saw valid unknown before its first reset
+------------------------------------------------------
+- **Failed:** the first run of the counter's self-checking bench counted one failure, valid unknown at the first clk edge (119 ns), while every case passed.
+- **Cause:** the bench declared rst_n with an initial value of 0. Icarus sets such a value before any process waits on it, so the counter saw no falling edge of rst_n and its flops stayed unknown until the first case's reset.
+- **Fix:** rst_n starts high and falls 1 ns into the run. The reset run (benches/counter_reset_tb.sv) still starts with rst_n unknown, since that run is about the unknown state.
+
+Channel bench with the counter ran past 30 minutes
+--------------------------------------------------
+- **Failed:** with the counter's logic joined through d_cosim and clk from its source through 50 ohm into the kit's sg13g2_buf_1 in the channel deck, the 250 us record at tt did not end. The first try, with trtol cut to 1 (below), was stopped after 18 minutes, and the second, with trtol at 7, reached signoff's 30-minute limit on the shared machine. A 20 us piece of the same deck took 80 s, against about 8 s without the counter.
+- **Cause:** two. ngspice cuts trtol from 7 to 1 for any circuit with XSPICE devices ('Reducing trtol to 1 for xspice 'A' devices'), which tightens the step control of the whole channel. And each clk edge through the buffer took about 150 time points a few ps apart, each a solve of the whole channel: the buffer's own edge under the deck's first-order gear, reltol 1e-4 and chgtol 1 fC, which the comparator's Schmitt trigger needs. Over 6 us the deck took 53 s with the buffer, 7.7 s with the 1 ns source straight into the bridge and 7.0 s with no counter. The buffer alone over 6 us took 7250 points with these options, 3064 with the default chgtol and 2454 with second-order gear. Bridge delays of 1 ps or 1 ns changed nothing. A replayed clk with 60 ps edges took 12 to 16 s.
+- **Fix:** `set xtrtol=7` in the deck keeps the other benches' step control. The buffer runs alone at the same corner (benches/clk_buffer.sp, 255 us in about 15 s at tt), and tools/cosim.py writes each of its edges into the channel deck as a 1 ns ramp through the buffer's own crossing of vdd/2, which is the bridge's one switching level. The logic therefore sees clk cross where the buffer's output crosses. The buffer shares no supply or node with the channel, so running it apart leaves out nothing but its edge shape between 10 and 90%.
+
+Channel bench at slow needed two retries with the counter
+---------------------------------------------------------
+- **Failed:** with the counter joined, the channel bench at slow stopped with 'timestep too small' at the signal photodiode's junction at 68.003 us in its first attempt and at 181.437 us in its second, and ran through in the third (a 25 ns largest step). Without the counter it ran at slow in one attempt. tt, fast and slow_cold ran in one attempt each.
+- **Cause, as far as it was followed:** both stops fall at a comparator trip (the pulses come every 11.34 us; in a run that went through, trig crossed mid-rail 1 ns and pulse 8.6 ns after 68.003 us), the snap described under Comparator, attempt 8. The same 70 us deck with pulse's bridge input tied to ground went through, and with it stopped at 68.003 us again. The bridge adds an event at each pulse edge, which changes the steps taken before the next trip; no node was found floating or slow.
+- **Fix:** none in the deck. The retries get the point through (12.0 minutes at slow, on the shared machine).

@@ -31,7 +31,7 @@ The channel's plan was reviewed before design work from the specification and th
      - A count word taken as the difference of two samples of a 16-bit counter wraps silently when the input is over range (win_sel = 3, 10 uA, 104,000 pulses read as 38,631 with overflow low).
      - medium
      - A 6-bit Gray counter in the pulse domain, sampled every clk cycle, feeds a saturating accumulator.
-     - Not built yet. The counter, its bench and the count_word row are on the pending list.
+     - counter_bench: 104,167 pulses in a win_sel = 3 window read 65535 with overflow set, and the next window reads in range with overflow clear. count_word row in the channel bench.
    * - R5
      - A signed zero-input figure fails a lone maximum when leakage pulls the ramp down, and a pulse count finds no pulse, so the run is void. Resolving 0.2 nA from pulses needs 5.5 ms of simulation.
      - medium
@@ -41,7 +41,7 @@ The channel's plan was reviewed before design work from the specification and th
      - A clk in every bench puts about 46,000 clock edges in the zero-input run and takes CI to 45 to 60 minutes.
      - medium
      - clk and the counter appear in the channel bench alone.
-     - No bench carries a clk yet. CI wall time is recorded in the README.
+     - clk and the counter's logic are in the channel bench alone. CI wall time is recorded in the README.
    * - R7
      - The function point (200 nA signal, 100 nA ambient) had no budget. The 2:1 subtraction triples a 3% mirror error, so fast with the MIM at its low end reads about 128 kHz.
      - medium

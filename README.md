@@ -1,12 +1,12 @@
 # errand-lux: light-to-frequency converter channel
 
-errand-lux is the analog channel of a wrist-worn optical heart-rate (PPG) front end on IHP SG13G2. It turns the difference between a signal photodiode current and a shielded ambient photodiode current (1 nA to 1 uA) into a rail-to-rail pulse train of about 1 MHz per uA, with no ADC and no amplifier in the signal path. The supply is 1.08 to 1.32 V on sg13_lv devices, from 0 to 70 C.
+errand-lux is the analog channel of a wrist-worn optical heart-rate (PPG) front end on IHP SG13G2. It turns the difference between a signal photodiode current and a shielded ambient photodiode current (1 nA to 1 uA) into a rail-to-rail pulse train of about 1 MHz per uA, with no ADC and no amplifier in the signal path, and a gated counter turns the pulses into a 16-bit count word over a pin-selected window. The supply is 1.08 to 1.32 V on sg13_lv devices, from 0 to 70 C.
 
 ```
  pd_sig ──► pMOS mirror ───────────────────┐
-                                           ├──► ramp ──► comparator ──► one-shot ──┬──► pulse ──► counter (not built yet)
- pd_amb ──► pMOS mirror ──► nMOS mirror ───┘      ▲    (inn = vth)                 │
-                                     Cint (cap_cmim) + NMOS reset switch to vrst ◄─ rst
+                                           ├──► ramp ──► comparator ──► one-shot ──┬──► pulse ──► counter ──► count[15:0], valid, overflow
+ pd_amb ──► pMOS mirror ──► nMOS mirror ───┘      ▲    (inn = vth)                 │                 ▲
+                                     Cint (cap_cmim) + NMOS reset switch to vrst ◄─ rst  clk, rst_n, win_sel[1:0]
  ibias ──► bias ──► comparator, one-shot (nbias)
 ```
 
@@ -20,7 +20,7 @@ The drawn core is extracted (capacitance only) and the comparator, one-shot, bia
 | --- | --- | --- | --- | --- | --- | --- |
 | function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 96.9 | | | | extracted core |
 | function | 75 to 125 kHz | 96.9 | 88.2 | 107.5 | 87.7 | extracted core |
-| count_word | 1 count at most | | | | | pending, counter not built |
+| count_word (word minus pulses counted, first window) | 1 count at most | 0 (23, 23) | 0 (21, 21) | 0 (26, 26) | 0 (21, 21) | extracted core, counter RTL in Icarus |
 | startup | 300 us at most | 61.3 | 79.3 | 55.2 | 54.0 | extracted core |
 | nonlinearity | 3% of the 1 uA reading at most | 0.76 | 0.71 | 0.83 | 0.72 | extracted core |
 | gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.974 | 0.888 | 1.079 | 0.887 | extracted core |
@@ -31,7 +31,14 @@ The drawn core is extracted (capacitance only) and the comparator, one-shot, bia
 | supply | 2% at most | 0.092 | 0.063 | 0.111 | 0.167 | extracted core |
 | power | 16 uW at most | 4.57 | | | | extracted core |
 | nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.37, 3.36 | | | | extracted core, gates nothing |
-| model_agreement, counter_bench, counter_reset, counter_route, counter_setup, counter_hold | | | | | | pending, not built |
+| counter_bench | 0 failures | 0 (25 words, 10 cases) | | | | RTL in Icarus |
+| counter_reset | 0 outputs unknown | 0 (3000 cycles) | | | | RTL in Icarus |
+| counter_route | 0 violations | 0 | | | | stock OpenROAD flow |
+| counter_setup | slack 0 ns at least | 18.58 | | | | worst of the flow's slow and fast corners, 5% derate |
+| counter_hold | slack 0 ns at least | 0.115 | | | | worst of the flow's slow and fast corners, 5% derate |
+| model_agreement | | | | | | pending, not built |
+
+The count_word and counter rows come from `signoff sim` runs on this branch after that CI run, each bench and corner on its own; the count_word cells give the error and, in brackets, the word and the pulses the bench counted. The channel bench's other figures did not move with the counter joined (96.854, 88.157, 107.48 and 87.716 kHz). The sync_stage_bypassed fault (tests/faults) gave counter_bench 4 failures, checked through a configuration that holds that fault alone, since `signoff run --only faults` runs every fault.
 
 The floor of the subtraction is cancelled: with no photocurrent the ramp now rises slightly, at +0.06 to +0.10 nA (net_na) at 70 C on every corner, and at +0.066 nA at ff, 1.08 V and 70 C, where the first cut fell at −1.86 nA. The 1 nA point reads 1.00 to 1.01 nA through zero on the 100 nA gain at every corner. The linearity bench's figures for the comparator's edge:
 
@@ -53,6 +60,26 @@ The drawn core (signoff/lfc_core.toml) is SIGNOFF PASS: Magic and KLayout DRC cl
 
 The plot is made from the drawn layout (build/layout/lfc_core.gds) by `make layout-plot` (layout/plot.py). The pMOS column on the left holds the two photodiode mirrors as one common-centroid row with dummies (sd ad so ao ao so ad sd between dummies) and the return mirror standing beside it. The nMOS array below holds the reversing units, their cascodes and the replica in rows x r d o o d r x inside a substrate ring. Cint is the 2 × 2 array of 18 um units on the right, with the reset switch at its ramp corner.
 
+## Counter
+
+rtl/lfc_counter.sv, synthesisable SystemVerilog.
+
+| port | direction | function |
+| --- | --- | --- |
+| clk | in | sampling clock, 4.194304 MHz nominal (a 32.768 kHz crystal times 128) |
+| rst_n | in | reset, asserted asynchronously, released on clk through two flops |
+| pulse | in | the channel's pulse output; clocks the counter's own Gray counter |
+| win_sel[1:0] | in | window of 2^(10+2·win_sel) clk cycles (1024 to 65536); through two flops, and a change starts a new window |
+| count[15:0] | out | pulses of the last whole window, 65535 at most |
+| valid | out | high for one clk cycle as count is loaded |
+| overflow | out | set with count at 65535 when the window held more |
+
+- pulse clocks a 6-bit Gray counter whose state is the Gray code itself, so each pulse moves one bit. clk samples it through two flops every cycle, and the increment since the last sample (modulo 64) goes into a 16-bit accumulator that saturates at 65535 and sets overflow. The count is exact below 64 pulses in one clk cycle.
+- A word covers the pulses sampled from the edge two cycles before its window's first edge to the edge two cycles before valid rises, so clk edge and pulse edge in the same instant count in the later window. The first window after the reset's release ends 1028 edges after the first edge that samples rst_n high at win_sel = 0 (n + 4 in general). A change of win_sel discards the sum, and no word is flagged until a whole window has passed.
+- rst_n releases the Gray counter with no regard to pulse. From its reset value only bit 0 would change, so an edge at the release counts that pulse or not, and the clk side reads differences of samples taken after its own release only.
+
+The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py under build/counter_flow) takes the kit's stock OpenROAD flow with CORNERS = slow fast, pulse at 50 MHz and clk at 10 MHz, a 5% derate and the two clocks asynchronous. It synthesises to 438 cells (85 flip-flops, 7629 um²) on a 37,821 um² die, whose size the power ring sets.
+
 ## CI time
 
 | bench | slowest corner | time in the CI run (s) |
@@ -61,11 +88,13 @@ The plot is made from the drawn layout (build/layout/lfc_core.gds) by `make layo
 | linearity | fast | 1026 |
 | supply | fast | 285 |
 | gain | slow | 195 |
-| channel | fast | 166 (90 us record; 160 us now) |
+| channel | fast | 166 (90 us record; 250 us with the counter now, below) |
 | power | tt | 77 |
 | zero | fast, 70 C | 14 |
 | jitter, residual | | under 2 a run |
 | signoff/lfc_core.toml, whole | | about 60 |
+
+With the counter joined, the channel bench took 531 s at tt, 720 s at slow (three attempts, doc/design_notes.rst), 420 s at fast and 348 s at slow_cold in `signoff sim` runs on a machine shared with other work, over the 5 minutes a corner that the plan allows. counter_flow took 256 s and counter_bench about 15 s. No CI run has been made with them yet.
 
 The benches share 8 cores, so each time includes waiting. The whole CI run took 1758 s (29 minutes), against an aim of 20 minutes, which is not met. Most of it is the start-up record and the linearity points, which run with the finer charge tolerance that the Schmitt trigger's snaps need.
 
@@ -80,6 +109,7 @@ The benches share 8 cores, so each time includes waiting. The whole CI run took 
 | lfc_oneshot | ip/lfc_oneshot.spice | vdd vss trig nbias rst pulse | rst high with trig and for tp after it falls, separate rst and pulse drivers |
 | lfc_bias | ip/lfc_bias.spice | vdd vss ibias nbias | nMOS diode for ibias (1 uA), filtered nbias line for the unit copies |
 | lfc_channel | ip/lfc_channel.spice | vdd vss pd_sig pd_amb ibias vth vrst pulse | top level with estimated wire loads (not a signoff cell) |
+| lfc_counter | rtl/lfc_counter.sv, flow/ | clk rst_n pulse win_sel[1:0] count[15:0] valid overflow | gated pulse counter with a pin-selected window (Counter, below) |
 
 No block adds a bias line: the comparator and the one-shot take nbias alone.
 
@@ -93,6 +123,8 @@ No block adds a bias line: the comparator and the one-shot take nbias alone.
 | vth | 0.70 V through 10 kohm, 1 pF on the pin | 0.70 V |
 | vrst | 0.20 V through 500 ohm, 1 pF on the pin | 0.20 V |
 | pulse | 50 fF and the CLK pin of the kit's sg13g2_dfrbp_1, on a supply of its own | rail to rail |
+| clk | in the channel bench alone: 1 ns edges through 50 ohm into the kit's sg13g2_buf_1 on the load's supply, run apart and replayed (Benches, below) | 4.194304 MHz |
+| rst_n, win_sel | in the channel bench alone: rst_n released at 1 us, win_sel = 0 | |
 
 ## Benches
 
@@ -100,7 +132,7 @@ One plain ngspice deck per row under benches/, with the sources in benches/sourc
 
 | bench | what it prints |
 | --- | --- |
-| channel | f_net_khz at 200 nA signal and 100 nA ambient (pulses crossing 10% and 90% of vdd), pulses_per_crossing |
+| channel | f_net_khz at 200 nA signal and 100 nA ambient (pulses crossing 10% and 90% of vdd), pulses_per_crossing; with the counter's logic in Icarus through d_cosim, count_word of the first whole window (win_sel = 0), window_pulses, the pulse output's rising crossings of vdd/2 between the clk edges that sampled that window, and count_error, the difference's magnitude |
 | gain | mhz_per_ua at 100 nA with the ambient dark, reset_residual_mv (ramp minus vrst as rst starts to fall) |
 | linearity | the frequency at 1, 3, 10, 30, 100, 300 and 1000 nA (four pulses from a start at vrst), nl_fs_pct, nl_rd_pct, read_1na_na (the 1 nA reading through zero on the 100 nA gain), trig's 10 to 90% edge and pulses_per_crossing at 1 nA and 1 uA |
 | residual | residual_na, the ramp current with 500 nA on both inputs and the ramp held at 0.45 V (40 mismatch samples) |
@@ -109,6 +141,10 @@ One plain ngspice deck per row under benches/, with the sources in benches/sourc
 | supply | shift_pct over 1.08, 1.20 and 1.32 V at 100 nA |
 | power | uw, supply power at 100 nA over whole periods, photocurrent excluded, ibias included |
 | startup | settle_us from the supply at 90%, ramp held above vth through power-up, ambient dark, 100 nA |
+| counter_bench | failures of the self-checking Icarus bench (benches/counter_tb.sv) around the channel model, and unknown_outputs, the clk cycles after reset with an output at x or z (benches/counter_reset_tb.sv); tools/counter_bench.py |
+| counter_flow | route_violations, setup_slack_ns and hold_slack_ns from the stock OpenROAD flow's own reports, worst over its slow and fast corners; tools/counter_flow.py |
+
+The channel bench runs the clk source, its 50 ohm and the kit's sg13g2_buf_1 alone first (benches/clk_buffer.sp, through tools/cosim.py, which also compiles the counter's .vvp into the run folder), and replays each of the buffer's edges as a 1 ns ramp through its own crossing of vdd/2, the level at which the bridge switches, because the buffer inside the channel deck made the record take over 30 minutes (doc/design_notes.rst). The counter bench's cases: windows at every win_sel, no input, 104,167 pulses in a window of 65536 cycles (R4, read as 65535 with overflow), a change of win_sel in mid-count, a reset in mid-window released on a pulse edge, pulse at 50 MHz against clk at 10 MHz, and a burst of pulses across a window's end. Its expected count is the bench's own count of pulse edges sampled at the same clk edges; in RTL the sampling is exact, so no count of ambiguity is allowed there. In silicon a pulse edge inside the first flop's aperture falls in either of two neighbouring windows, which the count_word row's 1 count covers.
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Its period is the ramp's capacitance (from an AC run) times the 0.5 V swing over the ramp current.
 
@@ -119,11 +155,12 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 | `make` | runs the channel bench at typical and prints its figures; exits 0 unless a row outside signoff/pending is missed |
 | `make test` | the CI checks: the measurement tests, the drawn core, then `signoff run` on every configuration in signoff/ side by side, then the open items |
 | `make bench BENCH=gain CORNER=slow` | one bench at one corner |
+| `make counter` | the counter's Icarus benches and its flow, printing their figures |
 | `make layout` | draws lfc_core in Magic and writes build/layout/lfc_core.gds |
 | `make layout-plot` | writes doc/lfc_core_layout.png from that GDS (KLayout) |
 | `make -j6 crossings` | the crossing runs outside CI, one log a bench under build/crossings (doc/crossings.rst) |
 
-`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing, checks that signoff, ngspice, Magic, netgen and KLayout are on the machine, and then calls `make test`.
+`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing, checks that signoff, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the machine, and then calls `make test`. The counter's benches need Icarus Verilog 13 (/usr/local/bin here): an older iverilog earlier on PATH fails to compile the channel model, and the bench then fails.
 
 ## Documents
 
