@@ -51,8 +51,7 @@ module lfc_channel_model #(
       v_ramp = vrst + V_STEP;
       t_mark = $realtime;
       i_held = i_ramp;
-      forever begin
-        if (v_ramp >= v_trip) break;
+      while (v_ramp < v_trip) begin
         if (i_held > 0.0) begin
           t_trip = t_mark + (v_trip - v_ramp) * C_RAMP / i_held * 1.0e9;
           tripped = 1'b0;
