@@ -15,14 +15,15 @@ xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 
 * COUNTER
 * clk is the input buffer's output, replayed: tools/cosim.py runs benches/clk_buffer.sp (the source,
-* 50 ohm and sg13g2_buf_1) alone at this corner and writes each of its edges as a 1 ns ramp through
-* its mid-level crossing, where the bridge switches. In this deck the buffer's edges took over 30 minutes.
-.include clk_pwl.sp
+* 50 ohm and sg13g2_buf_1) alone at this corner and hands each of its mid-level crossings to the logic
+* as a digital edge, 1 ns late as the bridges make pulse. The buffer in this deck took over 30 minutes,
+* and its edges replayed as an analog ramp still cost a small step each.
+aclk [d_clk] clk_source
+.model clk_source d_source(input_file="clk_source.txt")
 * rst_n released at 1 us, win_sel = 0
 vrst_n rst_n 0 pwl(0 0 1u 0 1.001u {vsup})
-* The bridges switch at one level (in_low = in_high), so no input passes through an unknown state,
-* and clk and pulse reach the logic with the same delay.
-abridge_in [clk rst_n pulse 0 0] [d_clk d_rst_n d_pulse d_ws1 d_ws0] to_logic
+* The bridges switch at one level (in_low = in_high), so no input passes through an unknown state.
+abridge_in [rst_n pulse 0 0] [d_rst_n d_pulse d_ws1 d_ws0] to_logic
 .model to_logic adc_bridge in_low={vsup/2} in_high={vsup/2} rise_delay=1n fall_delay=1n
 acounter [d_clk d_rst_n d_pulse d_ws1 d_ws0]
 + [d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_ovf]
@@ -38,7 +39,7 @@ bword word 0 v=32768*v(c15)+16384*v(c14)+8192*v(c13)+4096*v(c12)+2048*v(c11)+102
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pulse) v(xdut.trig) v(clk) v(valid) v(word)
+save v(pulse) v(xdut.trig) v(valid) v(word)
 * ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices; the analog part keeps the step
 * control of the other benches.
 set xtrtol=7
@@ -46,6 +47,6 @@ let tstep = 50n*tscale
 * The first whole window ends about 246 us in: 1024 clk cycles from the reset's release at 1 us,
 * and four more for its synchronizers.
 tran $&tstep 250u
-wrdata channel.dat v(pulse) v(xdut.trig) v(clk) v(valid) v(word)
+wrdata channel.dat v(pulse) v(xdut.trig) v(valid) v(word)
 .endc
 .end

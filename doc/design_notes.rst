@@ -183,6 +183,7 @@ Channel bench with the counter ran past 30 minutes
 - **Failed:** with the counter's logic joined through d_cosim and clk from its source through 50 ohm into the kit's sg13g2_buf_1 in the channel deck, the 250 us record at tt did not end. The first try, with trtol cut to 1 (below), was stopped after 18 minutes, and the second, with trtol at 7, reached signoff's 30-minute limit on the shared machine. A 20 us piece of the same deck took 80 s, against about 8 s without the counter.
 - **Cause:** two. ngspice cuts trtol from 7 to 1 for any circuit with XSPICE devices ('Reducing trtol to 1 for xspice 'A' devices'), which tightens the step control of the whole channel. And each clk edge through the buffer took about 150 time points a few ps apart, each a solve of the whole channel: the buffer's own edge under the deck's first-order gear, reltol 1e-4 and chgtol 1 fC, which the comparator's Schmitt trigger needs. Over 6 us the deck took 53 s with the buffer, 7.7 s with the 1 ns source straight into the bridge and 7.0 s with no counter. The buffer alone over 6 us took 7250 points with these options, 3064 with the default chgtol and 2454 with second-order gear. Bridge delays of 1 ps or 1 ns changed nothing. A replayed clk with 60 ps edges took 12 to 16 s.
 - **Fix:** `set xtrtol=7` in the deck keeps the other benches' step control. The buffer runs alone at the same corner (benches/clk_buffer.sp, 255 us in about 15 s at tt), and tools/cosim.py writes each of its edges into the channel deck as a 1 ns ramp through the buffer's own crossing of vdd/2, which is the bridge's one switching level. The logic therefore sees clk cross where the buffer's output crosses. The buffer shares no supply or node with the channel, so running it apart leaves out nothing but its edge shape between 10 and 90%.
+- **Later:** the replayed ramps still put a breakpoint and a few small steps at each of about 2100 clk edges, and the record took 531 s at tt. The crossings now reach the logic as digital edges from an XSPICE d_source, each 1 ns late, as the adc_bridge makes pulse, and the post reads clk from the buffer's own record. The channel bench took 280 s at tt with the same figures (96.852 kHz, count 23 against 23 pulses).
 
 Channel bench at slow needed two retries with the counter
 ---------------------------------------------------------

@@ -150,42 +150,40 @@ def square(edges, high=1.2, step=50e-12, end=None):
     return t, v
 
 
-def test_clk_points_keep_each_crossing():
+def test_clk_edges_keep_each_crossing():
     edges = [5.2e-9, 124.4e-9, 243.6e-9, 362.8e-9]
-    points = cosim.clk_points(*square(edges), 1.2)
-    assert points[0] == (0.0, 0.0)
-    mids = [(a[0] + b[0]) / 2 for a, b in zip(points[1::2], points[2::2])]
-    assert mids == pytest.approx(edges, abs=1e-15)
-    assert [b[1] for b in points[2::2]] == [1.2, 0.0, 1.2, 0.0]
-    assert all(b[0] - a[0] == pytest.approx(1e-9) for a, b in zip(points[1::2], points[2::2]))
+    start, found = cosim.clk_edges(*square(edges), 1.2)
+    assert start == 0
+    assert [x for x, _ in found] == pytest.approx(edges, abs=1e-15)
+    assert [to for _, to in found] == [1, 0, 1, 0]
 
 
-def test_clk_points_times_increase():
-    edges = [5e-9 + 119.2e-9 * k for k in range(40)]
-    times = [x for x, _ in cosim.clk_points(*square(edges), 1.2)]
-    assert all(b > a for a, b in zip(times, times[1:]))
+def test_clk_edges_start_high():
+    t, v = square([5e-9, 120e-9, 240e-9, 360e-9])
+    start, found = cosim.clk_edges(t, [1.2 - x for x in v], 1.2)
+    assert start == 1
+    assert [to for _, to in found] == [0, 1, 0, 1]
 
 
-def test_clk_points_too_few_edges_fail():
+def test_clk_edges_too_few_fail():
     with pytest.raises(ValueError):
-        cosim.clk_points(*square([5e-9, 120e-9]), 1.2)
+        cosim.clk_edges(*square([5e-9, 120e-9]), 1.2)
 
 
-def test_clk_points_edge_too_close_fails():
+def test_clk_edges_too_close_fail():
     with pytest.raises(ValueError):
-        cosim.clk_points(*square([5e-9, 6.5e-9, 120e-9, 240e-9]), 1.2)
+        cosim.clk_edges(*square([5e-9, 6.5e-9, 120e-9, 240e-9]), 1.2)
     with pytest.raises(ValueError):
-        cosim.clk_points(*square([0.8e-9, 120e-9, 240e-9, 360e-9]), 1.2)
+        cosim.clk_edges(*square([0.8e-9, 120e-9, 240e-9, 360e-9]), 1.2)
 
 
-def test_clk_points_garbled_record_fails():
+def test_clk_edges_garbled_record_fails():
     t, v = square([5e-9, 120e-9, 240e-9, 360e-9])
     with pytest.raises(ValueError):
-        cosim.clk_points(t[:3] + [float("nan")] + t[4:], v, 1.2)
+        cosim.clk_edges(t[:3] + [float("nan")] + t[4:], v, 1.2)
 
 
-def test_clk_pwl_written(tmp_path):
-    path = tmp_path / "clk_pwl.sp"
-    cosim.write_pwl(str(path), [(0.0, 0.0), (4.5e-9, 0.0), (5.5e-9, 1.2)])
-    assert path.read_text() == ("vclk clk 0 pwl(\n+ 0.000000000e+00 0\n+ 4.500000000e-09 0\n"
-                                "+ 5.500000000e-09 1.2\n+ )\n")
+def test_clk_source_written_late_by_the_bridge_delay(tmp_path):
+    path = tmp_path / "clk_source.txt"
+    cosim.write_source(str(path), 0, [(5e-9, 1), (124e-9, 0)])
+    assert path.read_text() == "0.000000000e+00 0s\n6.000000000e-09 1s\n1.250000000e-07 0s\n"

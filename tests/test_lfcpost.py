@@ -41,7 +41,7 @@ def run(monkeypatch, folder, bench, vdd=VDD):
 # CHANNEL
 
 CLK_PERIOD = 100e-9  # short, so that a window of 1024 cycles is a small record
-CHANNEL_COLUMNS = ["time", "v(pulse)", "v(xdut.trig)", "v(clk)", "v(valid)", "v(word)"]
+CHANNEL_COLUMNS = ["time", "v(pulse)", "v(xdut.trig)", "v(valid)", "v(word)"]
 
 
 def level_at(points, x):
@@ -89,10 +89,12 @@ def write_channel(path, t, pulse, trig, flag_edge=1030, word=None, **options):
         rises = [t[i] for i in range(1, len(t)) if pulse[i - 1] < 0.5 * VDD <= pulse[i]]
         word = sum(1 for x in rises if start <= x < end)
     clk, valid, level = counter_signals(flag_edge, word, **options)
-    times = sorted(set(t) | {x for x, _ in clk + valid + level})
-    signals = [Points(points) for points in (zip(t, pulse), zip(t, trig), clk, valid, level)]
+    times = sorted(set(t) | {x for x, _ in valid + level})
+    signals = [Points(points) for points in (zip(t, pulse), zip(t, trig), valid, level)]
     rows = [(x, *(level_at(points, x) for points in signals)) for x in times]
     write_table(path, CHANNEL_COLUMNS, rows)
+    # clk comes from the buffer's own record, in the same folder
+    write_table(os.path.join(os.path.dirname(str(path)), "clk_buffer.dat"), ["time", "v(clk)"], clk)
 
 
 def test_channel_frequency_and_one_pulse_per_crossing(tmp_path, monkeypatch):

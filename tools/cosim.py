@@ -12,8 +12,8 @@ BENCHES = {"channel": ("lfc_counter_cosim", ("rtl/lfc_counter.sv", "benches/coun
 VVP = "lfc_counter.vvp"
 CLK_DECK = "benches/clk_buffer.sp"
 CLK_RECORD = "clk_buffer.dat"
-CLK_PWL = "clk_pwl.sp"
-CLK_RAMP = 1e-9  # s, each edge of the replayed clk, centred on the buffer's own crossing
+CLK_SOURCE = "clk_source.txt"
+BRIDGE_DELAY = 1e-9  # s, the adc_bridge's delay in the channel deck
 TIMEOUT_S = 600
 
 
@@ -44,29 +44,27 @@ def run_clk_buffer(folder, header):
     return record
 
 
-def clk_points(t, v, vdd, ramp=CLK_RAMP):
-    """PWL points that cross vdd/2 where the buffer's output does, with edges of `ramp`."""
+def clk_edges(t, v, vdd, least_gap=2e-9):
+    """Start level and (time, level) of each mid-level crossing of the buffer's output."""
     rises = m.crossings(t, v, 0.5 * vdd, "rise")
     falls = m.crossings(t, v, 0.5 * vdd, "fall")
-    edges = sorted([(x, vdd) for x in rises] + [(x, 0.0) for x in falls])
+    edges = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
     if len(edges) < 4:
         raise ValueError(f"the clk buffer's output crosses vdd/2 only {len(edges)} times")
-    start = vdd if v[0] > 0.5 * vdd else 0.0
+    start = 1 if v[0] > 0.5 * vdd else 0
     level = start
     for k, (x, to) in enumerate(edges):
         if to == level:
             raise ValueError(f"two edges of the same sense at {x:g} s")
-        if x - (edges[k - 1][0] if k else 0.0) < 2 * ramp:
+        if x - (edges[k - 1][0] if k else 0.0) < least_gap:
             raise ValueError(f"the clk buffer's edge at {x:g} s is too close to the one before or to the start")
         level = to
-    points = [(0.0, start)]
-    for x, to in edges:
-        points += [(x - 0.5 * ramp, vdd - to), (x + 0.5 * ramp, to)]
-    return points
+    return start, edges
 
 
-def write_pwl(path, points):
-    lines = ["vclk clk 0 pwl("] + [f"+ {x:.9e} {v:.6g}" for x, v in points] + ["+ )"]
+def write_source(path, start, edges, delay=BRIDGE_DELAY):
+    """A d_source file that gives the logic each crossing, late by the bridges' delay, as pulse gets."""
+    lines = [f"0.000000000e+00 {start}s"] + [f"{x + delay:.9e} {to}s" for x, to in edges]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -84,4 +82,4 @@ def prepare(folder, bench):
         raise ValueError("SIGNOFF_HEADER or SIGNOFF_VDD is not set")
     table = m.read_table(run_clk_buffer(folder, header))
     t, v = list(table.values())[:2]
-    write_pwl(os.path.join(folder, CLK_PWL), clk_points(t, v, float(vdd)))
+    write_source(os.path.join(folder, CLK_SOURCE), *clk_edges(t, v, float(vdd)))

@@ -65,10 +65,11 @@ def numbered_files(folder, prefix):
 # BENCHES
 
 def first_window(t, pulse, clk, valid, word, vdd, cycles=COUNTER_WINDOW, latency=COUNTER_LATENCY):
-    """(count word, pulses) of the first window that valid flags. The word is read half a clk period
+    """(count word, pulses) of the first window that valid flags, with clk as the (time, level) record
+    of the buffer's output. The word is read half a clk period
     after valid rises; the pulses are the rising crossings of vdd/2 from the clk edge that sampled
     the window's start to the one that sampled its end, latency edges before valid."""
-    edges = m.crossings(t, clk, 0.5 * vdd, "rise")
+    edges = m.crossings(clk[0], clk[1], 0.5 * vdd, "rise")
     flags = m.crossings(t, valid, 0.5, "rise")
     if not flags:
         raise ValueError("valid never rose, so the record holds no whole window")
@@ -86,10 +87,12 @@ def first_window(t, pulse, clk, valid, word, vdd, cycles=COUNTER_WINDOW, latency
 
 
 def channel(folder, vdd):
-    t, pulse, trig, clk, valid, word = columns(os.path.join(folder, "channel.dat"))
+    t, pulse, trig, valid, word = columns(os.path.join(folder, "channel.dat"))
+    # clk reaches the logic from the buffer's own run, whose edges the deck replays
+    t_clk, clk = columns(os.path.join(folder, "clk_buffer.dat"))
     times = pulse_times(t, pulse, vdd)
     crossings = m.crossings(t, trig, 0.5 * vdd, "rise")
-    count, pulses = first_window(t, pulse, clk, valid, word, vdd)
+    count, pulses = first_window(t, pulse, (t_clk, clk), valid, word, vdd)
     return {
         "f_net_khz": settled_frequency(t, pulse, vdd) / 1e3,
         "pulses_per_crossing": m.pulses_per_crossing(times, crossings),
