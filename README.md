@@ -12,6 +12,8 @@ errand-lux is the analog channel of a wrist-worn optical heart-rate (PPG) front 
 
 Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by an nMOS mirror, so the ramp node receives the signal minus the ambient current. A replica of the reversing output, held off, carries the same off current as that output and returns it to the ramp through a long pMOS mirror, so the dark floor of the subtraction cancels. The ramp integrates on four 18 um MIM units (1.96 pF) from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there and snaps through a Schmitt trigger at its output, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 26 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up.
 
+The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, every row with its figure at each corner, the error budget, the transfer curves and the counter's timing.
+
 ## Results
 
 The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. All figures come from one `bash .ci/run` on a clean clone (2026-12-21, ngspice 45, `signoff run` on both configurations), except where a note says otherwise. That run took 1758 s of wall time on 8 cores and ended in SIGNOFF FAIL on signoff/lfc.toml, because the jitter bench found its comparator copy high at tt and fast and the circuit fault read 49 kHz with too short a record, so it gave no value. Both were mended after it (doc/design_notes.rst). The four jitter figures and the fault's 49.5 kHz come from `signoff sim` runs of the mended benches.
@@ -36,7 +38,7 @@ The drawn core is extracted (capacitance only) and the comparator, one-shot, bia
 | counter_route | 0 violations | 0 | | | | stock OpenROAD flow |
 | counter_setup | slack 0 ns at least | 18.58 | | | | worst of the flow's slow and fast corners, 5% derate |
 | counter_hold | slack 0 ns at least | 0.115 | | | | worst of the flow's slow and fast corners, 5% derate |
-| model_agreement | | | | | | pending, not built |
+| model_agreement | 2% at most | 0.82 | 0.55 | 1.33 | 0.48 | model against the transistor channel, extracted core |
 
 The count_word and counter rows come from `signoff sim` runs on this branch after that CI run, each bench and corner on its own; the count_word cells give the error and, in brackets, the word and the pulses the bench counted. The channel bench's other figures did not move with the counter joined (96.854, 88.157, 107.48 and 87.716 kHz). The sync_stage_bypassed fault (tests/faults) gave counter_bench 4 failures, checked through a configuration that holds that fault alone, since `signoff run --only faults` runs every fault.
 
@@ -159,11 +161,15 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 | `make layout` | draws lfc_core in Magic and writes build/layout/lfc_core.gds |
 | `make layout-plot` | writes doc/lfc_core_layout.png from that GDS (KLayout) |
 | `make -j6 crossings` | the crossing runs outside CI, one log a bench under build/crossings (doc/crossings.rst) |
+| `make model-curves` | the model bench at the four corners and the model's fit at seven supplies and eight temperatures, with the long records in Icarus, under build/model |
+| `make datasheet-records` | one reset's waveforms at 1 uA and the gain with the ibias source open, at tt, under build/datasheet |
+| `make plots` | doc/plots/*.png from those records (matplotlib, installed into build/venv) |
 
-`make test` installs pytest into build/venv. .ci/run installs make and python3-venv where they are missing, checks that signoff, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the machine, and then calls `make test`. The counter's benches need Icarus Verilog 13 (/usr/local/bin here): an older iverilog earlier on PATH fails to compile the channel model, and the bench then fails.
+`make test` installs pytest into build/venv. .ci/run installs make, python3-venv and iverilog from the distribution where they are missing, checks that signoff, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the machine, and then calls `make test`. The counter's benches were run with Icarus Verilog 13 (/usr/local/bin here). The channel model also compiles and runs in Icarus 12; the counter's testbenches were not tried there.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its plots in doc/plots (doc/plots.py).
 - doc/design_review.rst: the plan's two reviews, R1 to R15, and what covers each row now.
 - doc/crossings.rst: the crossing runs outside CI, each with the command that made it.
 - doc/design_notes.rst: the failures met while building, with cause and fix.
