@@ -95,33 +95,33 @@ module lfc_counter_tb;
     checks++;
     if (w - n - 4 < 0) begin
       fail($sformatf("valid at edge %0d before a whole window of %0d cycles was run", w, n));
-      return;
-    end
-    whole = 1'b1;
-    for (int e = first; e <= last; e++)
-      if (hist_win[e] !== hist_win[last]) whole = 1'b0;
-    for (int e = w - n - 4; e <= w; e++)
-      if (hist_rst[e] !== 1'b1) whole = 1'b0;
-    if (!whole) begin
-      fail($sformatf("valid at edge %0d over a window that a reset or a change of win_sel cut", w));
-      return;
-    end
-    seen = hist_pulses[last] - hist_pulses[first];
-    want = (seen > 65535) ? 16'hffff : seen[15:0];
-    want_ovf = (seen > 65535);
-    if (count !== want || overflow !== want_ovf)
-      fail($sformatf("window of %0d cycles ending at edge %0d: count %0d overflow %b, bench counted %0d pulses",
-                     n, w, count, overflow, seen));
-    if (last_valid >= 0 && last_n == n && w - last_valid != n) begin
+    end else begin
       whole = 1'b1;
-      for (int e = last_valid; e <= w; e++)
-        if (hist_win[e] !== hist_win[last] || hist_rst[e] !== 1'b1) whole = 1'b0;
-      if (whole) fail($sformatf("valid at edges %0d and %0d, %0d cycles apart in windows of %0d",
-                                last_valid, w, w - last_valid, n));
+      for (int e = first; e <= last; e++)
+        if (hist_win[e] !== hist_win[last]) whole = 1'b0;
+      for (int e = w - n - 4; e <= w; e++)
+        if (hist_rst[e] !== 1'b1) whole = 1'b0;
+      if (!whole) begin
+        fail($sformatf("valid at edge %0d over a window that a reset or a change of win_sel cut", w));
+      end else begin
+        seen = hist_pulses[last] - hist_pulses[first];
+        want = (seen > 65535) ? 16'hffff : seen[15:0];
+        want_ovf = (seen > 65535);
+        if (count !== want || overflow !== want_ovf)
+          fail($sformatf("window of %0d cycles ending at edge %0d: count %0d overflow %b, bench counted %0d pulses",
+                         n, w, count, overflow, seen));
+        if (last_valid >= 0 && last_n == n && w - last_valid != n) begin
+          whole = 1'b1;
+          for (int e = last_valid; e <= w; e++)
+            if (hist_win[e] !== hist_win[last] || hist_rst[e] !== 1'b1) whole = 1'b0;
+          if (whole) fail($sformatf("valid at edges %0d and %0d, %0d cycles apart in windows of %0d",
+                                    last_valid, w, w - last_valid, n));
+        end
+        last_valid = w;
+        last_n = n;
+        last_pulses = seen;
+      end
     end
-    last_valid = w;
-    last_n = n;
-    last_pulses = seen;
   endtask
 
   always @(posedge clk) begin

@@ -165,7 +165,7 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 | `make datasheet-records` | one reset's waveforms at 1 uA and the gain with the ibias source open, at tt, under build/datasheet |
 | `make plots` | doc/plots/*.png from those records (matplotlib, installed into build/venv) |
 
-`make test` installs pytest into build/venv. .ci/run installs make, python3-venv and iverilog from the distribution where they are missing, checks that signoff, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the machine, and then calls `make test`. The counter's benches were run with Icarus Verilog 13 (/usr/local/bin here). The channel model also compiles and runs in Icarus 12; the counter's testbenches were not tried there.
+`make test` installs pytest into build/venv. .ci/run installs make, python3-venv and iverilog from the distribution where they are missing, checks that signoff, ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD are on the machine, and then calls `make test`. The counter's benches were run with Icarus Verilog 13 (/usr/local/bin here). The channel model and the counter bench (tools/counter_bench.py) also run in Icarus 12 (/usr/bin here); the channel bench's d_cosim was not tried with it.
 
 ## Documents
 
