@@ -5,6 +5,7 @@ linearity: settled frequency at one input current, ambient dark
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=1n iamb=0 tscale=1
 .csparam tscale={tscale}
 .csparam isig={isig}
+.csparam vsup={vsup}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 
 * The ramp starts at vrst, so the first pulse ends a whole period and every later one is settled.
@@ -18,14 +19,40 @@ xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 * 500th of the nominal period. chgtol is cut from 10 fC to 0.1 fC so that the step follows the
 * comparator's few-fF nodes into each trip; with the default, a step of up to 2 us met the trip
 * and ngspice stopped with 'timestep too small' at 1 to 10 nA.
+* The run stops where pulse passes 90% of the supply for the fourth time, so a reading above 0.73
+* of nominal takes no steps after the fourth pulse. ngspice counts the ramp's rises through 0.5 V
+* with pulse low, so that it pauses only where no node is switching.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pulse) v(xdut.trig)
+save v(pulse) v(xdut.trig) v(xdut.ramp)
 let period = 1e-12/isig
 let tstop = 5.5*period + 2e-6
 let tstep = period/500*tscale
+let high = 0.9*vsup
+let low = 0.1*vsup
+let ramps = 0
+stop when v(xdut.ramp) > 0.3 when v(xdut.ramp) < 0.4 when v(pulse) < $&low
 tran $&tstep $&tstop
+while ramps < 4
+  if time[length(time)-1] > tstop - tstep
+    break
+  end
+  delete all
+  stop when v(xdut.ramp) > 0.5 when v(pulse) < $&low
+  resume
+  let ramps = ramps + 1
+  if time[length(time)-1] > tstop - tstep
+    break
+  end
+  delete all
+  if ramps < 4
+    stop when v(xdut.ramp) > 0.3 when v(xdut.ramp) < 0.4 when v(pulse) < $&low
+  else
+    stop when v(pulse) > $&high
+  end
+  resume
+end
 wrdata linearity.dat v(pulse) v(xdut.trig)
 .endc
 .end

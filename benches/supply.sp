@@ -4,19 +4,49 @@ supply: frequency at 100 nA at one supply
 .include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vsup} tpwr=1n isig=100n iamb=0 tscale=1
 .csparam tscale={tscale}
+.csparam vsup={vsup}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 
 .ic v(xdut.ramp)=0.9
-* chgtol at 1 fC instead of 10 fC: the comparator's Schmitt trigger snaps on nodes of a few fF, and a
-* step that met the snap unprepared stopped ngspice with 'timestep too small'.
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-15
+* chgtol at 0.1 fC instead of 10 fC: the comparator's Schmitt trigger snaps on nodes of a few fF, and a
+* step that met the snap unprepared stopped ngspice with 'timestep too small' (at 1 fC too, once in
+* about twenty trips).
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16
 
+* The run stops where pulse passes 90% of the supply for the sixth time after the first reset: two
+* pulses are dropped and three settled periods are kept, and 90 us holds six down to two thirds of
+* nominal. ngspice counts the ramp's rises through 0.5 V with pulse low, so that it pauses only
+* where no node is switching.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pulse)
+save v(pulse) v(xdut.ramp)
 let tstep = 50n*tscale
-tran $&tstep 90u
+let tstop = 90u
+let high = 0.9*vsup
+let low = 0.1*vsup
+let ramps = 0
+stop when v(xdut.ramp) > 0.3 when v(xdut.ramp) < 0.4 when v(pulse) < $&low
+tran $&tstep $&tstop
+while ramps < 6
+  if time[length(time)-1] > tstop - tstep
+    break
+  end
+  delete all
+  stop when v(xdut.ramp) > 0.5 when v(pulse) < $&low
+  resume
+  let ramps = ramps + 1
+  if time[length(time)-1] > tstop - tstep
+    break
+  end
+  delete all
+  if ramps < 6
+    stop when v(xdut.ramp) > 0.3 when v(xdut.ramp) < 0.4 when v(pulse) < $&low
+  else
+    stop when v(pulse) > $&high
+  end
+  resume
+end
 wrdata supply.dat v(pulse)
 .endc
 .end

@@ -141,3 +141,40 @@ Jitter bench found the comparator high
 - **Cause:** the nodeset on out no longer picks the state, because the Schmitt trigger holds its own inside the hysteresis band.
 - **Fix:** a nodeset on the Schmitt trigger's nodes was not enough at tt and fast. The comparator copy is now held 15 mV under vth, below its falling trip (10.8 mV of hysteresis at tt), where only the low state exists, and its noise is referred to the input by the gain measured there.
 
+
+Transient records spent nine tenths of their steps on logic edges
+-----------------------------------------------------------------
+- **Failed:** the clean-clone CI run took 1758 s against an aim of 20 minutes. Alone at fast, with other runs on the machine, the start-up record took 1157 s and the linearity bench 1218 s.
+- **Cause:** with chgtol at 0.1 fC and reltol at 1e-4, the truncation error follows every logic edge of the comparator's output, the one-shot and the load flip-flop at 0.1 to 1 ps a step. A period at 100 nA took 3,600 to 3,900 time points, 85 to 90% of them under 10 ps, against about 200 along the ramp at the largest step, and ngspice rejected about 45% of the steps it tried (a 22 us run at 100 nA at fast: 7,927 points accepted, 6,741 rejected, 40,509 iterations). No node is slow or floating: each trip costs the same. The linearity bench also ran up to six pulses where its post reads four, and the gain, supply and power benches up to nine where theirs read six.
+- **Fix:** the entries below. The edges themselves are resolved as before wherever a stop would cost a whole run.
+
+Looser truncation error, attempt 1: trtol 70 in every transient deck
+--------------------------------------------------------------------
+- **Tried:** trtol raised from 7 to 70, chgtol kept at 0.1 fC. The 22 us run at 100 nA took 3,081 points and 14,615 iterations, and its period moved by 0.003%. reltol 1e-3, which loosens the truncation error by the same factor, gave the same count.
+- **Failed:** the linearity bench's 1 nA point at fast stopped at its first trip in the first three attempts, and the start-up record at fast stopped at 277 us, about its 29th trip.
+- **Cause:** the second stage drives drive almost linearly into the Schmitt trigger's threshold, so the truncation error sees no curvature until the regeneration has begun. The step at which outb starts to fall was 155 ns at 1 nA with trtol 70 (85 ns with 7) and 3 ns at 100 nA (0.65 ns with 7). No smaller step converged after that ('timestep too small', named at the photodiode's junction as before). chgtol at 1 fC (the gain, supply and power decks) halves the iterations at 100 nA and fails the same way, less often: the clean-clone run repeated 7 gain and supply attempts in about 150 trips, against none in about 300 trips of the linearity and start-up records at 0.1 fC.
+- **Fix:** the looser tolerance only where a stop costs little (next entry). The gain, supply and power decks moved to chgtol at 0.1 fC, so they need no retries.
+
+Start-up record in segments
+---------------------------
+- **Tried:** tools/startup.py runs the 395 us after the power-up as ten segments of 39.5 us, each from every node voltage at the end of the one before (.ic, as the power-up already hands over). A segment runs first at trtol 70 and, if ngspice stops, again from the same state at the deck's own tolerance and then the usual ladder. Each such repeat counts in retries.
+- **Figures:** at fast the record took 317, 427 and 339 s in three runs, each with one segment repeated, against 741 s for the single run just after the last of them, and settle_us is 55.228 against 55.229. The pulse times agree with the single run within 11 ns over the 390 us, and single periods within 0.004%. At tt, slow and slow_cold it took 256, 241 and 253 s with 1, 1 and 0 segments repeated, and settle_us is 61.315, 79.301 and 53.996 against 61.3, 79.3 and 54.0.
+- **Not done:** the record was not shortened. The period still falls by about 0.01% a period at 395 us, because the dark ambient photodiode's node charges through its pMOS diode at a current that falls as 1/t (pd_amb is 1.006 V at 5 us, 1.160 V at 228 us and 1.251 V at the operating point, at fast). The figure is taken against the record's last period, so a record cut to 120 to 250 us reads 45.7 us at fast instead of 55.2 us. Against the period that the 1/t tail tends to (9.275 us at fast, 0.32% under the record's last), the settling time at fast would be 64.7 us.
+
+Records cut at the pulses the post reads
+----------------------------------------
+- **Tried:** the linearity deck stops ngspice where pulse passes 90% of the supply for the fourth time, and the gain, supply and power decks for the sixth time after the first reset (stop when and resume in the control section). A first version counted pulse's own rises and falls, so ngspice paused inside edges, and its linearity run at slow_cold needed one retry. The decks now count the ramp's rises through 0.5 V with pulse low, pausing only there and where the ramp passes 0.3 V, away from every edge, and stop at the next rise of pulse. A pause changes the steps that follow at round-off level, so the pulse times up to the stop agree with the uncut runs within 5 ppm of a period (3 ns at 1 nA), not exactly.
+- **Figures:** the readings now average three periods where they averaged up to five. At fast the linearity points moved by at most 0.012% (10 nA and 30 nA, whose periods still lengthen by about 0.01% a period from the start at vrst), nl_fs_pct from 0.8336 to 0.8342 and read_1na_na stayed at 1.0128. The records at fast hold 95,448 points against 160,677, and the bench took 553 s against 846 s for the former deck run beside it.
+
+Gain, supply and power at 0.1 fC
+--------------------------------
+- **Tried:** the three decks moved from chgtol at 1 fC to 0.1 fC, with the record cut at the sixth pulse (above).
+- **Figures:** no retry at any corner, where the clean-clone run needed 3 in the gain bench and 4 in the supply bench. mhz_per_ua is 0.97381, 0.88771, 1.0785 and 0.88692 at tt, slow, fast and slow_cold against 0.9738, 0.88770, 1.0785 and 0.88694 from the former decks, shift_pct 0.0922, 0.0639, 0.1125 and 0.1677 against 0.092, 0.063, 0.1112 and 0.167, and uw at tt 4.5676 against 4.5676.
+- **Still slower:** a trip at 0.1 fC takes about twice the steps of one at 1 fC, and the cut record saves only a third. Run side by side with the former decks, the gain bench at tt took 118 s against 88 s, the power bench 154 s against 115 s and the supply bench at fast 367 s against 322 s, where the former deck needed a retry. The gain bench at slow, where the former deck needs two, took 130 s against 146 s.
+
+Looser truncation error, attempt 2: gain, supply and power at trtol 70 first
+----------------------------------------------------------------------------
+- **Tried:** tools/points.py ran the three decks at trtol 70 first and at their own tolerance when ngspice stopped, as the start-up segments do.
+- **Failed:** the first attempt stopped in the gain bench at tt, slow and slow_cold, in the power bench, and in one or two of the three supply points at tt, slow and slow_cold, always in the one at the corner's own supply, which is the same circuit as the gain run (at tt the gain, power and 1.20 V supply runs all stopped at 61.6 us). The runs that went through read 0.003% higher than at the deck's tolerance, so a supply figure with both kinds of point moved from 0.0639 to 0.0677 at slow, where two runs at the deck's tolerance gave 0.063859 and 0.063869.
+- **Cause:** not followed further. These runs start with the ramp held at 0.9 V, and the start-up segments stopped at about one trip in fifty.
+- **Fix:** none. The three decks run at their own tolerance, and only the start-up segments run at trtol 70 first.

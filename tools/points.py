@@ -13,6 +13,10 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 ATTEMPTS = ((1.0, None), (0.7, None), (0.5, None), (1.0, "abstol=1e-14"), (0.7, "abstol=1e-13"),
             (1.0, "method=trap"), (0.5, "method=trap abstol=1e-14"), (0.2, None))
 SOLVER_FAILURES = ("Timestep too small", "simulation(s) aborted")
+# The truncation error allowed ten times larger (trtol 70) takes about a third of the steps on the logic
+# edges. tools/startup.py runs its segments so first; ngspice stops that way at about one comparator trip in
+# fifty there, and at the first trip at 1 nA (doc/design_notes.rst).
+LOOSE = (1.0, "trtol=70")
 
 
 def spiceinit(root):
@@ -32,10 +36,10 @@ def deck(body, header, netlist, overrides, option=None):
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n{params}.end\n"
 
 
-def run_deck(folder, body, tag, record, overrides=()):
+def run_deck(folder, body, tag, record, overrides=(), attempts=ATTEMPTS):
     """Runs one deck with the retries; returns the path of the record it wrote and the retries it took."""
     produced = os.path.join(folder, record)
-    for attempt, (scale, option) in enumerate(ATTEMPTS, 1):
+    for attempt, (scale, option) in enumerate(attempts, 1):
         path = os.path.join(folder, f"{tag}.try{attempt}.sp")
         with open(path, "w") as handle:
             handle.write(deck(body, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
@@ -53,7 +57,7 @@ def run_deck(folder, body, tag, record, overrides=()):
         if status.returncode or not os.path.exists(produced):
             raise ValueError(f"{tag}: ngspice failed or wrote no record, see {log}")
         return produced, attempt - 1
-    raise ValueError(f"{tag}: ngspice stopped at every one of {len(ATTEMPTS)} attempts")
+    raise ValueError(f"{tag}: ngspice stopped at every one of {len(attempts)} attempts")
 
 
 def prepare(folder):

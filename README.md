@@ -69,6 +69,23 @@ The plot is made from the drawn layout (build/layout/lfc_core.gds) by `make layo
 
 The benches share 8 cores, so each time includes waiting. The whole CI run took 1758 s (29 minutes), against an aim of 20 minutes, which is not met. Most of it is the start-up record and the linearity points, which run with the finer charge tolerance that the Schmitt trigger's snaps need.
 
+Since that run the transient benches stop at the last pulse their post reads, the start-up record runs in segments at a looser tolerance first, and the gain, supply and power decks use the 0.1 fC charge tolerance (doc/design_notes.rst, from "Transient records spent nine tenths of their steps on logic edges"). Each bench below was timed alone with `signoff sim`, two runs at a time beside other work on the machine, so a time moves by up to a quarter between runs of the same work (supply at fast took 328, 367 and 404 s). Where a row gives a time before, the former decks (from git) ran beside the present ones at the same time, except the gain bench at slow and the start-up record at fast, which ran one after the other. The linearity runs used a copy of signoff/lfc.toml without the 0 and 40 C crossings. The whole CI run was not repeated.
+
+| bench | corner | before (s) | after (s) | retries before | retries after |
+| --- | --- | --- | --- | --- | --- |
+| startup | fast | 741 | 339 | 0 | 1 |
+| startup | tt, slow, slow_cold | | 256, 241, 253 | 0, 0, 0 (CI) | 1, 1, 0 |
+| linearity | fast | 846 | 553 | 0 | 0 |
+| linearity | tt, slow, slow_cold | | 499, 559, 647 | 0, 0, 0 (CI) | 0, 0, 0 |
+| supply | fast | 322 | 367 | 1 | 0 |
+| supply | tt, slow, slow_cold | | 402, 315, 407 | 0, 2, 1 (CI) | 0, 0, 0 |
+| gain | tt | 88 | 118 | 0 | 0 |
+| gain | slow | 146 | 130 | 2 | 0 |
+| gain | fast, slow_cold | | 149, 154 | 0, 1 (CI) | 0, 0 |
+| power | tt | 115 | 154 | 0 | 0 |
+
+The start-up and linearity records at fast hold 59,242 and 95,448 time points against 148,788 and 160,677. The gain, supply and power benches take longer than before where the former deck needed no retry, because a trip at 0.1 fC costs about twice the steps of one at 1 fC and the cut record saves only a third; in exchange they need no retries. A start-up retry is a segment run again at the deck's own tolerance. The linearity bench, 500 to 650 s a corner, is now the longest.
+
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
 ## Blocks
@@ -96,7 +113,7 @@ No block adds a bias line: the comparator and the one-shot take nbias alone.
 
 ## Benches
 
-One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks set ngspice's charge tolerance to 1 fC (0.1 fC in the linearity and start-up records) so that the step follows the comparator's Schmitt trigger into each snap. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
+One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks set ngspice's charge tolerance to 0.1 fC (1 fC in the channel deck) so that the step follows the comparator's Schmitt trigger into each snap. The linearity, gain, supply and power decks stop ngspice at the last pulse their post reads (four, and six with two dropped). The start-up record runs as ten segments, each from the node voltages that the one before ends with, first at a tenfold truncation error tolerance (trtol 70), and a segment that ngspice stops on is run again at the deck's own; each such repeat counts in retries. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
 
 | bench | what it prints |
 | --- | --- |
