@@ -273,3 +273,71 @@ Bias pin open
 -------------
 
 With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA the channel then reads 0.948 MHz/uA against 0.974 MHz/uA with 1 uA of bias at tt (2.7% low), and 0.860 against 0.887 MHz/uA at slow_cold (3.1% low), with one pulse per crossing (ibias_open record beside the gain bench, `make datasheet-records` and the same at `--corner slow_cold`). The plan expected 6 to 9%. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
+
+Counter
+-------
+
+rtl/lfc_counter.sv counts the pulses in a window of clk cycles selected by win_sel. pulse clocks a 6-bit Gray counter, clk samples it through two flops every cycle, and the increment since the last sample goes into a 16-bit accumulator that saturates at 65535 and sets overflow. The count is exact below 64 pulses in one clk cycle, which at 4.194304 MHz is far above the channel's rate (about 1 MHz at 1 uA, and 1/t_dead, about 20 MHz, at any input).
+
+.. list-table::
+   :header-rows: 1
+
+   * - win_sel
+     - window (clk cycles)
+     - at 4.194304 MHz
+     - count at 1 uA (tt)
+   * - 0
+     - 1024
+     - 244 us
+     - about 228
+   * - 1
+     - 4096
+     - 977 us
+     - about 911
+   * - 2
+     - 16384
+     - 3.91 ms
+     - about 3,640
+   * - 3
+     - 65536
+     - 15.6 ms
+     - about 14,560
+
+valid is high for one clk cycle as each word is loaded. rst_n is asserted asynchronously and released on clk through two flops, and the first word comes 1028 clk edges after the release at win_sel = 0 (the window plus four edges for the synchronizers). A change of win_sel starts a new window, and no word is flagged until a whole window has passed. A pulse edge that falls in the first flop's aperture is counted in one of the two neighbouring windows, which the count_word row's one count covers.
+
+.. list-table:: Counter timing (the kit's stock OpenROAD flow, tools/counter_flow.py)
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - clocks
+     - clk 10 MHz, pulse 50 MHz, asynchronous to each other
+     - above the nominal clk and the fastest pulse rate
+   * - timing corners
+     - the kit's slow (1.08 V, 125 C) and fast (1.32 V, −40 C) Liberty, 5% derate
+     -
+   * - route violations
+     - 0
+     - 0
+   * - worst setup slack
+     - 18.58 ns
+     - 0 or more
+   * - worst hold slack
+     - 0.115 ns
+     - 0 or more
+   * - size
+     - 438 cells, 85 flip-flops, 7629 um² of cells on a 37,821 um² die set by the power ring
+     -
+
+Crossings
+---------
+
+The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). Every figure met its row or target there: the gain 0.887 to 1.076 MHz/uA, the residual sigma 4.2 to 5.0 nA, net_na +0.064 to +0.101 nA, the 1 nA reading 0.945 to 1.012 nA, trig's edge 0.16 to 0.58 ns, and one pulse per crossing. Start-up with a 20 us supply ramp settled in 60.3 us at tt.
+
+Layout
+------
+
+.. image:: lfc_core_layout.png
+
+lfc_core is drawn by layout/lfc_core.tcl from the kit's Magic device generators (6199.5 um²). The eight pMOS units of the two photodiode mirrors share one common-centroid row with dummies, the reversing units, their cascodes and the replica form a common-centroid array with dummies inside a substrate-tap ring, and Cint is a 2 × 2 array of 18 um MIM units with the reset switch at its ramp corner. It passes Magic DRC, the kit's KLayout deck and netgen LVS, and every channel row simulates its extracted netlist (capacitance only). The comparator, the one-shot, the bias and the top level are not drawn.
