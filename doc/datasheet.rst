@@ -92,6 +92,149 @@ Operating conditions
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C), fast (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C), with resistors and capacitors at wcs beside ss and at bcs beside ff.
 
+Results
+-------
+
+Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml and signoff/lfc_core.toml, SIGNOFF PASS on both, 1563 s on 8 cores). The drawn core is simulated as extracted (capacitance only), and the comparator, one-shot, bias and top level as schematics with estimated wire loads. No row is open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - view
+   * - function_typical, 200 nA signal and 100 nA ambient
+     - 75 to 125 kHz
+     - 96.85
+     -
+     -
+     -
+     - extracted core
+   * - function
+     - 75 to 125 kHz
+     - 96.85
+     - 88.15
+     - 107.47
+     - 87.71
+     - extracted core
+   * - count_word, word minus pulses in the first window
+     - 1 count at most
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core, counter RTL through d_cosim
+   * - startup, from 90% of the supply to 2% settling at 100 nA
+     - 300 us at most
+     - 61.3
+     - 79.3
+     - 55.2
+     - 54.0
+     - extracted core
+   * - nonlinearity, 1 nA to 1 uA, best-fit line
+     - 3% of the 1 uA reading at most
+     - 0.76
+     - 0.71
+     - 0.83
+     - 0.72
+     - extracted core
+   * - gain at 100 nA
+     - 0.75 to 1.25 MHz/uA
+     - 0.974
+     - 0.888
+     - 1.079
+     - 0.887
+     - extracted core
+   * - ambient_residual, 500 nA on both inputs, 40 samples
+     - sigma 15 nA at most
+     - 4.64
+     -
+     -
+     -
+     - extracted core
+   * - jitter at 10 nA (estimate from .noise)
+     - 0.6% at most
+     - 0.126
+     - 0.125
+     - 0.135
+     - 0.114
+     - schematic core copy
+   * - zero_input at 70 C
+     - 0.2 nA at most
+     - 0.068
+     - 0.064
+     - 0.101
+     - 0.064
+     - extracted core
+   * - supply, 1.08 to 1.32 V at 100 nA
+     - 2% at most
+     - 0.092
+     - 0.064
+     - 0.112
+     - 0.168
+     - extracted core
+   * - power at 100 nA, photocurrent excluded
+     - 16 uW at most
+     - 4.57
+     -
+     -
+     -
+     - extracted core
+   * - nonlinearity_reading (stretch), tt at 0 and 40 C
+     - 5% of each reading
+     - 3.37, 3.36
+     -
+     -
+     -
+     - extracted core
+   * - model_agreement, 1 to 1000 nA
+     - 2% at most
+     - 0.82
+     - 0.55
+     - 1.33
+     - 0.47
+     - model against extracted core
+   * - counter_bench failures
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL in Icarus
+   * - counter_reset, unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - RTL in Icarus
+   * - counter_route violations
+     - 0
+     - 0
+     -
+     -
+     -
+     - stock OpenROAD flow
+   * - counter_setup slack
+     - 0 ns at least
+     - 18.58
+     -
+     -
+     -
+     - flow, slow and fast Liberty, 5% derate
+   * - counter_hold slack
+     - 0 ns at least
+     - 0.115
+     -
+     -
+     -
+     - flow, slow and fast Liberty, 5% derate
+
+
 Transfer
 --------
 

@@ -16,13 +16,13 @@ The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, ever
 
 ## Results
 
-The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. All figures come from one `bash .ci/run` on a clean clone (2026-12-21, ngspice 45, `signoff run` on both configurations), except where a note says otherwise. That run took 1758 s of wall time on 8 cores and ended in SIGNOFF FAIL on signoff/lfc.toml, because the jitter bench found its comparator copy high at tt and fast and the circuit fault read 49 kHz with too short a record, so it gave no value. Both were mended after it (doc/design_notes.rst). The four jitter figures and the fault's 49.5 kHz come from `signoff sim` runs of the mended benches.
+The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on both configurations). It took 1563 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml and for signoff/lfc_core.toml, with all four planted faults caught.
 
 | row | limit | tt | slow | fast | slow_cold | view |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 96.9 | | | | extracted core |
-| function | 75 to 125 kHz | 96.9 | 88.2 | 107.5 | 87.7 | extracted core |
-| count_word (word minus pulses counted, first window) | 1 count at most | 0 (23, 23) | 0 (21, 21) | 0 (26, 26) | 0 (21, 21) | extracted core, counter RTL in Icarus |
+| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 96.85 | | | | extracted core |
+| function | 75 to 125 kHz | 96.85 | 88.15 | 107.47 | 87.71 | extracted core |
+| count_word (word minus pulses counted, first window) | 1 count at most | 0 (23, 23) | 0 (21, 21) | 0 (26, 26) | 0 (21, 21) | extracted core, counter RTL in Icarus through d_cosim |
 | startup | 300 us at most | 61.3 | 79.3 | 55.2 | 54.0 | extracted core |
 | nonlinearity | 3% of the 1 uA reading at most | 0.76 | 0.71 | 0.83 | 0.72 | extracted core |
 | gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.974 | 0.888 | 1.079 | 0.887 | extracted core |
@@ -30,19 +30,19 @@ The drawn core is extracted (capacitance only) and the comparator, one-shot, bia
 | core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core alone |
 | jitter at 10 nA (estimate) | 0.6% at most | 0.126 | 0.125 | 0.135 | 0.114 | schematic (the deck holds its own core copy) |
 | zero_input at 70 C | 0.2 nA at most | 0.068 | 0.064 | 0.101 | 0.064 | extracted core |
-| supply | 2% at most | 0.092 | 0.063 | 0.111 | 0.167 | extracted core |
+| supply | 2% at most | 0.092 | 0.064 | 0.112 | 0.168 | extracted core |
 | power | 16 uW at most | 4.57 | | | | extracted core |
 | nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.37, 3.36 | | | | extracted core, gates nothing |
+| model_agreement | 2% at most | 0.82 | 0.55 | 1.33 | 0.47 | model against the transistor channel, extracted core |
 | counter_bench | 0 failures | 0 (25 words, 10 cases) | | | | RTL in Icarus |
 | counter_reset | 0 outputs unknown | 0 (3000 cycles) | | | | RTL in Icarus |
 | counter_route | 0 violations | 0 | | | | stock OpenROAD flow |
 | counter_setup | slack 0 ns at least | 18.58 | | | | worst of the flow's slow and fast corners, 5% derate |
 | counter_hold | slack 0 ns at least | 0.115 | | | | worst of the flow's slow and fast corners, 5% derate |
-| model_agreement | 2% at most | 0.82 | 0.55 | 1.33 | 0.48 | model against the transistor channel, extracted core |
 
-The count_word and counter rows come from `signoff sim` runs on this branch after that CI run, each bench and corner on its own; the count_word cells give the error and, in brackets, the word and the pulses the bench counted. The channel bench's other figures did not move with the counter joined (96.854, 88.157, 107.48 and 87.716 kHz). The sync_stage_bypassed fault (tests/faults) gave counter_bench 4 failures, checked through a configuration that holds that fault alone, since `signoff run --only faults` runs every fault.
+The count_word cells give the error and, in brackets, the word and the pulses the bench counted on the transistor output. The planted faults: ramp_wire_typo (the ramp's wire load typed as 2 pF) fails function_typical, cint_unit_size (Cint's units at 15 um in the schematic and the layout) fails the gain row, sync_stage_bypassed fails counter_bench, and copy_drain_on_diode fails the core's LVS.
 
-The floor of the subtraction is cancelled: with no photocurrent the ramp now rises slightly, at +0.06 to +0.10 nA (net_na) at 70 C on every corner, and at +0.066 nA at ff, 1.08 V and 70 C, where the first cut fell at −1.86 nA. The 1 nA point reads 1.00 to 1.01 nA through zero on the 100 nA gain at every corner. The linearity bench's figures for the comparator's edge:
+The floor of the subtraction is cancelled: with no photocurrent the ramp rises slightly, at +0.064 to +0.101 nA (net_na) at 70 C on every corner. The linearity bench's figures for the low point and the comparator's edge:
 
 | linearity figure | tt | slow | fast | slow_cold |
 | --- | --- | --- | --- | --- |
@@ -52,9 +52,9 @@ The floor of the subtraction is cancelled: with no photocurrent the ramp now ris
 | pulses_per_crossing at 1 nA and 1 uA | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | retries | 0 | 0 | 0 | 0 |
 
-No linearity, channel, start-up, zero or power run needed a retry. The gain bench needed 2 at slow and 1 at slow_cold, and the supply bench 2, 1 and 1 at slow, fast and slow_cold, each at a comparator snap (doc/design_notes.rst). The charge left by each reset (reset_residual_mv) is −0.21 to −0.39 mV of the 0.5 V swing.
+No channel, gain, linearity, supply, power or zero run needed a retry. The start-up record repeated one segment at the deck's own tolerance at tt, slow and fast (as designed, tools/startup.py), and the model bench one attempt at slow_cold. The charge left by each reset (reset_residual_mv) is −0.21 to −0.39 mV of the 0.5 V swing.
 
-The drawn core (signoff/lfc_core.toml) is SIGNOFF PASS: Magic and KLayout DRC clean, LVS match (27 devices), 6199.5 um², its residual row met on the extracted core and its layout fault caught by LVS. The crossings are in doc/crossings.rst.
+The drawn core (signoff/lfc_core.toml) is SIGNOFF PASS: Magic and KLayout DRC clean, LVS match, 6199.5 um², its residual row met on the extracted core and its layout fault caught by LVS. The crossings are in doc/crossings.rst.
 
 ## Layout
 
@@ -84,38 +84,21 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-| bench | slowest corner | time in the CI run (s) |
-| --- | --- | --- |
-| startup | fast | 1094 |
-| linearity | fast | 1026 |
-| supply | fast | 285 |
-| gain | slow | 195 |
-| channel | fast | 166 (90 us record; 250 us with the counter now, below) |
-| power | tt | 77 |
-| zero | fast, 70 C | 14 |
-| jitter, residual | | under 2 a run |
-| signoff/lfc_core.toml, whole | | about 60 |
+The clean-clone run above took 1563 s (26 minutes) on 8 cores: 1279 s for the rows of signoff/lfc.toml, then 269 s for its three faults, with signoff/lfc_core.toml (about 40 s) beside them. That meets the 30-minute aim with everything built. It does not meet the 20 minutes once set for the row benches and the drawn core alone, because the linearity bench at six corner and temperature points is the critical path by itself. Each bench's time at each corner, from the first to the last file of its run folder in that run (the benches share the 8 cores, so each time includes waiting):
 
-With the counter joined, the channel bench took 531 s at tt, 720 s at slow (three attempts, doc/design_notes.rst), 420 s at fast and 348 s at slow_cold in `signoff sim` runs on a machine shared with other work, over the 5 minutes a corner that the plan allows. counter_flow took 256 s and counter_bench about 15 s. No CI run has been made with them yet.
-
-The benches share 8 cores, so each time includes waiting. The whole CI run took 1758 s (29 minutes), against an aim of 20 minutes, which is not met. Most of it is the start-up record and the linearity points, which run with the finer charge tolerance that the Schmitt trigger's snaps need.
-
-Since that run the transient benches stop at the last pulse their post reads, the start-up record runs in segments at a looser tolerance first, and the gain, supply and power decks use the 0.1 fC charge tolerance (doc/design_notes.rst, from "Transient records spent nine tenths of their steps on logic edges"). Each bench below was timed alone with `signoff sim`, two runs at a time beside other work on the machine, so a time moves by up to a quarter between runs of the same work (supply at fast took 328, 367 and 404 s). Where a row gives a time before, the former decks (from git) ran beside the present ones at the same time, except the gain bench at slow and the start-up record at fast, which ran one after the other. The linearity runs used a copy of signoff/lfc.toml without the 0 and 40 C crossings. The whole CI run was not repeated.
-
-| bench | corner | before (s) | after (s) | retries before | retries after |
+| bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
-| startup | fast | 741 | 339 | 0 | 1 |
-| startup | tt, slow, slow_cold | | 256, 241, 253 | 0, 0, 0 (CI) | 1, 1, 0 |
-| linearity | fast | 846 | 553 | 0 | 0 |
-| linearity | tt, slow, slow_cold | | 499, 559, 647 | 0, 0, 0 (CI) | 0, 0, 0 |
-| supply | fast | 322 | 367 | 1 | 0 |
-| supply | tt, slow, slow_cold | | 402, 315, 407 | 0, 2, 1 (CI) | 0, 0, 0 |
-| gain | tt | 88 | 118 | 0 | 0 |
-| gain | slow | 146 | 130 | 2 | 0 |
-| gain | fast, slow_cold | | 149, 154 | 0, 1 (CI) | 0, 0 |
-| power | tt | 115 | 154 | 0 | 0 |
+| linearity | 553 | 517 | 560 | 520 | 486 and 504 at tt, 0 and 40 C (stretch row) |
+| supply | 423 | 428 | 428 | 416 | |
+| model | 327 | 324 | 327 | 325 | |
+| startup | 284 | 270 | 327 | 229 | |
+| channel (250 us with the counter) | 240 | 221 | 296 | 225 | |
+| gain | 92 | 91 | 127 | 140 | |
+| power | 131 | | | | |
+| counter_flow | 241 | | | | |
+| zero, counter_bench, jitter | under 20 | | | | |
 
-The start-up and linearity records at fast hold 59,242 and 95,448 time points against 148,788 and 160,677. The gain, supply and power benches take longer than before where the former deck needed no retry, because a trip at 0.1 fC costs about twice the steps of one at 1 fC and the cut record saves only a third; in exchange they need no retries. A start-up retry is a segment run again at the deck's own tolerance. The linearity bench, 500 to 650 s a corner, is now the longest.
+The transient benches stop at the last pulse their post reads, the start-up record runs in ten segments, each tried first at a tenfold truncation error tolerance, and the gain, supply and power decks use the 0.1 fC charge tolerance, which needs no retries but costs about twice the steps a trip (doc/design_notes.rst, from "Transient records spent nine tenths of their steps on logic edges"). The clk of the channel bench reaches the counter as digital edges, which halved that bench's time.
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
