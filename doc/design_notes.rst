@@ -227,3 +227,9 @@ Looser truncation error, attempt 2: gain, supply and power at trtol 70 first
 - **Failed:** the first attempt stopped in the gain bench at tt, slow and slow_cold, in the power bench, and in one or two of the three supply points at tt, slow and slow_cold, always in the one at the corner's own supply, which is the same circuit as the gain run (at tt the gain, power and 1.20 V supply runs all stopped at 61.6 us). The runs that went through read 0.003% higher than at the deck's tolerance, so a supply figure with both kinds of point moved from 0.0639 to 0.0677 at slow, where two runs at the deck's tolerance gave 0.063859 and 0.063869.
 - **Cause:** not followed further. These runs start with the ramp held at 0.9 V, and the start-up segments stopped at about one trip in fifty.
 - **Fix:** none. The three decks run at their own tolerance, and only the start-up segments run at trtol 70 first.
+
+Model and counter bench refused by Icarus 12
+--------------------------------------------
+- **Failed:** the machine has Icarus 12 in /usr/bin beside Icarus 13 in /usr/local/bin. Icarus 12 refused the channel model ('sorry: break statements not supported') and the counter's testbench ('Cannot "return" from tasks').
+- **Cause:** both are SystemVerilog that Icarus 13 takes and 12 does not.
+- **Fix:** the model's ramp loop is a while loop, and the testbench's word check nests its cases in if and else. Both run in either version with the same results (the counter bench's 10 cases pass, 0 unknown outputs). The channel bench's d_cosim was run with Icarus 13 only.
