@@ -101,11 +101,12 @@ def fit(folder):
 
 
 def transistor(folder, vdd):
-    body = open("benches/model/channel.sp").read()
+    # the linearity bench's deck, stopped at the third pulse
+    body = open("benches/linearity.sp").read()
     freqs, retries = {}, 0
     for current in CURRENTS:
-        record, tries = points.run_deck(folder, body, f"channel_{current:g}", "channel.dat",
-                                        [("isig", current)])
+        record, tries = points.run_deck(folder, body, f"channel_{current:g}", "linearity.dat",
+                                        [("isig", current), ("pulses", 3)])
         t, pulse, _ = lfcpost.columns(record)
         freqs[current] = lfcpost.settled_frequency(t, pulse, vdd, skip=0, least=2)
         retries += tries

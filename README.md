@@ -145,7 +145,7 @@ One plain ngspice deck per row under benches/, with the sources in benches/sourc
 | startup | settle_us from the supply at 90%, ramp held above vth through power-up, ambient dark, 100 nA |
 | counter_bench | failures of the self-checking Icarus bench (benches/counter_tb.sv) around the channel model, and unknown_outputs, the clk cycles after reset with an output at x or z (benches/counter_reset_tb.sv); tools/counter_bench.py |
 | counter_flow | route_violations, setup_slack_ns and hold_slack_ns from the stock OpenROAD flow's own reports, worst over its slow and fast corners; tools/counter_flow.py |
-| model | error_pct, the largest |f_model / f_transistor − 1| over 1, 10, 100, 300 and 1000 nA, each frequency of both, and the parameters fitted from benches/model (ramp.sp, timing.sp, reset.sp); tools/model.py runs the fit, the transistor channel (benches/model/channel.sp) and the model in Icarus (benches/model/model_tb.sv) |
+| model | error_pct, the largest |f_model / f_transistor − 1| over 1, 10, 100, 300 and 1000 nA, each frequency of both, and the parameters fitted from benches/model (ramp.sp, timing.sp, reset.sp); tools/model.py runs the fit, the transistor channel (the linearity bench's deck, stopped at the third pulse) and the model in Icarus (benches/model/model_tb.sv) |
 
 The channel bench runs the clk source, its 50 ohm and the kit's sg13g2_buf_1 alone first (benches/clk_buffer.sp, through tools/cosim.py, which also compiles the counter's .vvp into the run folder), and hands each of the buffer's crossings of vdd/2 to the logic as a digital edge (an XSPICE d_source), 1 ns late as the bridges make pulse, because the buffer inside the channel deck made the record take over 30 minutes and its edges replayed as analog ramps still took a small step each (doc/design_notes.rst). The counter bench's cases: windows at every win_sel, no input, 104,167 pulses in a window of 65536 cycles (R4, read as 65535 with overflow), a change of win_sel in mid-count, a reset in mid-window released on a pulse edge, pulse at 50 MHz against clk at 10 MHz, and a burst of pulses across a window's end. Its expected count is the bench's own count of pulse edges sampled at the same clk edges; in RTL the sampling is exact, so no count of ambiguity is allowed there. In silicon a pulse edge inside the first flop's aperture falls in either of two neighbouring windows, which the count_word row's 1 count covers.
 
