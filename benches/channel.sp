@@ -10,8 +10,11 @@ xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 * The ramp starts above vth, so the run begins with a real reset.
 .ic v(xdut.ramp)=0.9
 * chgtol at 1 fC instead of 10 fC: the comparator's Schmitt trigger snaps on nodes of a few fF, and a
-* step that met the snap unprepared stopped ngspice with 'timestep too small'.
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-15
+* step that met the snap unprepared stopped ngspice with 'timestep too small' (at reltol 1e-4).
+* ngspice's charge tolerance is reltol times the larger of the charge and chgtol. reltol 1e-3 with
+* chgtol 0.01 fC makes it the linearity deck's, a tenth of what reltol 1e-4 and 1 fC gave (at that
+* product this deck stopped once at tt, 82.6 us in), and loosens the rest tenfold.
+.option method=gear maxord=1 reltol=1e-3 abstol=1e-15 chgtol=1e-17
 
 * COUNTER
 * clk is the input buffer's output, replayed: tools/cosim.py runs benches/clk_buffer.sp (the source,

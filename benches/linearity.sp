@@ -14,11 +14,14 @@ xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 * The currents that matter here reach down to the photodiodes' picoampere dark currents, so abstol is
 * 1 fA. First-order gear: second order stopped with 'timestep too small' at the first reset after long
 * steps, and the two agree within 0.01% on the frequency at 100 nA.
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16
+* ngspice's charge tolerance is reltol times the larger of the charge and chgtol. reltol 1e-3 with
+* chgtol 0.01 fC keeps the product of 1e-4 and 0.1 fC that makes the step follow the comparator's few-fF
+* nodes into each snap, and loosens the rest tenfold; the frequency moved by under 0.01%.
+.option method=gear maxord=1 reltol=1e-3 abstol=1e-15 chgtol=1e-17
 
 * Four pulses (the model bench sets pulses to three) at a reading down to 0.73 of nominal
 * (1 pC a period), with the largest step a 500th of the nominal period. chgtol is cut from 10 fC
-* to 0.1 fC so that the step follows the comparator's few-fF nodes into each trip; with the
+* (at reltol 1e-4) to 0.1 fC so that the step follows the comparator's few-fF nodes into each trip; with the
 * default, a step of up to 2 us met the trip and ngspice stopped with 'timestep too small' at 1 to
 * 10 nA. The run stops where pulse passes 90% of the supply for the last time, so a reading above
 * 0.73 of nominal takes no steps after the last pulse. ngspice counts the ramp's rises through 0.5 V

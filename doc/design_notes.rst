@@ -233,3 +233,16 @@ Model and counter bench refused by Icarus 12
 - **Failed:** the machine has Icarus 12 in /usr/bin beside Icarus 13 in /usr/local/bin. Icarus 12 refused the channel model ('sorry: break statements not supported') and the counter's testbench ('Cannot "return" from tasks').
 - **Cause:** both are SystemVerilog that Icarus 13 takes and 12 does not.
 - **Fix:** the model's ramp loop is a while loop, and the testbench's word check nests its cases in if and else. Both run in either version with the same results (the counter bench's 10 cases pass, 0 unknown outputs). The channel bench's d_cosim was run with Icarus 13 only.
+
+Looser truncation error, attempt 3: reltol 1e-3 with the charge floor kept
+--------------------------------------------------------------------------
+- **Tried:** ngspice takes a capacitor's charge tolerance as reltol times the larger of its charge and chgtol, so attempts 1 and 2 (trtol 70, or reltol 1e-3 alone) loosened the floor on the comparator's few-fF nodes tenfold, and that floor is what shortens the step before each snap. reltol 1e-3 with chgtol cut tenfold (0.01 fC) keeps that floor at 1e-20 C and loosens only the tolerance on larger charges (Cint's 1 pC, the supply, the one-shot's delay cap) and Newton's node tolerance. The linearity, gain, supply, power, start-up and channel decks run so (the channel deck at 0.01 fC too, where it had 1 fC at reltol 1e-4).
+- **Figures:** the 100 nA linearity point at tt took 7,750 points against 13,366, and read 97.3200 kHz against 97.3192. Diagnostic runs of the linearity deck at 1 nA to 1 uA at the four corners (20 points) each ran in one attempt, and their frequencies agree with the former deck's within 0.007%. The same runs at reltol 1e-3 and chgtol 1 fC stopped at 3 of 8 points at 1 and 10 nA, each at a trip. The benches at tt, run side by side: linearity (with its 0 and 40 C runs) 252 s against 544 s, supply 129 s against 392 s, model 198 s against 340 s, start-up 150 s against 360 s, gain and power 53 s each.
+- **Channel at 0.1 fC:** with chgtol at 0.1 fC, the product that reltol 1e-4 and 1 fC gave before, the channel deck stopped once at tt (82.6 us, at a trip) and ran through in the second attempt. At 0.01 fC it ran in one attempt at all four corners.
+- **Start-up segments:** a segment's first try at trtol 70 now loosens the larger charges a hundredfold. At tt every segment went through so (150 s); at fast 4 of 10 stopped and were run again at the deck's own tolerance (474 s, with eleven other runs on the machine). With the first try dropped, each segment took about a minute at the deck's tolerance at tt and fast, about ten minutes a corner, so the first try at trtol 70 stays.
+
+Gain, supply and power start at vrst
+------------------------------------
+- **Tried:** the three decks started with the ramp held at 0.9 V, so the run began with a reset from above vth, and dropped two pulses before three settled periods: seven trips a run. They now start at vrst as the linearity deck does, and stop at the fourth pulse, four trips a run; the posts read every period from the first pulse, and the gain bench every reset.
+- **Figures:** mhz_per_ua is 0.97319, 0.88685, 1.0779 and 0.88686 at tt, slow, fast and slow_cold, against 0.97381, 0.88771, 1.0785 and 0.88692 from the 0.9 V start; it now equals the linearity bench's 100 nA point (97.32 kHz at tt) and the model bench's (97.319 kHz). reset_residual_mv is -0.29 at tt. shift_pct is 0.0918 at tt and 0.0643 at slow, and uw at tt 4.5677.
+- **Gain fault:** ramp_wire_typo is aimed at the gain row now, not at function_typical, because a fault reruns its row at every corner of the row and the channel bench is the longest one; the gain bench at the four corners took 48 s. The gain deck's record runs to 120 us, so it holds four pulses down to 0.37 of nominal and the typo is read as a figure, not as a short record.

@@ -195,15 +195,31 @@ def test_ibias_open_missing_record_fails(tmp_path, monkeypatch):
 
 # GAIN
 
-def test_gain_at_100_khz_is_one(tmp_path, monkeypatch):
-    t, v = pulse_train(10e-6, 6)
-    ramp = [0.2005] * len(t)
+def gain_record(folder, edges, left):
+    t, v = pulse_train(10e-6, 0, edges=edges)
+    ramp = [0.2 + left] * len(t)
     vrst = [0.2] * len(t)
-    write_table(tmp_path / "gain.dat", ["time", "v(pulse)", "v(xdut.rst)", "v(xdut.ramp)", "v(vrst_src)"],
+    write_table(folder / "gain.dat", ["time", "v(pulse)", "v(xdut.rst)", "v(xdut.ramp)", "v(vrst_src)"],
                 zip(t, v, v, ramp, vrst))
+
+
+def test_gain_at_100_khz_is_one(tmp_path, monkeypatch):
+    gain_record(tmp_path, [10e-6, 20e-6, 30e-6, 40e-6], 0.5e-3)
     figures = run(monkeypatch, tmp_path, "gain")
     assert figures["mhz_per_ua"] == pytest.approx(1.0, rel=1e-6)
     assert figures["reset_residual_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_gain_reads_every_period_from_the_first_pulse(tmp_path, monkeypatch):
+    # periods of 12, 10 and 10 us: 3 over 32 us
+    gain_record(tmp_path, [10e-6, 22e-6, 32e-6, 42e-6], 0.5e-3)
+    assert run(monkeypatch, tmp_path, "gain")["mhz_per_ua"] == pytest.approx(3 / 32e-6 / 1e6 / 0.1, rel=1e-6)
+
+
+def test_gain_three_pulses_fail(tmp_path, monkeypatch):
+    gain_record(tmp_path, [10e-6, 20e-6, 30e-6], 0.5e-3)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "gain")
 
 
 # LINEARITY
@@ -321,7 +337,7 @@ def test_zero_without_reset_fails(tmp_path, monkeypatch):
 
 def supply_folder(folder, freqs):
     for supply_v, f in freqs.items():
-        t, v = pulse_train(1 / f, 6)
+        t, v = pulse_train(1 / f, 4)
         scaled = [x * supply_v / VDD for x in v]
         write_table(folder / f"supply_{supply_v:.2f}.dat", ["time", "v(pulse)"], zip(t, scaled))
 
@@ -342,11 +358,29 @@ def test_supply_missing_point_fails(tmp_path, monkeypatch):
 
 # POWER
 
+def power_record(folder, count, current=5.1e-6):
+    t, v = pulse_train(10e-6, count)
+    write_table(folder / "power.dat", ["time", "v(pulse)", "v(vdd)", "isupply"],
+                zip(t, v, [1.2] * len(t), [current] * len(t)))
+
+
 def test_power_excludes_photocurrent(tmp_path, monkeypatch):
-    t, v = pulse_train(10e-6, 6)
-    write_table(tmp_path / "power.dat", ["time", "v(pulse)", "v(vdd)", "isupply"],
-                zip(t, v, [1.2] * len(t), [5.1e-6] * len(t)))
+    power_record(tmp_path, 4)
     assert run(monkeypatch, tmp_path, "power")["uw"] == pytest.approx(1.2 * 5.0, rel=1e-6)
+
+
+def test_power_averages_from_the_first_pulse(tmp_path, monkeypatch):
+    # 10.1 uA up to the first pulse and 5.1 uA after it: only the second counts
+    t, v = pulse_train(10e-6, 4)
+    i = [10.1e-6 if x < 10e-6 - 5e-9 else 5.1e-6 for x in t]
+    write_table(tmp_path / "power.dat", ["time", "v(pulse)", "v(vdd)", "isupply"], zip(t, v, [1.2] * len(t), i))
+    assert run(monkeypatch, tmp_path, "power")["uw"] == pytest.approx(1.2 * 5.0, rel=1e-6)
+
+
+def test_power_three_pulses_fail(tmp_path, monkeypatch):
+    power_record(tmp_path, 3)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "power")
 
 
 # STARTUP

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lfcmeas as m  # noqa: E402
 
-SETTLE_SKIP = 2  # pulses dropped after the first reset
+SETTLE_SKIP = 2  # pulses dropped after the first reset, in a run that starts with the ramp above vth
 ELECTRON = 1.602176634e-19  # C
 COUNTER_WINDOW = 1024  # clk cycles at win_sel = 0
 COUNTER_LATENCY = 2  # clk edges from the sample that ends a window to valid: the two synchronizer flops
@@ -113,9 +113,10 @@ def ibias_open(folder, vdd):
 
 
 def gain(folder, vdd):
+    # The run starts at vrst, so every period from the first pulse on, and every reset, is a settled one.
     t, pulse, rst, ramp, vrst = columns(os.path.join(folder, "gain.dat"))
-    f = settled_frequency(t, pulse, vdd)
-    ends = m.crossings(t, rst, 0.9 * vdd, "fall")[SETTLE_SKIP:]
+    f = settled_frequency(t, pulse, vdd, skip=0)
+    ends = m.crossings(t, rst, 0.9 * vdd, "fall")
     if not ends:
         raise ValueError("no settled reset")
     left = [m.value_at(t, ramp, x) - m.value_at(t, vrst, x) for x in ends]
@@ -202,7 +203,7 @@ def supply(folder, vdd):
     freqs = {}
     for supply_v, path in files.items():
         t, pulse = columns(path)
-        freqs[supply_v] = settled_frequency(t, pulse, supply_v)
+        freqs[supply_v] = settled_frequency(t, pulse, supply_v, skip=0)
     figures = {"f_" + f"{supply_v:.2f}".replace(".", "v") + "_khz": f / 1e3
                for supply_v, f in freqs.items()}
     figures["shift_pct"] = m.supply_shift_pct(freqs)
@@ -211,9 +212,9 @@ def supply(folder, vdd):
 
 def power(folder, vdd, photocurrent=100e-9):
     t, pulse, v, i = columns(os.path.join(folder, "power.dat"))
-    times = pulse_times(t, pulse, vdd)[SETTLE_SKIP:]
-    if len(times) < 3:
-        raise ValueError(f"{len(times)} settled pulses, need 3")
+    times = pulse_times(t, pulse, vdd)
+    if len(times) < 4:
+        raise ValueError(f"{len(times)} pulses, need 4 for 3 settled periods")
     p = [a * b for a, b in zip(v, i)]
     total = m.mean_over(t, p, times[0], times[-1])
     photo = m.mean_over(t, v, times[0], times[-1]) * photocurrent

@@ -7,7 +7,8 @@ datasheet ibias open: frequency at 100 nA with the bias pin fed by the bench's 1
 xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 
 .ic v(xdut.ramp)=0.9
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-15
+* the channel bench's tolerances
+.option method=gear maxord=1 reltol=1e-3 abstol=1e-15 chgtol=1e-16
 
 .control
 set wr_singlescale
