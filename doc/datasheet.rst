@@ -95,7 +95,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C), fast (ff, 1.32 V, 0 C) an
 Results
 -------
 
-Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml and signoff/lfc_core.toml, SIGNOFF PASS on both, 1563 s on 8 cores). The drawn core is simulated as extracted (capacitance only), and the comparator, one-shot, bias and top level as schematics with estimated wire loads. No row is open.
+Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml and signoff/lfc_core.toml, SIGNOFF PASS on both, 1106 s on 8 cores). The drawn core is simulated as extracted (capacitance only), and the comparator, one-shot, bias and top level as schematics with estimated wire loads. No row is open.
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +144,9 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - extracted core
    * - gain at 100 nA
      - 0.75 to 1.25 MHz/uA
-     - 0.974
-     - 0.888
-     - 1.079
+     - 0.973
+     - 0.887
+     - 1.078
      - 0.887
      - extracted core
    * - ambient_residual, 500 nA on both inputs, 40 samples
@@ -174,7 +174,7 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - 2% at most
      - 0.092
      - 0.064
-     - 0.112
+     - 0.110
      - 0.168
      - extracted core
    * - power at 100 nA, photocurrent excluded
@@ -186,7 +186,7 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - extracted core
    * - nonlinearity_reading (stretch), tt at 0 and 40 C
      - 5% of each reading
-     - 3.37, 3.36
+     - 3.36, 3.36
      -
      -
      -
@@ -195,8 +195,8 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - 2% at most
      - 0.82
      - 0.55
-     - 1.33
-     - 0.47
+     - 1.34
+     - 0.48
      - model against extracted core
    * - counter_bench failures
      - 0
@@ -295,10 +295,10 @@ The model bench (`signoff sim signoff/lfc.toml model`) fits the parameters from 
    * - model.error_pct (limit 2%)
      - 0.82
      - 0.55
-     - 1.33
+     - 1.34
      - 0.48
 
-The worst point is 1 nA at every corner, because the gains are taken at 100 nA and the signal mirror's gain is 0.3 to 0.9% lower at 1 nA. The figures above come from `make model-curves` (2026-12-21), which runs the model bench at the four corners.
+The worst point is 1 nA at every corner, because the gains are taken at 100 nA and the signal mirror's gain is 0.3 to 0.9% lower at 1 nA. The parameters above come from `make model-curves` (2026-12-21), which fits the model at the four corners, and are the same as the clean-clone run's model bench; model.error_pct is from the clean-clone run.
 
 Error budget
 ------------
@@ -345,9 +345,9 @@ Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from t
      - −11.4
      -
    * - gain bench
-     - −2.6
-     - −11.2
-     - +7.9
+     - −2.7
+     - −11.3
+     - +7.8
      - −11.3
      - gain row
    * - signal mirror mismatch (1 sigma, estimate)
@@ -415,7 +415,7 @@ The relative period jitter at 10 nA is an estimate from .noise, because ngspice 
 Bias pin open
 -------------
 
-With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA the channel then reads 0.948 MHz/uA against 0.974 MHz/uA with 1 uA of bias at tt (2.7% low), and 0.860 against 0.887 MHz/uA at slow_cold (3.1% low), with one pulse per crossing (ibias_open record beside the gain bench, `make datasheet-records` and the same at `--corner slow_cold`). The plan expected 6 to 9%. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
+With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA the channel then reads 0.948 MHz/uA against 0.973 MHz/uA with 1 uA of bias at tt (2.6% low), and 0.860 against 0.887 MHz/uA at slow_cold (3.0% low), with one pulse per crossing (ibias_open record beside the gain bench, `make datasheet-records` and the same at `--corner slow_cold`). The plan expected 6 to 9%. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
 
 Counter
 -------
@@ -476,7 +476,7 @@ valid is high for one clk cycle as each word is loaded. rst_n is asserted asynch
 Crossings
 ---------
 
-The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). Every figure met its row or target there: the gain 0.887 to 1.076 MHz/uA, the residual sigma 4.2 to 5.0 nA, net_na +0.064 to +0.101 nA, the 1 nA reading 0.945 to 1.012 nA, trig's edge 0.16 to 0.58 ns, and one pulse per crossing. Start-up with a 20 us supply ramp settled in 60.3 us at tt.
+The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). Every figure met its row or target there: the gain 0.887 to 1.076 MHz/uA, the residual sigma 4.2 to 5.0 nA, net_na +0.064 to +0.101 nA, the 1 nA reading 0.945 to 1.012 nA, trig's edge 0.16 to 0.59 ns, and one pulse per crossing. Start-up with a 20 us supply ramp settled in 60.3 us at tt.
 
 Layout
 ------

@@ -246,3 +246,10 @@ Gain, supply and power start at vrst
 - **Tried:** the three decks started with the ramp held at 0.9 V, so the run began with a reset from above vth, and dropped two pulses before three settled periods: seven trips a run. They now start at vrst as the linearity deck does, and stop at the fourth pulse, four trips a run; the posts read every period from the first pulse, and the gain bench every reset.
 - **Figures:** mhz_per_ua is 0.97319, 0.88685, 1.0779 and 0.88686 at tt, slow, fast and slow_cold, against 0.97381, 0.88771, 1.0785 and 0.88692 from the 0.9 V start; it now equals the linearity bench's 100 nA point (97.32 kHz at tt) and the model bench's (97.319 kHz). reset_residual_mv is -0.29 at tt. shift_pct is 0.0918 at tt and 0.0643 at slow, and uw at tt 4.5677.
 - **Gain fault:** ramp_wire_typo is aimed at the gain row now, not at function_typical, because a fault reruns its row at every corner of the row and the channel bench is the longest one; the gain bench at the four corners took 48 s. The gain deck's record runs to 120 us, so it holds four pulses down to 0.37 of nominal and the typo is read as a figure, not as a short record.
+
+Linearity's largest step at a 200th of the period
+-------------------------------------------------
+- **Tried:** after attempt 3 the ramp's steps at a 500th of the period are about a quarter of a linearity point's time points. At a 200th, diagnostic runs of the seven currents at the four corners took 6,400 to 6,740 points against 7,450 to 8,270, and read within 0.002% of the committed deck.
+- **Failed:** the 3 nA point at slow_cold stopped at a trip (373.6 us, one of 28 runs).
+- **Cause:** at 1 to 3 nA the longer largest step still reaches the comparator's trip in part, so the step that meets the start of the snap is longer, as in the entries on the 1 nA runs above.
+- **Fix:** none; the deck keeps a 500th of the period.

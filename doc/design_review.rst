@@ -51,7 +51,7 @@ The channel's plan was reviewed before design work from the specification and th
      - With ibias open the bench's 10 Mohm still feeds about 70 nA. The dead time grows about tenfold and 100 nA reads 6 to 9% low with nothing flagging it.
      - low
      - No detector in this release. The datasheet states the behaviour.
-     - The ibias_open record (benches/datasheet/ibias_open.sp, `make datasheet-records`) with only the 10 Mohm feeding the pin: 0.948 MHz/uA at 100 nA against 0.974 with the source at tt (2.7% low), 0.860 against 0.887 at slow_cold (3.1% low). Stated in doc/datasheet.rst.
+     - The ibias_open record (benches/datasheet/ibias_open.sp, `make datasheet-records`) with only the 10 Mohm feeding the pin: 0.948 MHz/uA at 100 nA against 0.973 with the source at tt (2.6% low), 0.860 against 0.887 at slow_cold (3.0% low). Stated in doc/datasheet.rst.
    * - R9
      - With the ambient photodiode dark, the reversing mirror's output sinks its units' off current while its diode sits near zero volts. The ramp fell with no input at −0.77 nA (tt, 70 C) and −1.86 nA (ff, 1.08 V, 70 C), where 1 nA gave no pulse and 3 nA read 1.41 kHz. The zero row read 0 because a falling ramp counts as no output, so no row caught it. A pedestal through both paths leaves −0.6 to −1.0 nA, because the mirror's excess falls only as I0·(Iin/I0)^(1−n).
      - high
@@ -65,8 +65,8 @@ The channel's plan was reviewed before design work from the specification and th
    * - R11
      - CI took 1458 s, 1215 s of it in the linearity bench at slow_cold (nine periods of 1 ms at 1 nA, and retries). The drawn core, the model, the counter and its flow would take it past 30 minutes.
      - medium
-     - Each linearity point starts at vrst and runs four pulses, with a largest step of a 500th of the nominal period. Faults aim at short benches, and the configurations run side by side.
-     - CI wall time and each bench's time, in the README: 1563 s on a clean clone with the model, the counter and its flow, the extracted core and four faults (within the 30-minute aim; the 20 minutes once set for the rows and the core alone are not met, with the linearity bench at about 9 minutes a corner). The linearity bench prints its retries at every corner (0 in that run).
+     - Each linearity point starts at vrst and runs four pulses, with a largest step of a 500th of the nominal period, and the gain, supply and power decks start at vrst too. The transient decks run at reltol 1e-3 with ngspice's charge floor on the comparator's nodes kept (chgtol 0.01 fC). Faults aim at short benches, and the configurations run side by side.
+     - CI wall time and each bench's time, in the README: 1106 s on a clean clone with the model, the counter and its flow, the extracted core and four faults, within the 20 minutes set for CI. The linearity bench prints its retries at every corner (0 in that run).
    * - R12
      - The kit's Magic generator clamps a cap_cmim to 30 um a side with only a warning, so a 36 um Cint comes out at 1.37 pF, and LVS fails on size or the gain reads about 1.37 MHz/uA.
      - medium

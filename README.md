@@ -16,7 +16,7 @@ The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, ever
 
 ## Results
 
-The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on both configurations). It took 1563 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml and for signoff/lfc_core.toml, with all four planted faults caught.
+The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on both configurations). It took 1106 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml and for signoff/lfc_core.toml, with all four planted faults caught.
 
 | row | limit | tt | slow | fast | slow_cold | view |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -25,34 +25,34 @@ The drawn core is extracted (capacitance only) and the comparator, one-shot, bia
 | count_word (word minus pulses counted, first window) | 1 count at most | 0 (23, 23) | 0 (21, 21) | 0 (26, 26) | 0 (21, 21) | extracted core, counter RTL in Icarus through d_cosim |
 | startup | 300 us at most | 61.3 | 79.3 | 55.2 | 54.0 | extracted core |
 | nonlinearity | 3% of the 1 uA reading at most | 0.76 | 0.71 | 0.83 | 0.72 | extracted core |
-| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.974 | 0.888 | 1.079 | 0.887 | extracted core |
+| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.973 | 0.887 | 1.078 | 0.887 | extracted core |
 | ambient_residual | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core |
 | core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core alone |
 | jitter at 10 nA (estimate) | 0.6% at most | 0.126 | 0.125 | 0.135 | 0.114 | schematic (the deck holds its own core copy) |
 | zero_input at 70 C | 0.2 nA at most | 0.068 | 0.064 | 0.101 | 0.064 | extracted core |
-| supply | 2% at most | 0.092 | 0.064 | 0.112 | 0.168 | extracted core |
+| supply | 2% at most | 0.092 | 0.064 | 0.110 | 0.168 | extracted core |
 | power | 16 uW at most | 4.57 | | | | extracted core |
-| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.37, 3.36 | | | | extracted core, gates nothing |
-| model_agreement | 2% at most | 0.82 | 0.55 | 1.33 | 0.47 | model against the transistor channel, extracted core |
+| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.36, 3.36 | | | | extracted core, gates nothing |
+| model_agreement | 2% at most | 0.82 | 0.55 | 1.34 | 0.48 | model against the transistor channel, extracted core |
 | counter_bench | 0 failures | 0 (25 words, 10 cases) | | | | RTL in Icarus |
 | counter_reset | 0 outputs unknown | 0 (3000 cycles) | | | | RTL in Icarus |
 | counter_route | 0 violations | 0 | | | | stock OpenROAD flow |
 | counter_setup | slack 0 ns at least | 18.58 | | | | worst of the flow's slow and fast corners, 5% derate |
 | counter_hold | slack 0 ns at least | 0.115 | | | | worst of the flow's slow and fast corners, 5% derate |
 
-The count_word cells give the error and, in brackets, the word and the pulses the bench counted on the transistor output. The planted faults: ramp_wire_typo (the ramp's wire load typed as 2 pF) fails function_typical, cint_unit_size (Cint's units at 15 um in the schematic and the layout) fails the gain row, sync_stage_bypassed fails counter_bench, and copy_drain_on_diode fails the core's LVS.
+The count_word cells give the error and, in brackets, the word and the pulses the bench counted on the transistor output. The planted faults: ramp_wire_typo (the ramp's wire load typed as 2 pF) fails the gain row (0.45 to 0.55 MHz/uA), cint_unit_size (Cint's units at 15 um in the schematic and the layout) fails the gain row, sync_stage_bypassed fails counter_bench, and copy_drain_on_diode fails the core's LVS.
 
 The floor of the subtraction is cancelled: with no photocurrent the ramp rises slightly, at +0.064 to +0.101 nA (net_na) at 70 C on every corner. The linearity bench's figures for the low point and the comparator's edge:
 
 | linearity figure | tt | slow | fast | slow_cold |
 | --- | --- | --- | --- | --- |
 | read_1na_na | 1.002 | 1.010 | 1.013 | 1.003 |
-| trig_edge_1na_ns | 0.27 | 0.56 | 0.16 | 0.58 |
+| trig_edge_1na_ns | 0.27 | 0.56 | 0.16 | 0.59 |
 | trig_edge_1000na_ns | 0.16 | 0.24 | 0.11 | 0.22 |
 | pulses_per_crossing at 1 nA and 1 uA | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | retries | 0 | 0 | 0 | 0 |
 
-No channel, gain, linearity, supply, power or zero run needed a retry. The start-up record repeated one segment at the deck's own tolerance at tt, slow and fast (as designed, tools/startup.py), and the model bench one attempt at slow_cold. The charge left by each reset (reset_residual_mv) is −0.21 to −0.39 mV of the 0.5 V swing.
+No channel, gain, linearity, supply, power, zero or model run needed a retry. The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): none at tt, four at slow, four at fast and one at slow_cold. The charge left by each reset (reset_residual_mv) is −0.21 to −0.39 mV of the 0.5 V swing.
 
 The drawn core (signoff/lfc_core.toml) is SIGNOFF PASS: Magic and KLayout DRC clean, LVS match, 6199.5 um², its residual row met on the extracted core and its layout fault caught by LVS. The crossings are in doc/crossings.rst.
 
@@ -84,21 +84,21 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-The clean-clone run above took 1563 s (26 minutes) on 8 cores: 1279 s for the rows of signoff/lfc.toml, then 269 s for its three faults, with signoff/lfc_core.toml (about 40 s) beside them. That meets the 30-minute aim with everything built. It does not meet the 20 minutes once set for the row benches and the drawn core alone, because the linearity bench at six corner and temperature points is the critical path by itself. Each bench's time at each corner, from the first to the last file of its run folder in that run (the benches share the 8 cores, so each time includes waiting):
+The clean-clone run above took 1106 s (18.4 minutes) on 8 cores: 993 s for the rows of signoff/lfc.toml, then 93 s for its three faults, with signoff/lfc_core.toml (about 60 s) beside them, and about 20 s for the unit tests and the layout before. That is within the 20 minutes set for CI. signoff starts the benches in the order of the rows in the locked limits file, so the stretch row's linearity runs and the counter's flow start last, and the flow (297 s) ends the rows' part alone. Each bench's time at each corner, from the first to the last file of its run folder in that run (the benches share the 8 cores, so each time includes waiting):
 
 | bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
-| linearity | 553 | 517 | 560 | 520 | 486 and 504 at tt, 0 and 40 C (stretch row) |
-| supply | 423 | 428 | 428 | 416 | |
-| model | 327 | 324 | 327 | 325 | |
-| startup | 284 | 270 | 327 | 229 | |
-| channel (250 us with the counter) | 240 | 221 | 296 | 225 | |
-| gain | 92 | 91 | 127 | 140 | |
-| power | 131 | | | | |
-| counter_flow | 241 | | | | |
+| linearity | 398 | 399 | 368 | 356 | 314 and 310 at tt, 0 and 40 C (stretch row) |
+| channel (250 us with the counter) | 375 | 323 | 419 | 337 | |
+| startup | 175 | 338 | 413 | 193 | |
+| model | 230 | 242 | 232 | 230 | |
+| supply | 134 | 135 | 134 | 133 | |
+| gain | 54 | 51 | 52 | 51 | |
+| power | 41 | | | | |
+| counter_flow | 297 | | | | |
 | zero, counter_bench, jitter | under 20 | | | | |
 
-The transient benches stop at the last pulse their post reads, the start-up record runs in ten segments, each tried first at a tenfold truncation error tolerance, and the gain, supply and power decks use the 0.1 fC charge tolerance, which needs no retries but costs about twice the steps a trip (doc/design_notes.rst, from "Transient records spent nine tenths of their steps on logic edges"). The clk of the channel bench reaches the counter as digital edges, which halved that bench's time.
+The run before these changes took 1563 s. The transient decks now run at reltol 1e-3 with chgtol cut tenfold, which keeps ngspice's charge floor on the comparator's few-fF nodes and takes about 40% fewer time points a trip; the gain, supply and power decks start at vrst and stop at the fourth pulse (four trips where they took seven); and ramp_wire_typo is aimed at the gain bench (52 s) instead of the channel bench (doc/design_notes.rst, from "Looser truncation error, attempt 3"). Before that, the transient benches were cut to stop at the last pulse their post reads and the start-up record was split into ten segments, each tried first at a tenfold truncation error tolerance (from "Transient records spent nine tenths of their steps on logic edges"), and the clk of the channel bench reaches the counter as digital edges, which halved that bench's time.
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -130,7 +130,7 @@ No block adds a bias line: the comparator and the one-shot take nbias alone.
 
 ## Benches
 
-One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks set ngspice's charge tolerance to 0.1 fC (1 fC in the channel deck) so that the step follows the comparator's Schmitt trigger into each snap, and so do the block benches (0.1 fC for the comparator's slow ramp, 1 fC for the one-shot). The start-up bench's power-up part runs at the default. The linearity, gain, supply and power decks stop ngspice at the last pulse their post reads (four, and six with two dropped). The start-up record runs as ten segments, each from the node voltages that the one before ends with, first at a tenfold truncation error tolerance (trtol 70), and a segment that ngspice stops on is run again at the deck's own; each such repeat counts in retries. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
+One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks run at reltol 1e-3 with ngspice's charge tolerance (chgtol) at 0.01 fC. ngspice takes reltol times the larger of a charge and chgtol, so the floor on the comparator's few-fF nodes stays at 1e-20 C, which makes the step follow the Schmitt trigger into each snap, while the larger charges get a tenfold looser tolerance than at reltol 1e-4. The block benches keep reltol 1e-4 with 0.1 fC for the comparator's slow ramp and 1 fC for the one-shot. The start-up bench's power-up part runs at the default. The linearity, gain, supply and power decks start with the ramp at vrst and stop ngspice at the fourth pulse, the last their post reads. The start-up record runs as ten segments, each from the node voltages that the one before ends with, first at a tenfold truncation error tolerance (trtol 70), and a segment that ngspice stops on is run again at the deck's own; each such repeat counts in retries. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
 
 | bench | what it prints |
 | --- | --- |
