@@ -253,3 +253,9 @@ Linearity's largest step at a 200th of the period
 - **Failed:** the 3 nA point at slow_cold stopped at a trip (373.6 us, one of 28 runs).
 - **Cause:** at 1 to 3 nA the longer largest step still reaches the comparator's trip in part, so the step that meets the start of the snap is longer, as in the entries on the 1 nA runs above.
 - **Fix:** none; the deck keeps a 500th of the period.
+
+Counter flow at four threads
+----------------------------
+- **Tried:** in the clean-clone run at 1106 s the counter's flow starts last (signoff follows the locked rows' order) and runs its last 150 s alone. With NUM_CORES at 4 instead of 2 the flow alone took 249 s, its detailed route 138 s against 145 s at two threads beside the benches (134% of a core), with the same figures (0 violations, 18.58 ns and 0.115 ns).
+- **Failed:** the detailed route of so small a block hardly runs in parallel, so the tail stays.
+- **Fix:** none; NUM_CORES stays 2.
