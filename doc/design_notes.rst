@@ -259,3 +259,8 @@ Counter flow at four threads
 - **Tried:** in the clean-clone run at 1106 s the counter's flow starts last (signoff follows the locked rows' order) and runs its last 150 s alone. With NUM_CORES at 4 instead of 2 the flow alone took 249 s, its detailed route 138 s against 145 s at two threads beside the benches (134% of a core), with the same figures (0 violations, 18.58 ns and 0.115 ns).
 - **Failed:** the detailed route of so small a block hardly runs in parallel, so the tail stays.
 - **Fix:** none; NUM_CORES stays 2.
+
+Gain, supply and power in one deck
+----------------------------------
+- **Found:** once the three decks started at vrst with the same tolerances and stop, benches/gain.sp, supply.sp and power.sp differed only in their title and the vectors they saved.
+- **Fix:** one deck, benches/settled.sp, saves the columns of all three, and each post reads its own by name. At tt the gain, supply and power figures and the gain record's 6,617 time points are the same as from the three decks.

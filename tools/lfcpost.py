@@ -43,6 +43,15 @@ def columns(path):
     return list(table.values())
 
 
+def named(path, *names):
+    """The named columns of a record that may hold more, as benches/settled.sp writes for three benches."""
+    table = m.read_table(path)
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise ValueError(f"{path} has no column {missing[0]}")
+    return [table[name] for name in names]
+
+
 def pulse_times(t, pulse, vdd):
     return m.full_pulses(t, pulse, 0.1 * vdd, 0.9 * vdd)
 
@@ -114,7 +123,8 @@ def ibias_open(folder, vdd):
 
 def gain(folder, vdd):
     # The run starts at vrst, so every period from the first pulse on, and every reset, is a settled one.
-    t, pulse, rst, ramp, vrst = columns(os.path.join(folder, "gain.dat"))
+    t, pulse, rst, ramp, vrst = named(os.path.join(folder, "gain.dat"), "time", "v(pulse)", "v(xdut.rst)",
+                                      "v(xdut.ramp)", "v(vrst_src)")
     f = settled_frequency(t, pulse, vdd, skip=0)
     ends = m.crossings(t, rst, 0.9 * vdd, "fall")
     if not ends:
@@ -202,7 +212,7 @@ def supply(folder, vdd):
         raise ValueError(f"supply records at {sorted(files)}, expected 1.08, 1.2 and 1.32 V")
     freqs = {}
     for supply_v, path in files.items():
-        t, pulse = columns(path)
+        t, pulse = named(path, "time", "v(pulse)")
         freqs[supply_v] = settled_frequency(t, pulse, supply_v, skip=0)
     figures = {"f_" + f"{supply_v:.2f}".replace(".", "v") + "_khz": f / 1e3
                for supply_v, f in freqs.items()}
@@ -211,7 +221,7 @@ def supply(folder, vdd):
 
 
 def power(folder, vdd, photocurrent=100e-9):
-    t, pulse, v, i = columns(os.path.join(folder, "power.dat"))
+    t, pulse, v, i = named(os.path.join(folder, "power.dat"), "time", "v(pulse)", "v(vdd)", "isupply")
     times = pulse_times(t, pulse, vdd)
     if len(times) < 4:
         raise ValueError(f"{len(times)} pulses, need 4 for 3 settled periods")

@@ -14,10 +14,6 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 ATTEMPTS = ((1.0, None), (0.7, None), (0.5, None), (1.0, "abstol=1e-14"), (0.7, "abstol=1e-13"),
             (1.0, "method=trap"), (0.5, "method=trap abstol=1e-14"), (0.2, None))
 SOLVER_FAILURES = ("Timestep too small", "simulation(s) aborted")
-# The truncation error allowed ten times larger (trtol 70) takes about a quarter of the time on the logic
-# edges. tools/startup.py runs its segments so first; ngspice stops that way in up to 4 of 10 segments
-# there (at fast), and at the first trip at 1 nA (doc/design_notes.rst).
-LOOSE = (1.0, "trtol=70")
 
 
 def spiceinit(root):

@@ -12,9 +12,10 @@ RUN_DECK = "benches/startup_run.sp"
 HOLD_NODES = ("v(hold)", "v(holdctl)")  # the hold switch is not in the second run
 RECORD = 395e-6  # after the power-up
 SEGMENTS = 10
-# A segment is first run with the truncation error allowed ten times larger, as points.LOOSE says, and one
-# that ngspice stops on that way is run again from the same state at the deck's own tolerance.
-SEGMENT_ATTEMPTS = (points.LOOSE,) + points.ATTEMPTS
+# A segment is first run with the truncation error allowed ten times larger (trtol 70), which takes about
+# a quarter of the time on the logic edges, and one that ngspice stops on that way (up to 4 of 10 segments,
+# at fast) is run again from the same state at the deck's own tolerance (doc/design_notes.rst).
+SEGMENT_ATTEMPTS = ((1.0, "trtol=70"),) + points.ATTEMPTS
 STATE_FILE = "startup_end.txt"
 
 

@@ -1,8 +1,8 @@
-power: average supply power at 100 nA, photocurrents excluded, bias current included
+settled: the channel at 100 nA and one supply, ambient dark, for the gain, supply and power benches
 .include benches/photodiode.sp
 .include benches/sources.sp
 .include ip/lfc_channel.spice
-.param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0 tscale=1
+.param vsup={vdd} vstart={vsup} tpwr=1n isig=100n iamb=0 tscale=1
 .csparam tscale={tscale}
 .csparam vsup={vsup}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
@@ -24,7 +24,7 @@ xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pulse) v(vdd) i(vsupply) v(xdut.ramp)
+save v(pulse) v(xdut.rst) v(xdut.ramp) v(vrst_src) v(vdd) i(vsupply)
 let tstep = 50n*tscale
 let tstop = 120u
 let high = 0.9*vsup
@@ -52,6 +52,6 @@ while ramps < 4
   resume
 end
 let isupply = -i(vsupply)
-wrdata power.dat v(pulse) v(vdd) isupply
+wrdata settled.dat v(pulse) v(xdut.rst) v(xdut.ramp) v(vrst_src) v(vdd) isupply
 .endc
 .end

@@ -130,7 +130,7 @@ No block adds a bias line: the comparator and the one-shot take nbias alone.
 
 ## Benches
 
-One plain ngspice deck per row under benches/, with the sources in benches/sources.sp. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks run at reltol 1e-3 with ngspice's charge tolerance (chgtol) at 0.01 fC. ngspice takes reltol times the larger of a charge and chgtol, so the floor on the comparator's few-fF nodes stays at 1e-20 C, which makes the step follow the Schmitt trigger into each snap, while the larger charges get a tenfold looser tolerance than at reltol 1e-4. The block benches keep reltol 1e-4 with 0.1 fC for the comparator's slow ramp and 1 fC for the one-shot. The start-up bench's power-up part runs at the default. The linearity, gain, supply and power decks start with the ramp at vrst and stop ngspice at the fourth pulse, the last their post reads. The start-up record runs as ten segments, each from the node voltages that the one before ends with, first at a tenfold truncation error tolerance (trtol 70), and a segment that ngspice stops on is run again at the deck's own; each such repeat counts in retries. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
+One plain ngspice deck per row under benches/, with the sources in benches/sources.sp; the gain, supply and power benches share one, benches/settled.sp (the channel at 100 nA and one supply), and each reads its own columns of its record. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks run at reltol 1e-3 with ngspice's charge tolerance (chgtol) at 0.01 fC. ngspice takes reltol times the larger of a charge and chgtol, so the floor on the comparator's few-fF nodes stays at 1e-20 C, which makes the step follow the Schmitt trigger into each snap, while the larger charges get a tenfold looser tolerance than at reltol 1e-4. The block benches keep reltol 1e-4 with 0.1 fC for the comparator's slow ramp and 1 fC for the one-shot. The start-up bench's power-up part runs at the default. The linearity, gain, supply and power decks start with the ramp at vrst and stop ngspice at the fourth pulse, the last their post reads. The start-up record runs as ten segments, each from the node voltages that the one before ends with, first at a tenfold truncation error tolerance (trtol 70), and a segment that ngspice stops on is run again at the deck's own; each such repeat counts in retries. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
 
 | bench | what it prints |
 | --- | --- |
