@@ -95,7 +95,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C), fast (ff, 1.32 V, 0 C) an
 Results
 -------
 
-Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml and signoff/lfc_core.toml, SIGNOFF PASS on both, 1106 s on 8 cores). The drawn core is simulated as extracted (capacitance only), and the comparator, one-shot, bias and top level as schematics with estimated wire loads. No row is open.
+Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml and signoff/lfc_core.toml, SIGNOFF PASS on both, 795 s on 8 cores). The drawn core is simulated as extracted (capacitance only), and the comparator, one-shot, bias and top level as schematics with estimated wire loads. No row is open.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, ever
 
 ## Results
 
-The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on both configurations). It took 1106 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml and for signoff/lfc_core.toml, with all four planted faults caught.
+The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on both configurations). It took 795 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml and for signoff/lfc_core.toml, with all four planted faults caught.
 
 | row | limit | tt | slow | fast | slow_cold | view |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -84,21 +84,21 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-The clean-clone run above took 1106 s (18.4 minutes) on 8 cores: 993 s for the rows of signoff/lfc.toml, then 93 s for its three faults, with signoff/lfc_core.toml (about 60 s) beside them, and about 20 s for the unit tests and the layout before. That is within the 20 minutes set for CI. signoff starts the benches in the order of the rows in the locked limits file, so the stretch row's linearity runs and the counter's flow start last, and the flow (297 s) ends the rows' part alone. Each bench's time at each corner, from the first to the last file of its run folder in that run (the benches share the 8 cores, so each time includes waiting):
+The clean-clone run above took 795 s (13.3 minutes) on 8 cores: 709 s for the rows of signoff/lfc.toml, then 70 s for its three faults, with signoff/lfc_core.toml (about 40 s) beside them, and about 15 s for the unit tests and the layout before. That is within the 20 minutes set for CI. The clean-clone run just before it, on the same benches before the gain, supply and power decks became one (which changed no figure), took 1106 s on this shared machine. signoff starts the benches in the order of the rows in the locked limits file, so the stretch row's linearity runs and the counter's flow start last, and the flow (202 s) ends the rows' part alone. Each bench's time at each corner, from the first to the last file of its run folder in the 795 s run (the benches share the 8 cores, so each time includes waiting):
 
 | bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
-| linearity | 398 | 399 | 368 | 356 | 314 and 310 at tt, 0 and 40 C (stretch row) |
-| channel (250 us with the counter) | 375 | 323 | 419 | 337 | |
-| startup | 175 | 338 | 413 | 193 | |
-| model | 230 | 242 | 232 | 230 | |
-| supply | 134 | 135 | 134 | 133 | |
-| gain | 54 | 51 | 52 | 51 | |
-| power | 41 | | | | |
-| counter_flow | 297 | | | | |
-| zero, counter_bench, jitter | under 20 | | | | |
+| linearity | 272 | 261 | 244 | 249 | 243 and 246 at tt, 0 and 40 C (stretch row) |
+| channel (250 us with the counter) | 275 | 262 | 298 | 249 | |
+| startup | 156 | 279 | 305 | 165 | |
+| model | 192 | 183 | 181 | 174 | |
+| supply | 105 | 84 | 84 | 96 | |
+| gain | 37 | 34 | 29 | 31 | |
+| power | 30 | | | | |
+| counter_flow | 202 | | | | |
+| zero, counter_bench, jitter | under 15 | | | | |
 
-The run before these changes took 1563 s. The transient decks now run at reltol 1e-3 with chgtol cut tenfold, which keeps ngspice's charge floor on the comparator's few-fF nodes and takes about 40% fewer time points a trip; the gain, supply and power decks start at vrst and stop at the fourth pulse (four trips where they took seven); and ramp_wire_typo is aimed at the gain bench (52 s) instead of the channel bench (doc/design_notes.rst, from "Looser truncation error, attempt 3"). Before that, the transient benches were cut to stop at the last pulse their post reads and the start-up record was split into ten segments, each tried first at a tenfold truncation error tolerance (from "Transient records spent nine tenths of their steps on logic edges"), and the clk of the channel bench reaches the counter as digital edges, which halved that bench's time.
+The run before these changes took 1563 s. The transient decks now run at reltol 1e-3 with chgtol cut tenfold, which keeps ngspice's charge floor on the comparator's few-fF nodes and takes about 40% fewer time points a trip; the gain, supply and power decks start at vrst and stop at the fourth pulse (four trips where they took seven); and ramp_wire_typo is aimed at the gain bench (about 30 to 50 s) instead of the channel bench (doc/design_notes.rst, from "Looser truncation error, attempt 3"). Before that, the transient benches were cut to stop at the last pulse their post reads and the start-up record was split into ten segments, each tried first at a tenfold truncation error tolerance (from "Transient records spent nine tenths of their steps on logic edges"), and the clk of the channel bench reaches the counter as digital edges, which halved that bench's time.
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
