@@ -5,7 +5,7 @@ channel: whole channel at 200 nA signal and 100 nA ambient, counted by the count
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=200n iamb=100n tscale=1
 .param tclk={1/4.194304meg}
 .csparam tscale={tscale}
-xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
 
 * The ramp starts above vth, so the run begins with a real reset.
 .ic v(xdut.ramp)=0.9

@@ -29,16 +29,16 @@ vrst_gate rst 0 dc 0
 vhold hold 0 dc 0.45 ac 1
 vsense ramp hold dc 0
 hsense noise_current 0 vsense 1
-xcore vdd 0 pd_sig pd_amb vrst rst ramp lfc_core
+xcore vdd 0 pd_sig pd_amb vrst rst ramp vdd lfc_core
 xwire_ramp ramp 0 cparasitic c=20f
 
 * COMPARATOR NOISE
 * The comparator held 15 mV under vth, below its falling trip, so its output is low at the operating
 * point. Inside the hysteresis band the operating point came out high at tt and fast, because the
 * Schmitt trigger holds either state there. The noise is referred to the input by the measured gain.
-xbias vdd 0 ibias nbias lfc_bias
+xbias vdd 0 ibias nbias vdd lfc_bias
 vcmp_inp cmp_inp 0 dc 0.685 ac 1
-xcomparator vdd 0 cmp_inp vth nbias cmp_out lfc_comparator
+xcomparator vdd 0 cmp_inp vth nbias cmp_out vdd lfc_comparator
 xload_p cmp_load cmp_out vdd vdd sg13_lv_pmos w=1u l=0.13u
 xload_n cmp_load cmp_out 0 0 sg13_lv_nmos w=0.5u l=0.13u
 .nodeset v(cmp_out)=0 v(xcomparator.drive)=0

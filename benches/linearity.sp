@@ -7,7 +7,7 @@ linearity: settled frequency at one input current, ambient dark
 .csparam isig={isig}
 .csparam pulses={pulses}
 .csparam vsup={vsup}
-xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
 
 * The ramp starts at vrst, so the first pulse ends a whole period and every later one is settled.
 .ic v(xdut.ramp)=0.2

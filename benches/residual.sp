@@ -14,7 +14,7 @@ cpin_vrst vrst 0 1p
 vrst_gate rst 0 dc 0
 vhold hold 0 dc 0.45
 vsense ramp hold dc 0
-xdut vdd 0 pd_sig pd_amb vrst rst ramp lfc_core
+xdut vdd 0 pd_sig pd_amb vrst rst ramp vdd lfc_core
 
 .control
 op

@@ -5,7 +5,7 @@ settled: the channel at 100 nA and one supply, ambient dark, for the gain, suppl
 .param vsup={vdd} vstart={vsup} tpwr=1n isig=100n iamb=0 tscale=1
 .csparam tscale={tscale}
 .csparam vsup={vsup}
-xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
 
 * The ramp starts at vrst, as in the linearity deck, so the first pulse ends a whole period and
 * every later one is settled.

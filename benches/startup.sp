@@ -5,7 +5,7 @@ startup: power-up with the ramp held above vth, ambient photodiode dark, 100 nA 
 .param vsup={vdd} vstart=0 tpwr=2u isig=100n iamb=0 tscale=1
 .csparam tscale={tscale}
 .csparam tpwr={tpwr}
-xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
 
 * HOLD ABOVE VTH
 * A bench switch holds the ramp at 0.9 V through 100 ohm, against the reset switch, until 1 us after

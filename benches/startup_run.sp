@@ -5,7 +5,7 @@ startup_run: the start-up record after the power-up, from every node voltage at 
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0 tscale=1 tseg=395u
 .csparam tscale={tscale}
 .csparam tseg={tseg}
-xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
 
 * The hold switch is open from here on, so it is left out.
 .include startup_state.sp

@@ -4,7 +4,7 @@ zero: ramp rise over 200 us after a reset, with no photocurrent or with 1 nA to 
 .include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=0 iamb=0 tscale=1
 .csparam tscale={tscale}
-xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
 
 * The calibration run has its 1 nA from the operating point on, so the rate difference gives the ramp's
 * volts per second per input ampere, mirror and capacitance included.

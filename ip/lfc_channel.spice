@@ -1,8 +1,8 @@
-.subckt lfc_channel vdd vss pd_sig pd_amb ibias vth vrst pulse
-xcore vdd vss pd_sig pd_amb vrst rst ramp lfc_core
-xcomparator vdd vss ramp vth nbias trig lfc_comparator
-xoneshot vdd vss trig nbias rst pulse lfc_oneshot
-xbias vdd vss ibias nbias lfc_bias
+.subckt lfc_channel vdd vss pd_sig pd_amb ibias vth vrst en pulse
+xcore vdd vss pd_sig pd_amb vrst rst ramp en lfc_core
+xcomparator vdd vss ramp vth nbias trig en lfc_comparator
+xoneshot vdd vss trig nbias rst pulse en lfc_oneshot
+xbias vdd vss ibias nbias en lfc_bias
 
 * WIRE LOADS
 xwire_ramp ramp vss cparasitic c=20f      ; core to comparator input
@@ -13,4 +13,5 @@ xwire_vth vth vss cparasitic c=10f
 xwire_vrst vrst vss cparasitic c=10f
 xwire_sig pd_sig vss cparasitic c=20f     ; pad to mirror
 xwire_amb pd_amb vss cparasitic c=20f
+xwire_en en vss cparasitic c=20f        ; pin to the four blocks
 .ends lfc_channel

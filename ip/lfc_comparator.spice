@@ -1,4 +1,4 @@
-.subckt lfc_comparator vdd vss inp inn nbias out
+.subckt lfc_comparator vdd vss inp inn nbias out en
 
 * INPUT STAGE
 xmtaila tail nbias vss vss sg13_lv_nmos w=2u l=2u          ; nbias unit

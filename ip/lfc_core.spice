@@ -1,4 +1,4 @@
-.subckt lfc_core vdd vss pd_sig pd_amb vrst rst ramp
+.subckt lfc_core vdd vss pd_sig pd_amb vrst rst ramp en
 * SIGNAL MIRROR
 xmps_d1 pd_sig pd_sig vdd vdd sg13_lv_pmos w=3u l=10u   ; diode unit, long L for 1% gain
 xmps_d2 pd_sig pd_sig vdd vdd sg13_lv_pmos w=3u l=10u   ; 60 um2 per side for 1.2% mismatch

@@ -1,4 +1,4 @@
-.subckt lfc_oneshot vdd vss trig nbias rst pulse
+.subckt lfc_oneshot vdd vss trig nbias rst pulse en
 
 * INPUT
 xmip trigb trig vdd vdd sg13_lv_pmos w=1u l=0.13u       ; input inverter

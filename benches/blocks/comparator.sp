@@ -4,7 +4,7 @@ comparator block bench
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 ibias vdd ib 1u
 rbias vdd ib 10meg
-xbias vdd 0 ib nbias lfc_bias
+xbias vdd 0 ib nbias vdd lfc_bias
 
 * THRESHOLD PIN
 vinn innsrc 0 0.7
@@ -21,7 +21,7 @@ cinp inp 0 2p
 
 * DEVICE AND LOAD
 vmeter vdd vddcmp 0
-xdut vddcmp 0 inp inn nbias out lfc_comparator
+xdut vddcmp 0 inp inn nbias out vddcmp lfc_comparator
 xloadp trigger out vdd vdd sg13_lv_pmos w=1u l=0.13u
 xloadn trigger out 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xwire out 0 cparasitic c=5f

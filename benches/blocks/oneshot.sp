@@ -11,7 +11,7 @@ vmeter vdd vdd_dut 0
 ibias vdd ibias dc 1u
 rbias vdd ibias 10meg
 cbias vdd ibias 1p
-xbias vdd 0 ibias nbias lfc_bias
+xbias vdd 0 ibias nbias vdd lfc_bias
 
 * TRIG
 * 2 ns edges: a 5 ns, a 30 ns and a 1 us pulse, a 10 us hold, then 30 ns pulses at 1 MHz
@@ -32,7 +32,7 @@ vtrig trig 0 pwl(0 0
 + 31u 0 31.002u {vdd} 31.030u {vdd} 31.032u 0)
 
 * DUT
-xdut vdd_dut 0 trig nbias rst pulse lfc_oneshot
+xdut vdd_dut 0 trig nbias rst pulse vdd_dut lfc_oneshot
 
 * LOADS
 * The flip-flop has its own supply pin on vdd, so only its clock pin loads the meter.

@@ -3,7 +3,7 @@ datasheet reset: the ramp, trig, rst and pulse around one reset at 1 uA
 .include benches/sources.sp
 .include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=1u iamb=0
-xdut vdd 0 pd_sig pd_amb ibias vth vrst pulse lfc_channel
+xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
 
 .ic v(xdut.ramp)=0.2
 .option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16

@@ -31,10 +31,10 @@ itest_amb pd_amb 0 dc 0
 * reset switch is held off. i(vhold) is the current that the core drives into the ramp.
 vrst_gate rst 0 dc 0
 vhold ramp 0 dc 0.45 ac 1
-xcore vdd 0 pd_sig pd_amb vrst rst ramp lfc_core
+xcore vdd 0 pd_sig pd_amb vrst rst ramp vdd lfc_core
 xwire_ramp ramp 0 cparasitic c=20f
-xbias vdd 0 ibias nbias lfc_bias
-xcomparator vdd 0 ramp vth nbias trig lfc_comparator
+xbias vdd 0 ibias nbias vdd lfc_bias
+xcomparator vdd 0 ramp vth nbias trig vdd lfc_comparator
 xload_p trig_load trig vdd vdd sg13_lv_pmos w=1u l=0.13u
 xload_n trig_load trig 0 0 sg13_lv_nmos w=0.5u l=0.13u
 .nodeset v(trig)=0 v(xcomparator.drive)=0

@@ -10,10 +10,10 @@ vtrig trig 0 pwl(0 0 2u 0 2.0005u {vsup} 2.03u {vsup} 2.0305u 0)
 
 * CORE AND ONE-SHOT
 * Loaded as in the channel. The comparator is only the ramp's load here.
-xcore vdd 0 pd_sig pd_amb vrst rst ramp lfc_core
-xbias vdd 0 ibias nbias lfc_bias
-xoneshot vdd 0 trig nbias rst pulse lfc_oneshot
-xcomparator vdd 0 ramp vth nbias cmp_out lfc_comparator
+xcore vdd 0 pd_sig pd_amb vrst rst ramp en lfc_core
+xbias vdd 0 ibias nbias en lfc_bias
+xoneshot vdd 0 trig nbias rst pulse en lfc_oneshot
+xcomparator vdd 0 ramp vth nbias cmp_out en lfc_comparator
 xload_p cmp_load cmp_out vdd vdd sg13_lv_pmos w=1u l=0.13u
 xload_n cmp_load cmp_out 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xwire_ramp ramp 0 cparasitic c=20f

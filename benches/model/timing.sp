@@ -14,9 +14,9 @@ cramp ramp 0 2p
 
 * COMPARATOR AND ONE-SHOT
 * Loaded as in the channel: the top level's wire loads and the reset switch's gate on rst.
-xbias vdd 0 ibias nbias lfc_bias
-xcomparator vdd 0 ramp vth nbias trig lfc_comparator
-xoneshot vdd 0 trig nbias rst pulse lfc_oneshot
+xbias vdd 0 ibias nbias en lfc_bias
+xcomparator vdd 0 ramp vth nbias trig en lfc_comparator
+xoneshot vdd 0 trig nbias rst pulse en lfc_oneshot
 xswitch vrst rst vrst 0 sg13_lv_nmos w=8u l=0.13u
 xwire_ramp ramp 0 cparasitic c=20f
 xwire_rst rst 0 cparasitic c=15f
