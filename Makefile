@@ -13,9 +13,9 @@ CROSSINGS := slow_cold fast,temp=70,vdd=1.08 slow_bcs fast_wcs
 
 .PHONY: all bench benches counter tools unit signoff test layout layout-plot clean crossings model-curves datasheet-records plots
 
-# The channel's figures at typical, with the counter's count word. A row that is not met fails this
-# run unless signoff/pending lists it.
-all: tools
+# The channel's figures at typical, with the counter's count word. The benches simulate the drawn core as
+# extracted, so its layout is built first. A row that is not met fails this run unless signoff/pending lists it.
+all: tools layout
 	@mkdir -p build
 	@status=0; $(SIGNOFF) sim $(CONFIG) channel --corner tt > build/channel_tt.log 2>&1 || status=$$?; \
 	cat build/channel_tt.log; grep -q 'f_net_khz=' build/channel_tt.log || exit 1; \
@@ -24,7 +24,7 @@ all: tools
 	  grep -q "^lfc:spec:$$row " signoff/pending || { echo "row $$row is not met"; exit 1; }; done
 
 # One bench at one corner: make bench BENCH=gain CORNER=slow
-bench: tools
+bench: tools layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The counter's Icarus benches and its flow
@@ -32,13 +32,13 @@ counter: tools
 	$(SIGNOFF) sim $(CONFIG) counter_bench --corner tt
 	$(SIGNOFF) sim $(CONFIG) counter_flow --corner tt
 
-benches: tools
+benches: tools layout
 	for name in $(ROW_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$name --corner $(CORNER) || exit 1; done
 
 # Crossings outside CI, one log a bench under build/crossings: make -j6 crossings
 crossings: $(addprefix crossing-,$(CROSSING_BENCHES)) crossing-zero-mismatch
 
-crossing-%: tools
+crossing-%: tools layout
 	@mkdir -p build/crossings
 	@rm -f build/crossings/$*.log
 	@for crossing in $(CROSSINGS); do \
@@ -48,7 +48,7 @@ crossing-%: tools
 	done
 
 # The zero bench over 40 mismatch samples at 70 C, in a folder of its own
-crossing-zero-mismatch: crossing-zero
+crossing-zero-mismatch: crossing-zero layout
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim $(CROSSING_CONFIG) zero --corner tt --at temp=70 --samples 40 2>&1 | tee build/crossings/zero_mismatch.log
 
@@ -67,10 +67,10 @@ $(VENV)/.matplotlib: $(PYTHON)
 # MODEL AND DATASHEET RECORDS
 # Outside CI. The model is fitted at each corner, supply and temperature by signoff sim, and run in
 # Icarus for the long records; the plots in doc/plots are made from these by doc/plots.py.
-model-curves: tools
+model-curves: tools layout
 	python3 tools/model_curves.py build/model
 
-datasheet-records: tools
+datasheet-records: tools layout
 	@mkdir -p build/datasheet
 	$(SIGNOFF) sim $(CONFIG) reset_waveform --corner tt --out build/datasheet/reset | tee build/datasheet/reset.log
 	$(SIGNOFF) sim $(CONFIG) ibias_open gain --corner tt --out build/datasheet/ibias_open | tee build/datasheet/ibias_open.log
@@ -81,7 +81,7 @@ plots: $(VENV)/.matplotlib
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools
+signoff: tools layout
 	$(SIGNOFF) run $(CONFIG)
 
 # Every configuration in signoff/ runs whole, side by side, each to a log of its own. The open items are

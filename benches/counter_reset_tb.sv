@@ -9,7 +9,7 @@ module lfc_counter_reset_tb;
   // Every flop of the counter starts unknown, and rst_n is unknown until it is applied.
   bit pulse;
   lfc_channel_model #(.C_RAMP(2.0e-12)) channel (
-    .i_sig(1.0e-6), .i_amb(0.0), .vth(0.70), .vrst(0.20), .pulse(pulse)
+    .i_sig(1.0e-6), .i_amb(0.0), .vth(0.70), .vrst(0.20), .en(1'b1), .pulse(pulse)
   );
 
   realtime t_clk = 0.0;

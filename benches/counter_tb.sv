@@ -17,13 +17,13 @@ module lfc_counter_tb;
   lfc_channel_model #(
     .C_RAMP(2.0e-12), .T_RISE(15.0e-9), .T_FALL(10.0e-9), .T_HOLD(25.0e-9)
   ) channel_typ (
-    .i_sig(i_sig), .i_amb(i_amb), .vth(vth), .vrst(vrst), .pulse(pulse_typ)
+    .i_sig(i_sig), .i_amb(i_amb), .vth(vth), .vrst(vrst), .en(1'b1), .pulse(pulse_typ)
   );
 
   lfc_channel_model #(
     .C_RAMP(2.0e-12), .T_RISE(3.0e-9), .T_FALL(2.0e-9), .T_HOLD(5.0e-9)
   ) channel_fast (
-    .i_sig(i_fast), .i_amb(0.0), .vth(vth), .vrst(vrst), .pulse(pulse_fast)
+    .i_sig(i_fast), .i_amb(0.0), .vth(vth), .vrst(vrst), .en(1'b1), .pulse(pulse_fast)
   );
 
   logic pulse;

@@ -264,3 +264,9 @@ Gain, supply and power in one deck
 ----------------------------------
 - **Found:** once the three decks started at vrst with the same tolerances and stop, benches/gain.sp, supply.sp and power.sp differed only in their title and the vectors they saved.
 - **Fix:** one deck, benches/settled.sp, saves the columns of all three, and each post reads its own by name. At tt the gain, supply and power figures and the gain record's 6,617 time points are the same as from the three decks.
+
+CI time, from 1458 s to 795 s
+-----------------------------
+- **Failed:** the clean-clone CI run took 1458 s with the first cut (1215 s of it in the linearity bench at slow_cold), 1758 s once the model, the counter and the drawn core were in, and 1563 s after the first cuts below, against 20 minutes set for CI.
+- **Cause:** the transient records spent most of their steps on logic edges, the linearity bench ran nine periods a point with retries, and the faults reran long benches (the entries above, from "Linearity took twenty minutes").
+- **Fix, in order:** each linearity point starts at vrst and runs four pulses; the clk of the channel bench reaches the counter as digital edges, which halved that bench's time; the transient benches stop at the last pulse their post reads, and the start-up record runs in ten segments, each tried first at a tenfold truncation error tolerance (1563 s); the transient decks run at reltol 1e-3 with chgtol cut tenfold, which keeps ngspice's charge floor on the comparator's few-fF nodes and takes about 40% fewer time points a trip; the gain, supply and power decks start at vrst and stop at the fourth pulse; and ramp_wire_typo is aimed at the gain bench instead of the channel bench (1106 s). One deck for gain, supply and power followed (795 s, the same figures). The README keeps the figures of the latest run only.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel's plan was reviewed before design work from the specification and the plan alone. Each row below is a fault that was shown with a failing case, and the plan was changed before any circuit was drawn. R9 to R15 come from a second review of the first cut, its netlists and its CI run, and were fixed in the circuits after it. The last column says which bench or run covers each row now.
+The channel's plan was reviewed before design work from the specification and the plan alone. Each row below is a fault that was shown with a failing case, and the plan was changed before any circuit was drawn. R9 to R15 come from a second review of the first cut, its netlists and its CI run, and were fixed in the circuits after it. R16 to R20 come from a third review, of the plan beyond the first release (power-down, the whole channel drawn and synchronous ambient sampling), which checked its key numbers with short single-thread runs of the built blocks. The last column says which bench or run covers each row now.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,28 @@ The channel's plan was reviewed before design work from the specification and th
      - low
      - The circuit fault that moves a model figure is aimed at the gain row.
      - fault cint_unit_size in signoff/lfc.toml: Cint's units at 15 um in the schematic and the layout script, rebuilt in the fault's copy. It moves the model's fitted ramp capacitance (model.c_ramp_pf) and so every model frequency, and the gain row fails (1.37 MHz/uA at tt).
+   * - R16
+     - In synchronous sampling a dark signal diode that sees a 10 nA LED pulse turns on along a logistic curve, half its final current after about 80 us, while the guard at win_sel = 0 is 64 clk cycles (15.3 us). The core alone with a 10 nA LED step at tt counts 0.49 pC in the on-half against 1.07 pC, so the word reads 70% low (68% at ss, 0 C; 49% at ff, 70 C).
+     - high
+     - A standing pedestal current of about 100 nA (at least 60 nA at every corner) drawn from pd_sig in synchronous mode keeps the node's time constant under 1.1 us. A core-only LED-step bench at every corner, with the word within 5% at 10 nA.
+     - synchronous sampling, not built yet (signoff/pending).
+   * - R17
+     - With 1 uA on both diodes the reversing mirror's net current ran from +29 to -10.1 nA over 0.2 to 0.7 V at ss, 0 C (+75 to -3.1 nA at ff, 70 C), because its output cascode is in triode near vrst, and the residual row sees only 0.45 V. A sample that reads 9 nA there stalls below vth in the LED-off half, which counts 0 with no flag. A pedestal's minimum series switch leaks 0.7 nA into pd_sig at ff, 1.32 V, 70 C.
+     - high
+     - The reversing mirror's headroom near vrst is repaired first: net current within ±10 nA over 0.2 to 0.72 V with 1 uA on both diodes at every corner. In synchronous sampling, a pedestal of at least 60 nA switched at its gate (off current at most 20 pA), the LED-off half judged on the lowest net current over the swing over 40 samples, and a flag for a half with fewer than 2 pulses.
+     - bright_ambient row (benches/bright.sp, a DC sweep of the core) at every corner; the rest is synchronous sampling, not built yet.
+   * - R18
+     - The sleep budget assumed about 1 nA of leakage per um of width. The built blocks leaked 41.4 nA at ff, 1.32 V, 70 C in the dark (comparator 22.5, one-shot 15.0, core 3.9 nA), mostly the comparator's tail units with vth on their drains, and with 1 uA on both diodes the core's copies drew 2.0 uA above the photocurrent.
+     - high
+     - Series pMOS switches in the core's copies, a footer under the comparator's tail, and the sleep row run with 1 uA on both diodes.
+     - sleep_current row (benches/sleep.sp) at 70 C at every corner.
+   * - R19
+     - en falling within the 24 ns in which the comparator is high left its stage node low with the tail off, and its output pMOS fought the planned pull-down: trig sat at 0.61 to 0.64 V and the comparator drew 97 to 170 uA for 12.5 to 168 us. The one-shot's hold node could then discharge only through an nbias copy that en had turned off, so pulse rose again at wake-up and the crossing counted twice.
+     - medium
+     - In sleep the comparator's state is cleared (stage to vdd, drive low), the one-shot's hold node is charged as a trig would, and pulse is gated until hold has fallen once after wake-up.
+     - en_race row (benches/race.sp): en falling 5, 10 and 20 ns after a trip at 100 nA and 1 uA at every corner; wakeup row.
+   * - R20
+     - With the bias diode disconnected, the bench's 1 uA source returns through its 10 Mohm and lifts the ibias pin to about 11 V, which dumps about 22 pC into nbias at wake-up, and an rppd left on the pin would sink the 1 uA to vss. In silicon the pin starts at 0 V and takes about 0.85 us to charge to its operating level.
+     - medium
+     - The benches' ibias source follows en, the sleep switches isolate both the diode and the rppd line, the datasheet says that ibias must be off in sleep, and the wake-up time includes the pin's charge.
+     - wakeup row (benches/wakeup.sp) and sleep_current row at every corner.

@@ -1,5 +1,6 @@
 import csv
 import glob
+import math
 import os
 import sys
 
@@ -9,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast", "slow_cold")
+ROW_CURRENTS = (1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6)
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red", "slow_cold": "tab:green"}
 
 
@@ -50,11 +52,20 @@ def best_fit(currents, freqs):
     return mean_f - slope * mean_i, slope
 
 
+def log_interpolate(points, current):
+    """The frequency at current on a curve of (current, frequency), straight between points in log-log."""
+    for (i0, f0), (i1, f1) in zip(points, points[1:]):
+        if i0 <= current <= i1:
+            share = math.log(current / i0) / math.log(i1 / i0)
+            return math.exp(math.log(f0) + share * math.log(f1 / f0))
+    raise ValueError(f"{current:g} A is outside the model's curve")
+
+
 def transfer(model_dir, out):
     data = rows(os.path.join(model_dir, "transfer.csv"))
     source = "model line: make model-curves (fitted per corner); points: transistor channel, extracted core"
     fig, axis = figure("Output frequency against input current", "input current (A)", "frequency (Hz)", source)
-    fig2, axis2 = figure("Error against a best-fit line over 1 nA to 1 uA", "input current (A)",
+    fig2, axis2 = figure("Error against the row's line through the seven bench currents", "input current (A)",
                          "error (% of the 1 uA reading)", source)
     for corner in CORNERS:
         for view, style in (("model", "-"), ("transistor", "o")):
@@ -66,8 +77,13 @@ def transfer(model_dir, out):
             axis.loglog(currents, freqs, style, color=COLOURS[corner], label=f"{corner} {view}",
                         markerfacecolor="none")
             if view == "model":
-                offset, slope = best_fit(currents, freqs)
-                full = freqs[-1]
+                # the nonlinearity row's line: least squares through the linearity bench's seven currents
+                row_freqs = [log_interpolate(points, current) for current in ROW_CURRENTS]
+                offset, slope = best_fit(ROW_CURRENTS, row_freqs)
+                full = row_freqs[-1]
+                axis2.semilogx(ROW_CURRENTS, [100 * (f - offset - slope * i) / full
+                                              for i, f in zip(ROW_CURRENTS, row_freqs)],
+                               "s", color=COLOURS[corner], markersize=4)
             errors = [100 * (f - offset - slope * i) / full for i, f in points]
             axis2.semilogx(currents, errors, style, color=COLOURS[corner], label=f"{corner} {view}",
                            markerfacecolor="none")

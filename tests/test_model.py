@@ -137,3 +137,34 @@ def test_parameters_scale_to_si_and_need_every_one():
     del figures["v_step_mv"]
     with pytest.raises(ValueError):
         model_curves.parameters(figures)
+
+
+# SLEEP MODE
+
+import shutil  # noqa: E402
+import subprocess  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def run_sleep_bench(folder, model_source):
+    binary = os.path.join(folder, "sleep_tb.vvp")
+    subprocess.run(["iverilog", "-g2012", "-s", "sleep_tb", "-o", binary, model_source,
+                    os.path.join(ROOT, "benches", "model", "sleep_tb.sv")], check=True)
+    return subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, timeout=120)
+
+
+def test_sleep_bench_passes_on_the_model(tmp_path):
+    result = run_sleep_bench(str(tmp_path), os.path.join(ROOT, "rtl", "lfc_channel_model.sv"))
+    assert result.returncode == 0, result.stdout
+    assert "sleep_tb failures 0 pulses 4" in result.stdout
+
+
+def test_sleep_bench_catches_a_model_with_no_wake_delay(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(os.path.join(ROOT, "rtl"), copy / "rtl")
+    patch = os.path.join(ROOT, "tests", "cases", "model_no_wake_delay.patch")
+    subprocess.run(["patch", "-p1", "-s", "-i", patch], cwd=copy, check=True)
+    result = run_sleep_bench(str(tmp_path), str(copy / "rtl" / "lfc_channel_model.sv"))
+    assert result.returncode != 0
+    assert "FAIL after the wake-up" in result.stdout

@@ -17,6 +17,7 @@ module model_tb;
   real currents [];
   real i_sig, i_amb, vth, vrst;
   bit pulse;
+  bit en = 1'b1;
   realtime edges [PERIODS + 2];
   int count;
 

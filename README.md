@@ -98,8 +98,6 @@ The clean-clone run above took 795 s (13.3 minutes) on 8 cores: 709 s for the ro
 | counter_flow | 202 | | | | |
 | zero, counter_bench, jitter | under 15 | | | | |
 
-The run before these changes took 1563 s. The transient decks now run at reltol 1e-3 with chgtol cut tenfold, which keeps ngspice's charge floor on the comparator's few-fF nodes and takes about 40% fewer time points a trip; the gain, supply and power decks start at vrst and stop at the fourth pulse (four trips where they took seven); and ramp_wire_typo is aimed at the gain bench (about 30 to 50 s) instead of the channel bench (doc/design_notes.rst, from "Looser truncation error, attempt 3"). Before that, the transient benches were cut to stop at the last pulse their post reads and the start-up record was split into ten segments, each tried first at a tenfold truncation error tolerance (from "Transient records spent nine tenths of their steps on logic edges"), and the clk of the channel bench reaches the counter as digital edges, which halved that bench's time.
-
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
 ## Blocks
