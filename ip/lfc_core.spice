@@ -2,43 +2,59 @@
 * SIGNAL MIRROR
 xmps_d1 pd_sig pd_sig vdd vdd sg13_lv_pmos w=3u l=10u   ; diode unit, long L for 1% gain
 xmps_d2 pd_sig pd_sig vdd vdd sg13_lv_pmos w=3u l=10u   ; 60 um2 per side for 1.2% mismatch
-xmps_o1 ramp pd_sig vdd vdd sg13_lv_pmos w=3u l=10u     ; copy unit
-xmps_o2 ramp pd_sig vdd vdd sg13_lv_pmos w=3u l=10u
+xmps_o1 nsc pd_sig vdd vdd sg13_lv_pmos w=3u l=10u      ; copy unit
+xmps_o2 nsc pd_sig vdd vdd sg13_lv_pmos w=3u l=10u
 
 * AMBIENT MIRROR
 xmpa_d1 pd_amb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
 xmpa_d2 pd_amb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
-xmpa_o1 namb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
-xmpa_o2 namb pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
+xmpa_o1 nac pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
+xmpa_o2 nac pd_amb vdd vdd sg13_lv_pmos w=3u l=10u
 
 * REVERSING MIRROR
 * Each side is a composite: a long matched unit under a wide cascode of the same gate. The cascode holds
-* the unit's drain near 0.1 V whatever the ramp does, since a plain long nMOS copy ran 5% high at mid-ramp.
-* A smaller unit W/L would cut the units' off current, but the output unit then leaves saturation at
-* 1 uA with the ramp near vrst, so the replica below cancels the off current instead.
-xmna_d1 nad namb vss vss sg13_lv_nmos w=2u l=40u      ; 160 um2 per side, nMOS Avt is larger
-xmna_d2 nad namb vss vss sg13_lv_nmos w=2u l=40u
-xmnc_d1 namb namb nad vss sg13_lv_nmos w=10u l=1u     ; W/L 200 times the unit's
-xmnc_d2 namb namb nad vss sg13_lv_nmos w=10u l=1u
-xmna_o1 nao namb vss vss sg13_lv_nmos w=2u l=40u
-xmna_o2 nao namb vss vss sg13_lv_nmos w=2u l=40u
-xmnc_o1 ramp namb nao vss sg13_lv_nmos w=10u l=1u
-xmnc_o2 ramp namb nao vss sg13_lv_nmos w=10u l=1u
+* the unit's drain (0.15 to 0.18 V at 1 uA) whatever the ramp does, since a plain long nMOS copy ran 5%
+* high at mid-ramp.
+* The composite saturates at about the Vdsat of one device of its W/L, so the units are wide for their
+* length to keep 1 uA near weak inversion with the ramp at vrst. The cascode's W/L ratio to the unit
+* sets nad: lower leaves it more room, but shields the unit less, so it is long for its own gain.
+* The wider units leak more, and the replica below cancels their off current.
+xmna_d1 nad namb vss vss sg13_lv_nmos w=5u l=20u      ; W/L 0.25 for headroom at 1 uA
+xmna_d2 nad namb vss vss sg13_lv_nmos w=5u l=20u      ; 100 um2 per unit
+xmnc_d1 namb namb nad vss sg13_lv_nmos w=40u l=4u     ; W/L 40 times the unit's
+xmnc_d2 namb namb nad vss sg13_lv_nmos w=40u l=4u     ; long L for output resistance
+xmna_o1 nao namb vss vss sg13_lv_nmos w=5u l=20u
+xmna_o2 nao namb vss vss sg13_lv_nmos w=5u l=20u
+xmnc_o1 ramp namb nao vss sg13_lv_nmos w=40u l=4u
+xmnc_o2 ramp namb nao vss sg13_lv_nmos w=40u l=4u
 
 * FLOOR REPLICA
 * With the ambient photodiode dark, the output sinks its units' off current from the ramp. This copy of
 * the output, held off, carries the same current, and the pMOS mirror returns it to the ramp.
-xmnr_1 nrc vss vss vss sg13_lv_nmos w=2u l=40u        ; output's units
-xmnr_2 nrc vss vss vss sg13_lv_nmos w=2u l=40u
-xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=10u l=1u      ; output's cascodes
-xmnrc_2 nrep vss nrc vss sg13_lv_nmos w=10u l=1u
+xmnr_1 nrc vss vss vss sg13_lv_nmos w=4.85u l=20u     ; output's units, 3% narrower: the replica's
+xmnr_2 nrc vss vss vss sg13_lv_nmos w=4.85u l=20u     ; drain sits near 1 V, the output's at the ramp
+xmnrc_1 nrd vss nrc vss sg13_lv_nmos w=40u l=4u       ; output's cascodes
+xmnrc_2 nrd vss nrc vss sg13_lv_nmos w=40u l=4u
 xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; W/L 1/40, off current far under the replica's
-xmpr_o ramp nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; 90 um2, sets the offset spread
+xmpr_o nrr nrep vdd vdd sg13_lv_pmos w=1.5u l=60u     ; 90 um2, sets the offset spread
+
+* SLEEP SWITCHES
+* en low opens the copies' drains, so the copies draw nothing above the photocurrents. The pMOS diodes
+* stay on and keep both photodiodes biased. The ambient switch works into namb, so its gate drive is low
+* and it drops about 0.3 V at 1 uA, which the ambient copy's headroom takes (0.48 V left across the copy
+* at ss, 1.08 V, 0 C).
+xmsw_s ramp enb nsc vdd sg13_lv_pmos w=1.5u l=1u    ; signal copy, 30 mV at 1 uA
+xmsw_a namb enb nac vdd sg13_lv_pmos w=1.5u l=1u    ; ambient copy
+xmsw_r ramp enb nrr vdd sg13_lv_pmos w=1.5u l=1u     ; return mirror
+xmsw_d nrd enb nrep vdd sg13_lv_pmos w=1.5u l=1u     ; replica's diode, 8 nA at ff, 70 C
+xmen_p enb en vdd vdd sg13_lv_pmos w=1.5u l=1u      ; en inverter, drawn as the switches
+xmen_n enb en vss vss sg13_lv_nmos w=0.5u l=20u      ; long, little leak in sleep
 
 * INTEGRATOR AND RESET
-xcint_1 ramp vss cap_cmim w=18u l=18u                   ; 2 x 2 units, the generator clamps at 30 um
-xcint_2 ramp vss cap_cmim w=18u l=18u
-xcint_3 ramp vss cap_cmim w=18u l=18u
-xcint_4 ramp vss cap_cmim w=18u l=18u
+* The units are 17.65 um, not 18 um, to give back the 70 fF that the wide output cascodes add to the ramp.
+xcint_1 ramp vss cap_cmim w=17.65u l=17.65u             ; 2 x 2 units, the generator clamps at 30 um
+xcint_2 ramp vss cap_cmim w=17.65u l=17.65u
+xcint_3 ramp vss cap_cmim w=17.65u l=17.65u
+xcint_4 ramp vss cap_cmim w=17.65u l=17.65u
 xmrst ramp rst vrst vss sg13_lv_nmos w=8u l=0.13u       ; Ron under 500 ohm at ss, 1.08 V, 0 C
 .ends lfc_core

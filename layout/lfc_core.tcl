@@ -1,15 +1,20 @@
 # DEVICE SIZES (um)
 set mirror_w 3        ;# photodiode mirror units
 set mirror_l 10
-set rev_w 2           ;# reversing and replica units
-set rev_l 40
-set casc_w 10         ;# cascodes, reversing and replica
-set casc_l 1
+set rev_w 5           ;# reversing units
+set rev_l 20
+set rep_w 4.85        ;# replica units
+set casc_w 40         ;# cascodes, reversing and replica
+set casc_l 4
 set ret_w 1.5         ;# return mirror
 set ret_l 60
 set rst_w 8           ;# reset switch
 set rst_l 0.13
-set cap_side 18       ;# Cint units, 2 x 2
+set cap_side 17.65    ;# Cint units, 2 x 2
+set sw_w 1.5          ;# sleep switches and the en inverter's pMOS
+set sw_l 1
+set inv_w 0.5         ;# en inverter's nMOS
+set inv_l 20
 
 # ARRAY ORDER
 # pMOS row from the bottom: signal (s) and ambient (a) mirrors, diode (d) and copy (o) units, dummies (x).
@@ -24,7 +29,7 @@ set cap_pitch [expr {$cap_side + 1.3}]  ;# TopMetal1 plates 1.7 apart, Metal5 pl
 set out build/layout
 
 # Metal3 tracks, from the left edge of the cascode and pMOS column and from the units' left end.
-set col_x {ramp 2.0 namb 3.5 nrep 5.0 vss_col 6.5 pd_sig 6.5 pd_amb 8.0}
+set col_x {en 0.8 ramp 2.0 namb 3.5 nsc 5.0 ramp_s 5.0 vss_col 6.5 pd_sig 6.5 pd_amb 8.0 nac 9.4 namb_s 9.4 enb -0.3}
 set unit_x {namb_unit 3.0 vss_unit 6.0}
 
 # HELPERS
@@ -51,6 +56,13 @@ proc stack {x y} {
     rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     via via1 $x $y m1 v m2 v
     via via2 $x $y m2 v m3 v
+}
+
+proc bounds {inst} {
+    select cell $inst
+    set b [box values]
+    select clear
+    return $b
 }
 
 proc pin {term} {
@@ -127,12 +139,16 @@ set i 0
 foreach kind $nrow {
     set cb [place NC$i sg13_lv_nmos $x0 $y 270 w $casc_w l $casc_l botc 0]
     if {$i == 0} { set xu [expr {[lindex $cb 2] + 3.0}] }
-    set ub [place NU$i sg13_lv_nmos $xu $y 0 w $rev_w l $rev_l botc 0]
+    set ub [place NU$i sg13_lv_nmos $xu $y 0 w [expr {$kind eq "r" ? $rep_w : $rev_w}] l $rev_l botc 0]
     pad NU$i
     set y [expr {max([lindex $cb 3], [lindex $ub 3]) + $row_gap}]
     set unit_right [lindex $ub 2]
     incr i
 }
+# The en inverter's nMOS lies above the array, inside the ring.
+set ib [place NINV sg13_lv_nmos $x0 $y 0 w $inv_w l $inv_l botc 0]
+pad NINV
+set y [expr {[lindex $ib 3] + $row_gap}]
 set ring_top [expr {$y - $row_gap + $ring_gap}]
 set ring_left [expr {$x0 - $ring_gap - 0.3}]
 set ring_right [expr {$unit_right + $ring_gap + 0.3}]
@@ -170,13 +186,23 @@ foreach kind $nrow {
     switch $kind {
         d { rise namb $top_y h }
         o { rise ramp $top_y h }
-        r { rise nrep $top_y h }
+        r { lappend replica_top $top_y }
         x { rect m2 [expr {$gx - 0.145}] [expr {$bot_y - 0.1}] [expr {$gx + 0.7}] [expr {$top_y + 0.1}] }
     }
     rise [expr {$kind in {d o} ? "namb_unit" : "vss_unit"}] $uy h
     rise vss_source $ry v
     incr i
 }
+
+# en inverter's nMOS: drain to enb on the left, source to the vss column, gate to en.
+lassign [pin NINV/D] lx ly
+rise enb $ly h
+lassign [pin NINV/S] rx ry
+rect m2 [expr {$::tx(vss_col) - 0.15}] [expr {$ry - 0.1}] $rx [expr {$ry + 0.1}]
+rise vss_col $ry h
+lassign [pin NINV/G] gx gy
+rect m2 [expr {$::tx(en) - 0.15}] [expr {$gy - 0.1}] $gx [expr {$gy + 0.1}]
+rise en $gy h
 
 foreach x [array names inner] {
     set ys [lsort -real $inner($x)]
@@ -196,8 +222,9 @@ foreach name {vss_col vss_unit vss_source} {
 # PHOTODIODE MIRRORS AND RETURN MIRROR
 bar namb [expr {$ring_top + 1.0}]
 bar ramp [expr {$ring_top + 2.0}]
-set pmos_y [expr {$ring_top + 3.5}]
-set well_bottom [expr {$pmos_y - 0.6}]
+set sw_y [expr {$ring_top + 3.5}]
+set pmos_y [expr {$sw_y + 3.4}]
+set well_bottom [expr {$sw_y - 0.6}]
 set y $pmos_y
 set i 0
 foreach kind $prow {
@@ -232,7 +259,7 @@ foreach kind $prow {
         ad { diode MP$i ; rise pd_amb $gy h }
         so -
         ao {
-            set net [expr {$kind eq "so" ? "ramp" : "namb"}]
+            set net [expr {$kind eq "so" ? "nsc" : "nac"}]
             rise [expr {$kind eq "so" ? "pd_sig" : "pd_amb"}] $gy h
             rect m2 [expr {$lx - 0.1}] [expr {$ly - 0.1}] [expr {$::tx($net) + 0.15}] [expr {$ly + 0.1}]
             rise $net $ly h
@@ -244,16 +271,61 @@ foreach kind $prow {
 
 # The return pair's gates and the diode's drain meet nrep on a Metal2 line under the first row.
 set ny [expr {$pmos_y - 0.3}]
-rise nrep $ny h
 lassign [pin MRD/D] dx dy
 lassign [pin MRD/G] gx gy
 rect m2 [expr {$gx - 0.145}] [expr {$ny - 0.1}] $dx [expr {$dy + 0.7}]      ;# diode
+set nrep_x $dx
 lassign [pin MRO/G] gx gy
-rect m2 $::tx(nrep) [expr {$ny - 0.1}] $gx [expr {$ny + 0.1}]
+rect m2 $nrep_x [expr {$ny - 0.1}] $gx [expr {$ny + 0.1}]
 rect m2 [expr {$gx - 0.45}] [expr {$ny - 0.1}] $gx [expr {$dy + 0.7}]       ;# 0.25 from the drain strip
+track nrep $nrep_x
+rise nrep $dy h
 lassign [pin MRO/D] dx dy
+track nrr $dx
+rise nrr $dy h
 track ramp_return $dx
-rise ramp_return $dy h
+
+# SLEEP SWITCHES
+# One row under the column, each switch turned with its source up and its drain down: the en inverter's
+# pMOS, the signal and ambient copies' switches, and the replica's and the return's under their pair.
+# A turned switch is as wide as a return unit, so its pins stand as far in from its left edge.
+set sw_pin [expr {[lindex [pin MRD/D] 0] - [lindex [bounds MRD] 0]}]
+set sw_list [list MSWP $x0 MSWS [expr {$::tx(nsc) - $sw_pin}] MSWA [expr {$::tx(nac) - $sw_pin}] \
+    MSWD [lindex [bounds MRD] 0] MSWR [lindex [bounds MRO] 0]]
+# The inverter's pMOS is turned the other way, so that its gate pad stands clear of the lines to the left.
+foreach {inst sx} $sw_list {
+    place $inst sg13_lv_pmos $sx $sw_y [expr {$inst eq "MSWP" ? 90 : 270}] w $sw_w l $sw_l botc 0
+}
+set enb_y [expr {$sw_y - 0.5}]
+foreach {inst sx} $sw_list {
+    lassign [pin $inst/S] px py
+    lassign [pin $inst/D] qx qy
+    lassign [pin $inst/G] gx gy
+    if {$inst ne "MSWP" && (abs($px - $qx) > 1e-6 || $py < $qy)} { error "$inst not turned source up" }
+    switch $inst {
+        MSWP {
+            # source to the well tap, drain to enb, gate to en
+            rect m1 [expr {$well_left - 1.0}] [expr {$py - 0.1}] $px [expr {$py + 0.1}]
+            rect m2 [expr {$::tx(enb) - 0.15}] [expr {$qy - 0.1}] $qx [expr {$qy + 0.1}]
+            rise enb $qy h
+            rect m2 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$::tx(en) + 0.15}] [expr {$gy + 0.1}]
+            rise en $gy h
+            continue
+        }
+        MSWS { rise nsc $py h ; rise ramp_s $qy h }
+        MSWA { rise nac $py h ; rise namb_s $qy h }
+        MSWD { rise nrep $py h ; track nrd $qx ; rise nrd $qy h }
+        MSWR { rise nrr $py h ; rise ramp_return $qy h }
+    }
+    # gate down to the enb line
+    via via2 $gx $gy m2 h m3 v
+    rect m3 [expr {$gx - 0.1}] $enb_y [expr {$gx + 0.1}] $gy
+    via via2 $gx $enb_y m2 h m3 v
+    set enb_right $gx
+}
+rect m2 [expr {$::tx(enb) - 0.15}] [expr {$enb_y - 0.1}] [expr {$enb_right + 0.15}] [expr {$enb_y + 0.1}]
+rise enb $enb_y h
+foreach y $replica_top { rise nrd $y h }
 foreach inst {MRD MRO} {
     track vdd_$inst [lindex [pin $inst/S] 0]
     rise vdd_$inst [lindex [pin $inst/S] 1] h
@@ -320,13 +392,15 @@ bar vss [expr {$ring_bottom - 0.9}]
 cross namb namb
 cross namb_unit namb
 cross ramp ramp
+cross ramp_s ramp
+cross namb_s namb
 cross ramp_return ramp
 cross vss_source vss_cap
 foreach name {vss_col vss_unit vss_source} { cross $name vss }
 
 set bottom [expr {$::by(vss) - 0.5}]
 set top [expr {max($well_top + 0.6, $cap_y + $cap_w) + 1.0}]
-foreach name {ramp pd_sig pd_amb} { reach $name [expr {$top - 0.15}] }
+foreach name {ramp pd_sig pd_amb en} { reach $name [expr {$top - 0.15}] }
 
 # vrst steps aside so that it climbs clear of rst.
 lassign [pin MRST/S] vx vy
@@ -342,7 +416,9 @@ rect m3 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] [expr {$top - 0.15}]
 foreach name [array names ::tx] {
     if {[llength $::ty($name)] == 0} continue
     set ys [lsort -real $::ty($name)]
-    rect m3 [expr {$::tx($name) - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$::tx($name) + 0.15}] [expr {[lindex $ys end] + 0.15}]
+    # A track with a single reach still keeps Metal3's minimum area.
+    set y2 [expr {max([lindex $ys end], [lindex $ys 0] + 0.3)}]
+    rect m3 [expr {$::tx($name) - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$::tx($name) + 0.15}] [expr {$y2 + 0.15}]
 }
 foreach name [array names ::by] {
     set xs [lsort -real $::bx($name)]
@@ -358,6 +434,7 @@ proc label_port {name layer x y} {
 label_port ramp m3 $::tx(ramp) [expr {$top - 0.3}]
 label_port pd_sig m3 $::tx(pd_sig) [expr {$top - 0.3}]
 label_port pd_amb m3 $::tx(pd_amb) [expr {$top - 0.3}]
+label_port en m3 $::tx(en) [expr {$top - 0.3}]
 label_port rst m3 $gx [expr {$top - 0.3}]
 label_port vrst m3 $vx_up [expr {$top - 0.3}]
 label_port vdd m4 [expr {$x0 + 0.5}] $::by(vdd)
