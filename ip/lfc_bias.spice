@@ -7,7 +7,9 @@ xmcap vss nbias vss vss sg13_lv_nmos w=4u l=4u        ; line decoupling, gate ne
 * POWER-DOWN
 * The pin switch sits outside the diode's loop, so its drop moves the pin and not nbias. It opens both the
 * diode and the rppd line from the pin; left on the pin, either would sink the bias source's current in sleep.
-xmpin ibias en ndiode vss sg13_lv_nmos w=0.5u l=0.13u  ; pin switch, under 10 mV at 1 uA
+* At minimum length these nMOS leak least: 0.3 nA at 0.3 um / 0.13 um against 1.6 nA at 0.25 um length and
+* 3.4 nA at 1 um (ff, 70 C, 1.32 V across).
+xmpin ibias en ndiode vss sg13_lv_nmos w=0.5u l=0.13u  ; pin switch, 3 to 11 mV at 1 uA
 xmoff nbias enb vss vss sg13_lv_nmos w=0.3u l=0.13u    ; nbias to vss, every copy off
 xmenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; en inverter
 xmenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u       ; en inverter

@@ -425,6 +425,265 @@ def test_jitter_comparator_high_fails(tmp_path, monkeypatch):
         run(monkeypatch, tmp_path, "jitter")
 
 
+# SLEEP
+
+SLEEP_COLUMNS = ["time", "v(en)", "isupply", "isig_pin", "iamb_pin", "iribias"]
+
+
+def sleep_record(path, own=30e-9, sig=1.0001e-6, amb=1.0002e-6, pin=0.4e-9, slope=0.0, fall=1e-6, end=122e-6,
+                 rise=None):
+    """en falls at fall (through vdd/2 at once) and rises at rise if given; the supply carries both pin
+    currents, the ibias pin's and the channel's own, which moves by slope A/s from the start."""
+    times = [k * 0.5e-6 for k in range(int(round(end / 0.5e-6)) + 1)]
+    rows = []
+    for x in times:
+        low = x > fall and (rise is None or x < rise)
+        channel = own + slope * x
+        rows.append((x, 0.0 if low else VDD, sig + amb + pin + channel, sig, amb, pin))
+    write_table(path, SLEEP_COLUMNS, rows)
+
+
+def test_sleep_subtracts_both_photodiode_pins(tmp_path, monkeypatch):
+    sleep_record(tmp_path / "sleep.dat")
+    figures = run(monkeypatch, tmp_path, "sleep")
+    assert figures["supply_na"] == pytest.approx(30.4, rel=1e-9)
+    assert figures["ibias_pin_na"] == pytest.approx(0.4, rel=1e-9)
+    assert figures["pd_dark_na"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["drift_na"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sleep_drift_sign(tmp_path, monkeypatch):
+    # 1 nA/us: the window's second half reads 5 nA above its first.
+    sleep_record(tmp_path / "sleep.dat", own=0.0, slope=1e-3)
+    figures = run(monkeypatch, tmp_path, "sleep")
+    assert figures["drift_na"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["supply_na"] == pytest.approx(117.4, rel=1e-6)
+    sleep_record(tmp_path / "sleep.dat", own=200e-9, slope=-1e-3)
+    assert run(monkeypatch, tmp_path, "sleep")["drift_na"] == pytest.approx(-5.0, rel=1e-6)
+
+
+def test_sleep_short_record_fails(tmp_path, monkeypatch):
+    sleep_record(tmp_path / "sleep.dat", end=100e-6)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "sleep")
+
+
+def test_sleep_woken_record_fails(tmp_path, monkeypatch):
+    sleep_record(tmp_path / "sleep.dat", rise=60e-6)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "sleep")
+
+
+def test_sleep_missing_column_fails(tmp_path, monkeypatch):
+    write_table(tmp_path / "sleep.dat", ["time", "v(en)", "isupply"], [(0.0, VDD, 1e-6), (1e-6, 0.0, 1e-6)])
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "sleep")
+
+
+def test_sleep_missing_and_garbled_records_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert lfcpost.main(["lfcpost.py", "sleep"]) == 1
+    with open(os.path.join(os.path.dirname(__file__), "cases", "sleep_garbled.txt")) as handle:
+        (tmp_path / "sleep.dat").write_text(handle.read())
+    assert lfcpost.main(["lfcpost.py", "sleep"]) == 1
+
+
+# WAKE-UP
+
+WAKE_COLUMNS = ["time", "v(en)", "v(pulse)", "v(xdut.rst)"]
+RESET = 30e-9  # rst and pulse high after each trip
+
+
+def wake_record(path, pulses, held=(8e-6, 9.5e-6), fall=4e-6, rise=9e-6, step=1e-9):
+    """en low from fall to rise; rst high over held (None: low) and for RESET after each pulse rise, pulse
+    high for RESET after each; edges of one step."""
+    highs_rst = [(p, p + RESET) for p in pulses] + ([held] if held else [])
+    highs_pulse = [(p, p + RESET) for p in pulses]
+    edges = sorted({0.0, fall, rise, pulses[-1] + 1e-6} | {x for a, b in highs_rst + highs_pulse for x in (a, b)})
+    times = sorted({x + d for x in edges for d in (0.0, step)})
+
+    def level(x, spans):
+        return VDD if any(a + step / 2 < x <= b + step / 2 for a, b in spans) else 0.0
+
+    rows = [(x, 0.0 if fall + step / 2 < x <= rise + step / 2 else VDD, level(x, highs_pulse), level(x, highs_rst))
+            for x in times]
+    write_table(path, WAKE_COLUMNS, rows)
+
+
+def wake_pulses(release, first, settled, count=3):
+    """Pulse rises: the first after first from release, then each settled after the reset before it ends."""
+    out = [release + first]
+    for _ in range(count - 1):
+        out.append(out[-1] + RESET + settled)
+    return out
+
+
+def test_wakeup_first_period_long(tmp_path, monkeypatch):
+    wake_record(tmp_path / "wakeup.dat", wake_pulses(9.5e-6, 10.1e-6, 10e-6))
+    figures = run(monkeypatch, tmp_path, "wakeup")
+    assert figures["first_period_shift_pct"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["first_period_error_pct"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["first_period_us"] == pytest.approx(10.1, rel=1e-6)
+    assert figures["settled_period_us"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["release_us"] == pytest.approx(0.5, rel=1e-5)
+    assert (figures["reset_held"], figures["pulses_before_release"], figures["pulses_in_sleep"]) == (1, 0, 0)
+
+
+def test_wakeup_first_period_short_is_an_error_too(tmp_path, monkeypatch):
+    wake_record(tmp_path / "wakeup.dat", wake_pulses(9.5e-6, 9.8e-6, 10e-6))
+    figures = run(monkeypatch, tmp_path, "wakeup")
+    assert figures["first_period_shift_pct"] == pytest.approx(-2.0, rel=1e-5)
+    assert figures["first_period_error_pct"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_wakeup_counts_pulses_before_release_and_in_sleep(tmp_path, monkeypatch):
+    # A pulse at 9.2 us inside the held reset, and two at 5 and 6 us while asleep.
+    later = wake_pulses(9.5e-6, 10e-6, 10e-6)
+    wake_record(tmp_path / "wakeup.dat", [5e-6, 6e-6, 9.2e-6] + later)
+    figures = run(monkeypatch, tmp_path, "wakeup")
+    assert (figures["pulses_before_release"], figures["pulses_in_sleep"]) == (1, 2)
+    assert figures["first_period_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wakeup_reset_not_held_starts_at_en(tmp_path, monkeypatch):
+    # Without a held reset the first period runs from en rising (9 us) to the first pulse.
+    wake_record(tmp_path / "wakeup.dat", wake_pulses(9e-6, 7e-6, 10e-6), held=None)
+    figures = run(monkeypatch, tmp_path, "wakeup")
+    assert figures["reset_held"] == 0
+    assert figures["release_us"] == 0
+    assert figures["first_period_shift_pct"] == pytest.approx(-30.0, rel=1e-5)
+
+
+def test_wakeup_too_few_pulses_fails(tmp_path, monkeypatch):
+    wake_record(tmp_path / "wakeup.dat", wake_pulses(9.5e-6, 10e-6, 10e-6, count=2))
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "wakeup")
+
+
+def test_wakeup_without_wake_fails(tmp_path, monkeypatch):
+    wake_record(tmp_path / "wakeup.dat", wake_pulses(9.5e-6, 10e-6, 10e-6), rise=80e-6, held=None)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "wakeup")
+
+
+def test_wakeup_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert lfcpost.main(["lfcpost.py", "wakeup"]) == 1
+
+
+# RACE
+
+RACE_COLUMNS = ["time", "v(pulse)", "v(xdut.trig)", "v(en)", "isupply"]
+
+
+def race_record(path, delay, pulses=1, excess=0.0, sleep_i=2e-6, trip=1e-6, late=0.0, after_wake=0.4e-6,
+                width=20e-9):
+    """trig rises at trip, en falls delay + late after it and rises 3 us later; pulses rise 1 ns after the
+    trip, 100 ns apart, each high for width; the supply current is sleep_i, plus excess from 0.9 to 1.1 us
+    after en falls and plus 5 uA while the channel runs."""
+    fall = trip + delay + late
+    rise = fall + 3e-6
+    end = rise + after_wake
+    step = 0.2e-9
+    marks = {0.0, end, trip, trip + 5e-9, fall, rise, fall + 0.9e-6, fall + 1.1e-6}
+    starts = [trip + 1e-9 + 100e-9 * k for k in range(pulses)]
+    marks |= {x for p in starts for x in (p, p + width)}
+    times = sorted({x + d for x in marks for d in (0.0, step) if x + d <= end})
+    rows = []
+    for x in times:
+        asleep = fall + step / 2 < x <= rise + step / 2
+        current = sleep_i if asleep else sleep_i + 5e-6
+        if fall + 0.9e-6 + step / 2 < x <= fall + 1.1e-6 + step / 2:
+            current += excess
+        high = any(p + step / 2 < x <= p + width + step / 2 for p in starts)
+        trig = VDD if trip + step / 2 < x <= trip + 5e-9 + step / 2 else 0.0
+        rows.append((x, VDD if high else 0.0, trig, 0.0 if asleep else VDD, current))
+    write_table(path, RACE_COLUMNS, rows)
+
+
+def race_folder(folder, special=None, **options):
+    """Every case with one pulse and no excess, except those named in special: {(current, delay): options}."""
+    special = special or {}
+    for current in lfcpost.RACE_CURRENTS:
+        for delay in lfcpost.RACE_DELAYS:
+            chosen = dict(options, **special.get((current, delay), {}))
+            race_record(os.path.join(str(folder), f"race_{current:g}_{delay:g}.dat"), delay, **chosen)
+
+
+def test_race_clean_cases(tmp_path, monkeypatch):
+    race_folder(tmp_path)
+    figures = run(monkeypatch, tmp_path, "race")
+    assert (figures["pulses_min"], figures["pulses_max"]) == (1, 1)
+    assert figures["excess_ua"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["delay_error_ns"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["pulses_100na_5ns"] == 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_race_worst_of_unequal_cases_both_orders(tmp_path, monkeypatch, order):
+    cases = [(1e-7, 5e-9), (1e-6, 20e-9)]
+    if order:
+        cases.reverse()
+    special = {cases[0]: {"pulses": 2, "excess": 0.7e-6}, cases[1]: {"pulses": 0, "excess": 0.3e-6}}
+    race_folder(tmp_path, special)
+    figures = run(monkeypatch, tmp_path, "race")
+    assert (figures["pulses_min"], figures["pulses_max"]) == (0, 2)
+    assert figures["excess_ua"] == pytest.approx(0.7, rel=1e-6)
+
+
+def test_race_counts_rising_edges(tmp_path, monkeypatch):
+    # A pulse held high through the sleep and past the record's end is one pulse.
+    race_folder(tmp_path, {(1e-6, 20e-9): {"width": 10e-6}})
+    figures = run(monkeypatch, tmp_path, "race")
+    assert (figures["pulses_min"], figures["pulses_max"]) == (1, 1)
+
+
+def test_race_excess_is_the_largest_not_the_largest_magnitude(tmp_path, monkeypatch):
+    # A current that has fallen under its sleep value is no excess.
+    race_folder(tmp_path, {(1e-7, 10e-9): {"excess": -1.5e-6}, (1e-6, 10e-9): {"excess": 0.2e-6}})
+    figures = run(monkeypatch, tmp_path, "race")
+    assert figures["excess_ua"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["excess_100na_10ns_ua"] == pytest.approx(-1.5, rel=1e-6)
+
+
+def test_race_excess_never_below_zero(tmp_path, monkeypatch):
+    race_folder(tmp_path, excess=-0.3e-6)
+    figures = run(monkeypatch, tmp_path, "race")
+    assert figures["excess_ua"] == 0.0
+    assert figures["excess_1000na_5ns_ua"] == pytest.approx(-0.3, rel=1e-6)
+
+
+def test_race_delay_off_by_a_nanosecond_fails(tmp_path, monkeypatch):
+    race_folder(tmp_path, {(1e-6, 5e-9): {"late": 1e-9}})
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "race")
+
+
+def test_race_record_ending_at_wake_fails(tmp_path, monkeypatch):
+    race_folder(tmp_path, {(1e-7, 20e-9): {"after_wake": 0.1e-6}})
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "race")
+
+
+def test_race_missing_case_fails(tmp_path, monkeypatch):
+    race_folder(tmp_path)
+    os.remove(tmp_path / "race_1e-06_1e-08.dat")
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "race")
+
+
+def test_race_garbled_case_fails(tmp_path, monkeypatch):
+    race_folder(tmp_path)
+    path = tmp_path / "race_1e-07_2e-08.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "race")
+
+
 # POINT DECKS
 
 def test_point_deck_keeps_title_and_puts_overrides_last():
@@ -436,3 +695,28 @@ def test_point_deck_keeps_title_and_puts_overrides_last():
     assert lines[1:3] == [".include h.spice", ".include n.spice"]
     assert lines[-4:] == [".param isig=3e-9", ".param tscale=0.7", ".option abstol=1e-14", ".end"]
     assert text.count(".end\n") == 1
+
+
+def test_race_runner_sets_en_after_each_trip(tmp_path, monkeypatch):
+    # A stand-in for ngspice: the trip run gives trig through vdd/2 at 1.5 us; each case run is recorded.
+    import points
+    runs = []
+
+    def fake(folder, body, tag, record, overrides=(), attempts=None):
+        values = dict(overrides)
+        runs.append((tag, values))
+        path = os.path.join(folder, record)
+        write_table(path, ["time", "v(xdut.trig)"], [(0.0, 0.0), (1.4e-6, 0.0), (1.6e-6, VDD)])
+        return path, 0
+
+    monkeypatch.setattr(points, "run_deck", fake)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert points.race(str(tmp_path), "deck", VDD) == 0
+    trips = [values for tag, values in runs if values.get("find") == 1]
+    cases = [(tag, values) for tag, values in runs if "find" not in values]
+    assert len(trips) == 2 and len(cases) == 6
+    for tag, values in cases:
+        delay = float(tag.split("_")[2])
+        assert float(values["tsleep"]) == pytest.approx(1.5e-6 + delay - points.EN_LAG, rel=1e-9)
+        assert float(values["twake"]) - float(values["tsleep"]) == pytest.approx(3e-6, rel=1e-9)
+    lfcpost.race_files(str(tmp_path))

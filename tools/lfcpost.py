@@ -269,6 +269,148 @@ def jitter(folder, vdd, current=10e-9, swing=0.5):
     }
 
 
+# POWER-DOWN
+
+SLEEP_SETTLE = 110e-6  # from en falling to the start of the averaging window: 5.5 time constants of the pin
+SLEEP_WINDOW = 10e-6
+SLEEP_PHOTO = 2e-6  # the sleep bench's two photocurrents
+RACE_CURRENTS = (1e-7, 1e-6)
+RACE_DELAYS = (5e-9, 10e-9, 20e-9)  # from trig rising to en falling, both through vdd/2
+RACE_DELAY_TOL = 0.5e-9
+RACE_AFTER = 1e-6  # from en falling to the supply current's reading
+RACE_SPAN = 50e-9  # the reading and the sleep value are means over so long
+RACE_AFTER_WAKE = 0.2e-6  # least record after en rises
+
+
+def sleep_edges(t, en, vdd):
+    """(fall, rise) of en through vdd/2: the first fall and the first rise after it, None if en stays low."""
+    falls = m.crossings(t, en, 0.5 * vdd, "fall")
+    if not falls:
+        raise ValueError("en never fell")
+    rises = [x for x in m.crossings(t, en, 0.5 * vdd, "rise") if x > falls[0]]
+    return falls[0], (rises[0] if rises else None)
+
+
+def sleep(folder, vdd, settle=SLEEP_SETTLE, window=SLEEP_WINDOW, photo=SLEEP_PHOTO):
+    t, en, supply_i, sig, amb, pin = named(os.path.join(folder, "sleep.dat"), "time", "v(en)", "isupply",
+                                           "isig_pin", "iamb_pin", "iribias")
+    fall, rise = sleep_edges(t, en, vdd)
+    if rise is not None:
+        raise ValueError(f"en rose again at {rise:g} s")
+    end = t[-1]
+    start = end - window
+    if start < fall + settle:
+        raise ValueError(f"the record ends {end - fall:g} s after en falls, need {settle + window:g} s")
+    # The photodiodes' currents (each source's 1 uA and the junction's dark current) are the bench's, so
+    # what the channel hands to both pins leaves the supply current.
+    own = [a - b - c for a, b, c in zip(supply_i, sig, amb)]
+    middle = start + 0.5 * window
+    return {
+        "supply_na": m.mean_over(t, own, start, end) * 1e9,
+        "ibias_pin_na": m.mean_over(t, pin, start, end) * 1e9,
+        "pd_dark_na": (m.mean_over(t, sig, start, end) + m.mean_over(t, amb, start, end) - photo) * 1e9,
+        "drift_na": (m.mean_over(t, own, middle, end) - m.mean_over(t, own, start, middle)) * 1e9,
+    }
+
+
+def wakeup(folder, vdd, least=2):
+    t, en, pulse, rst = named(os.path.join(folder, "wakeup.dat"), "time", "v(en)", "v(pulse)", "v(xdut.rst)")
+    fall, wake = sleep_edges(t, en, vdd)
+    if wake is None:
+        raise ValueError("en never rose again")
+    # The first period runs from the release of the reset that holds the ramp through the sleep, or from
+    # en rising if the reset was not held, to the first pulse; each settled one from a reset's release to
+    # the next pulse.
+    held = m.value_at(t, rst, wake) > 0.5 * vdd
+    releases = m.crossings(t, rst, 0.5 * vdd, "fall")
+    if held:
+        after = [x for x in releases if x > wake]
+        if not after:
+            raise ValueError("the reset held at wake-up was never released")
+        release = after[0]
+    else:
+        release = wake
+    rises = m.crossings(t, pulse, 0.5 * vdd, "rise")
+    early = [x for x in rises if wake < x <= release]
+    asleep = [x for x in rises if fall < x <= wake]
+    times = [x for x in pulse_times(t, pulse, vdd) if x > release]
+    if len(times) < least + 1:
+        raise ValueError(f"{len(times)} pulses after the release, need {least + 1}")
+    first = times[0] - release
+    settled = []
+    for x in times[1:]:
+        before = [r for r in releases if r < x]
+        if not before or before[-1] <= times[0]:
+            raise ValueError(f"no reset released between the pulses before {x:g} s")
+        settled.append(x - before[-1])
+    mean = sum(settled) / len(settled)
+    shift = 100 * (first / mean - 1)
+    return {
+        "first_period_error_pct": abs(shift),
+        "first_period_shift_pct": shift,
+        "first_period_us": first * 1e6,
+        "settled_period_us": mean * 1e6,
+        "settled_spread_pct": 100 * (max(settled) - min(settled)) / mean,
+        "release_us": (release - wake) * 1e6,
+        "reset_held": 1 if held else 0,
+        "pulses_before_release": len(early),
+        "pulses_in_sleep": len(asleep),
+    }
+
+
+def race_files(folder):
+    """Records of the race's cases, keyed by (current, delay); every case must be there."""
+    found = {}
+    for path in glob.glob(os.path.join(folder, "race_*_*.dat")):
+        parts = os.path.basename(path)[:-len(".dat")].split("_")
+        if len(parts) != 3:
+            continue
+        try:
+            found[(float(parts[1]), float(parts[2]))] = path
+        except ValueError:
+            raise ValueError(f"{path}: not a race record") from None
+    expected = sorted((i, d) for i in RACE_CURRENTS for d in RACE_DELAYS)
+    if sorted(found) != expected:
+        raise ValueError(f"race records for {sorted(found)}, expected {expected}")
+    return dict(sorted(found.items()))
+
+
+def race_case(path, vdd, delay):
+    t, pulse, trig, en, supply_i = named(path, "time", "v(pulse)", "v(xdut.trig)", "v(en)", "isupply")
+    trips = m.crossings(t, trig, 0.5 * vdd, "rise")
+    if not trips:
+        raise ValueError(f"{path}: trig never rose")
+    fall, wake = sleep_edges(t, en, vdd)
+    if wake is None:
+        raise ValueError(f"{path}: en never rose again")
+    if abs(fall - trips[0] - delay) > RACE_DELAY_TOL:
+        raise ValueError(f"{path}: en fell {(fall - trips[0]) * 1e9:.2f} ns after the trip, "
+                         f"not {delay * 1e9:g} ns")
+    if t[-1] < wake + RACE_AFTER_WAKE:
+        raise ValueError(f"{path}: the record ends {(t[-1] - wake) * 1e9:.0f} ns after en rises")
+    pulses = sum(1 for x in m.crossings(t, pulse, 0.5 * vdd, "rise") if x >= trips[0])
+    half = 0.5 * RACE_SPAN
+    after = m.mean_over(t, supply_i, fall + RACE_AFTER - half, fall + RACE_AFTER + half)
+    asleep = m.mean_over(t, supply_i, wake - 2 * RACE_SPAN, wake - RACE_SPAN)
+    return pulses, after - asleep, fall - trips[0]
+
+
+def race(folder, vdd):
+    figures, counts, excess, delays = {}, [], [], []
+    for (current, delay), path in race_files(folder).items():
+        pulses, extra, actual = race_case(path, vdd, delay)
+        label = f"{current * 1e9:g}na_{delay * 1e9:g}ns"
+        figures[f"pulses_{label}"] = pulses
+        figures[f"excess_{label}_ua"] = extra * 1e6
+        counts.append(pulses)
+        excess.append(extra)
+        delays.append(actual - delay)
+    # A current under its sleep value is no excess, so the worst is never below 0.
+    figures.update(pulses_min=min(counts), pulses_max=max(counts), excess_ua=max(max(excess), 0.0) * 1e6,
+                   delay_error_ns=m.worst_abs(delays) * 1e9)
+    return figures
+
+
 BENCHES = {
     "jitter": jitter,
     "channel": channel,
@@ -280,6 +422,9 @@ BENCHES = {
     "supply": supply,
     "power": power,
     "startup": startup,
+    "sleep": sleep,
+    "wakeup": wakeup,
+    "race": race,
 }
 
 

@@ -4,6 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cosim  # noqa: E402
+import lfcmeas  # noqa: E402
 import lfcpost  # noqa: E402
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -14,6 +15,10 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 ATTEMPTS = ((1.0, None), (0.7, None), (0.5, None), (1.0, "abstol=1e-14"), (0.7, "abstol=1e-13"),
             (1.0, "method=trap"), (0.5, "method=trap abstol=1e-14"), (0.2, None))
 SOLVER_FAILURES = ("Timestep too small", "simulation(s) aborted")
+# The race deck's en source starts its 1 ns edge this long before the pin crosses vdd/2 (1 kohm and
+# about 1 pF); the post checks the delay it got.
+EN_LAG = 1.25e-9
+RACE_SLEEP = 3e-6
 
 
 def spiceinit(root):
@@ -57,6 +62,29 @@ def run_deck(folder, body, tag, record, overrides=(), attempts=ATTEMPTS):
     raise ValueError(f"{tag}: ngspice stopped at every one of {len(attempts)} attempts")
 
 
+def race(folder, body, vdd):
+    """Each current's trip from a run that stops there, then one run a delay with en falling after it."""
+    retries = 0
+    for current in lfcpost.RACE_CURRENTS:
+        tag = f"racetrip_{current:g}"
+        record, tries = run_deck(folder, body, tag, "race.dat", [("isig", current), ("find", 1)])
+        retries += tries
+        t, trig = lfcpost.named(record, "time", "v(xdut.trig)")
+        trips = lfcmeas.crossings(t, trig, 0.5 * vdd, "rise")
+        if not trips:
+            raise ValueError(f"{tag}: trig never rose")
+        os.replace(record, os.path.join(folder, tag + ".dat"))
+        for delay in lfcpost.RACE_DELAYS:
+            tsleep = trips[0] + delay - EN_LAG
+            tag = f"race_{current:g}_{delay:g}"
+            overrides = [("isig", current), ("tsleep", f"{tsleep:.12e}"),
+                         ("twake", f"{tsleep + RACE_SLEEP:.12e}")]
+            record, tries = run_deck(folder, body, tag, "race.dat", overrides)
+            os.replace(record, os.path.join(folder, tag + ".dat"))
+            retries += tries
+    return retries
+
+
 def prepare(folder):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit(os.getcwd()))
@@ -76,6 +104,8 @@ def main(argv):
         # A deck writes its record under its own name, so one deck can serve several benches.
         written = os.path.splitext(os.path.basename(deck_path))[0] + ".dat"
         retries = 0
+        if bench == "race":
+            retries, values = race(folder, body, lfcpost.corner_vdd()), []
         for value in values:
             if parameter is None:
                 record, tries = run_deck(folder, body, bench, written)
