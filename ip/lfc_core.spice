@@ -50,6 +50,14 @@ xmsw_d nrd enb nrep vdd sg13_lv_pmos w=1.5u l=1u     ; replica's diode, 8 nA at 
 xmen_p enb en vdd vdd sg13_lv_pmos w=1.5u l=1u      ; en inverter, drawn as the switches
 xmen_n enb en vss vss sg13_lv_nmos w=0.5u l=20u      ; long, little leak in sleep
 
+* WAKE-UP COMPENSATION
+* At wake-up each copy's drain falls from vdd to the ramp and its channel leaves linear operation, which
+* pulls about 13 fC from its diode's node; the 100 nA signal copy then ran 5% high for a microsecond and
+* settled over about 5 us. A unit with source and drain on en forms its channel as en rises and gives the
+* charge back. Each sits at an end of the pMOS row, where the dummies were.
+xmcomp_s en pd_sig en vdd sg13_lv_pmos w=3u l=10u     ; one copy unit, about the two copies' charge
+xmcomp_a en pd_amb en vdd sg13_lv_pmos w=3u l=10u
+
 * INTEGRATOR AND RESET
 * The units are 17.65 um, not 18 um, to give back the 70 fF that the wide output cascodes add to the ramp.
 xcint_1 ramp vss cap_cmim w=17.65u l=17.65u             ; 2 x 2 units, the generator clamps at 30 um

@@ -17,8 +17,9 @@ set inv_w 0.5         ;# en inverter's nMOS
 set inv_l 20
 
 # ARRAY ORDER
-# pMOS row from the bottom: signal (s) and ambient (a) mirrors, diode (d) and copy (o) units, dummies (x).
-set prow {x sd ad so ao ao so ad sd x}
+# pMOS row from the bottom: signal (s) and ambient (a) mirrors, diode (d) and copy (o) units, and at the
+# ends the wake-up compensation units (c), which also serve as the row's dummies.
+set prow {cs sd ad so ao ao so ad sd ca}
 # nMOS rows from the bottom: cascoded units of the diode (d) and output (o) sides, replica (r), dummies (x).
 set nrow {x r d o o d r x}
 
@@ -255,6 +256,15 @@ foreach kind $prow {
     lassign [pin MP$i/G] gx gy
     switch $kind {
         x  { rect m2 [expr {$lx - 0.1}] $ly [expr {$rx + 0.1}] [expr {$gy + 0.145}] }
+        cs -
+        ca {
+            # wake-up compensation: gate on its mirror's diode, source and drain on en
+            rise [expr {$kind eq "cs" ? "pd_sig" : "pd_amb"}] $gy h
+            rect m2 [expr {$lx - 0.1}] [expr {$ly - 0.1}] [expr {$rx + 0.1}] [expr {$ly + 0.1}]
+            rise en $ly h
+            incr i
+            continue
+        }
         sd { diode MP$i ; rise pd_sig $gy h }
         ad { diode MP$i ; rise pd_amb $gy h }
         so -
