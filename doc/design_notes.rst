@@ -270,3 +270,64 @@ CI time, from 1458 s to 795 s
 - **Failed:** the clean-clone CI run took 1458 s with the first cut (1215 s of it in the linearity bench at slow_cold), 1758 s once the model, the counter and the drawn core were in, and 1563 s after the first cuts below, against 20 minutes set for CI.
 - **Cause:** the transient records spent most of their steps on logic edges, the linearity bench ran nine periods a point with retries, and the faults reran long benches (the entries above, from "Linearity took twenty minutes").
 - **Fix, in order:** each linearity point starts at vrst and runs four pulses; the clk of the channel bench reaches the counter as digital edges, which halved that bench's time; the transient benches stop at the last pulse their post reads, and the start-up record runs in ten segments, each tried first at a tenfold truncation error tolerance (1563 s); the transient decks run at reltol 1e-3 with chgtol cut tenfold, which keeps ngspice's charge floor on the comparator's few-fF nodes and takes about 40% fewer time points a trip; the gain, supply and power decks start at vrst and stop at the fourth pulse; and ramp_wire_typo is aimed at the gain bench instead of the channel bench (1106 s). One deck for gain, supply and power followed (795 s, the same figures). The README keeps the figures of the latest run only.
+
+Bright ambient headroom, attempt 1: sizes of the composite
+----------------------------------------------------------
+- **Tried:** the core alone with its ramp held and 1 uA on both diodes, worst net current over 0.2 to 0.72 V at tt, slow, fast, slow_cold and ff, 1.32 V, 70 C, for each unit and cascode size (W/L in um): units 2/40 with cascodes 10/4, 85.9 nA; 2/40 with 2.5/1, 74.3 nA; 8/40 with 12/1, 54.9 nA (+10.9 nA at 0.2 V but −54.9 nA at 0.72 V, ss, 0 C); 8/40 with 40/8, 17.3 nA; 8/40 with 80/8, 16.9 nA; 4/20 with 20/4, 15.0 nA; 4/20 with 40/4, 14.6 nA; 5/20 with 40/4, 13.2 nA.
+- **Failed:** no size reached 10 nA at all five points.
+- **Cause:** the composite saturates near the Vdsat of one device of its W/L, so the units must be wide for their length. A lower cascode ratio, or wider units under a short cascode, leave the unit deeper in triode, and the cascode then shields it less, so the slope at 0.72 V grows. Only a cascode that is both wide and long holds both ends.
+- **Fix:** units of 5 um / 20 um under cascodes of 40 um / 4 um. With the sleep switches the extracted core reads 5.80, 9.58, 5.09 and 7.45 nA at tt, slow, fast and slow_cold. At ff, 1.32 V, 70 C, a crossing that no corner covers, it reads 12.83 nA at 0.2 V, of which the replica's return gives 8.8 nA and the signal copy +4.4 nA (doc/crossings.rst).
+
+Floor after the wider units
+---------------------------
+- **Failed:** the zero bench at 70 C read +0.419 nA at fast (+0.192 nA at tt, +0.159 nA at slow).
+- **Cause:** the replica returns about 5% more than the output sinks, because its drain sits near 1 V and the output's at the ramp. That was 0.1 nA before and grew with the fivefold off current of the wider units.
+- **Fix:** replica units of 4.85 um. The extracted core reads +0.018, +0.076, +0.061 and +0.076 nA at tt, slow, fast and slow_cold.
+
+Gain lost to the wide cascodes
+------------------------------
+- **Failed:** the gain at tt fell from 0.973 to 0.938 MHz/uA on the extracted core.
+- **Cause:** the two 40 um output cascodes add about 70 fF to the ramp (1988 fF to 2056 fF, the core alone in an AC run).
+- **Fix:** Cint's units at 17.65 um (1981 fF), gain 0.9727 MHz/uA. Cascodes of 20/2 or 20/4 would add half as much, but read 15 to 17 nA on the bright sweep.
+
+Core's sleep current, first cut
+-------------------------------
+- **Failed:** 10.2 nA above the photocurrents at ff, 1.32 V, 70 C with three switches and an en inverter with a 0.15 um / 2 um nMOS.
+- **Cause:** the replica's diode kept drawing its 6.6 nA, and the inverter's nMOS leaked 3.0 nA with enb high.
+- **Fix:** a fourth switch between the replica and its diode, and a 0.5 um / 20 um inverter nMOS: 1.7 nA.
+
+Copy fault stopped the layout build
+-----------------------------------
+- **Failed:** with copy_drain_on_diode applied, Magic refused the layout (M3.d), because the signal switch's track kept a single via.
+- **Fix:** a track with one reach is drawn at least 0.6 um long, so the fault reaches LVS.
+
+First ramp after wake-up ran fast
+---------------------------------
+- **Failed:** the wake-up bench read the first period 0.6 to 0.94% short at the four corners, against 1%. With the core alone, its ramp held at 0.3 V and 100 nA, the ramp current after en rose was 105.7 nA over the first microsecond, 103.5 nA over the next and 101.9 nA from 2 to 4 us, against 100.7 nA settled, about 28 fC in all.
+- **Cause:** in sleep each copy's drain sits at vdd behind its open switch, with its channel in linear operation. As en rises the drain falls to the ramp and the channel charge at the drain end goes, which pulls pd_sig down by 3.2 mV. The diode node then recovers with its own time constant (about 1.3 us at 100 nA), while the copy runs high.
+- **Fix:** a pMOS unit of the copies' size with its gate on each diode node and its source and drain on en, at the ends of the pMOS row where the dummies were. Its channel forms as en rises and gives the charge back. The same run reads 99.6, 100.0 and 100.3 nA over those windows at tt (99.2 to 100.0 nA over the first microsecond at the other corners). A unit of 2 um would cancel the step more closely, and one of the copies' size keeps the row's units alike.
+
+Sleep bench read the bias pin's charge
+--------------------------------------
+- **Failed:** the first sleep deck averaged 10 to 20 us after en fell. It read 29.9 nA with 42.5 nA through the bench's 10 Mohm, and the window's two halves differed by −5.3 nA (tt, 70 C).
+- **Cause:** with the pin switch open, the 10 Mohm charges the pin's 2 pF towards vdd with a 20 us time constant, and that charge is drawn from the supply.
+- **Fix:** 120 us of sleep, averaged over the last 10 us. The pin's current is then 0.24 to 0.83 nA and the drift under 0.08 nA at the four corners.
+
+Bias switches at 1 um length leaked 12 nA
+-----------------------------------------
+- **Failed:** with a 1 um / 1 um pin switch and a 0.3 um / 1 um pull-down and inverter, the bias block alone drew 12.0 nA in sleep at ff, 1.32 V, 70 C.
+- **Cause:** these low-voltage nMOS leak least at minimum length. At 0.3 um wide and 1.32 V: 0.30 nA at 0.13 um long, 1.6 nA at 0.25 um, 3.4 nA at 1 um and 1.7 nA at 4 um.
+- **Fix:** all four devices at 0.13 um; the block draws 0.86 nA.
+
+Wake-up deck ran past its stop
+------------------------------
+- **Failed:** the record ran to its 69 us limit (11,924 points, 88 s at tt) instead of stopping at its pulse.
+- **Cause:** ngspice has no `stop at TIME` ("Syntax error parsing breakpoint specification"), and v(xdut.ramp) was not saved, so every `stop when` on it failed with "no such node".
+- **Fix:** `stop when time > T`, the ramp saved, and two settled periods; 47 s at tt.
+
+Wake-up with the pin left at vdd
+--------------------------------
+- **Tried:** the wake-up deck with the sources of benches/sources.sp alone.
+- **Figures:** the 10 Mohm held the ibias pin at vdd through the sleep, so at wake-up nbias overshot to 0.38 V (0.287 V settled), rst was released 10.5 ns after en rose, and the first period read −1.63% at tt (with the comparator and one-shot then in the working tree).
+- **Failed:** the deck did not exercise the pin's charge from 0 V, which the chip's bias generator gives.
+- **Fix:** in the wake-up and race decks a bench switch holds the pin at vss while en is low. rst is then released 0.41 us after en, and the first period read −0.81% at tt with the same blocks (before the wake-up compensation above).
