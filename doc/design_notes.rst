@@ -331,3 +331,50 @@ Wake-up with the pin left at vdd
 - **Figures:** the 10 Mohm held the ibias pin at vdd through the sleep, so at wake-up nbias overshot to 0.38 V (0.287 V settled), rst was released 10.5 ns after en rose, and the first period read −1.63% at tt (with the comparator and one-shot then in the working tree).
 - **Failed:** the deck did not exercise the pin's charge from 0 V, which the chip's bias generator gives.
 - **Fix:** in the wake-up and race decks a bench switch holds the pin at vss while en is low. rst is then released 0.41 us after en, and the first period read −0.81% at tt with the same blocks (before the wake-up compensation above).
+
+Dead time, attempt 1: where the rising delay goes
+-------------------------------------------------
+- **Found:** t_rise + t_fall + t_hold was 50.8 ns at tt (17.7 + 6.4 + 26.7 ns) and up to 52.5 ns at slow_cold, about 5% of the 1 uA reading. On a 0.5 mV/ns ramp at tt the comparator's 16.8 ns of rising delay was about 10 ns of lag at the stage node and 6 ns at drive. The first stage has a gain of 23 with about 13 fF on stage, and the Schmitt trigger adds 0.5 ns. The one-shot's own delay from trig to rst was 0.5 ns.
+- **Tried:** the stage node's load cut to one 0.5 um / 0.25 um pull-up, with the Schmitt trigger's input stack at 0.15 um: 12.8 ns, trip +0.7 mV.
+
+Dead time, attempt 2: sizes that did not help
+---------------------------------------------
+- **Tried:** one 2 um / 2 um or 1 um / 1 um sink in the gain stage instead of 1.5 uA of units (12.9 ns either way), a Schmitt nMOS feedback of 0.15 um / 0.5 um (0.15 ns less), an 8 um / 0.5 um input pair (0.5 ns more at slow_cold), a 0.15 um pull-up (0.2 ns less, trip +3.1 mV at slow_cold).
+- **Failed:** none moved the rising delay by more than half a nanosecond.
+
+Dead time, attempt 3: Schmitt input stack at 0.15 um
+----------------------------------------------------
+- **Failed:** the comparator block bench at tt stopped with 'timestep too small' (named at node ib) at the slow ramp's trip, 85.03 us.
+- **Fix:** the stack is back at 0.3 um, which ran through.
+
+Dead time, attempt 4: input pair 4 um / 1 um and one minimum pull-up (the present circuit)
+-----------------------------------------------------------------------------------------
+- **Tried:** the input pair at 4 um / 1 um (the same 4 um² of gate, four times the W/L), one 0.3 um / 0.13 um pull-up on stage in place of the two 0.5 um / 0.5 um units, and one 1 um / 1 um sink (about 0.6 uA) under drive.
+- **Figures:** with a 1.5 uA sink the rising delay was 9.5 ns at tt and 9.6 ns at slow_cold, but the trip moved to +1.2 and +4.0 mV; the 0.6 uA sink brought it to −0.47 and +1.41 mV. With the one-shot's shorter tp (below) the model's block runs give 27.5, 30.8, 25.4 and 32.3 ns at tt, slow, fast and slow_cold (11.1 + 6.7 + 9.7 ns at tt).
+
+Dead time, attempt 5: a minimum inverter before the Schmitt trigger
+-------------------------------------------------------------------
+- **Tried:** the Schmitt trigger's rising threshold is 0.70 V at slow_cold, 0.77 V at tt and 0.85 V at fast (DC, the Schmitt trigger alone), so drive climbs far before it snaps. A minimum inverter (threshold about 0.6 V) before it gave 10.2 ns at slow_cold and a falling delay of 5.2 ns, 31.6 ns of dead time at slow_cold.
+- **Failed:** the linearity bench's 1 nA point at tt stopped at a trip at three of four step scales (1.0, 0.9 and 0.8; 0.7 ran). Without the inverter all four ran, as did the first release's comparator at 1.0.
+- **Fix:** the inverter was taken out.
+
+Comparator idle current
+-----------------------
+- **Found:** the hysteresis current (0.19 uA) was dumped from vdd whenever out was low.
+- **Fix:** the dump device is gone. While out is low the offset source rests in triode at 0 V, and the idle current fell by 0.16 uA (power at 100 nA, tt, 4.57 to 4.37 uW). Put back alone, it did not cure attempt 5's stop.
+
+One-shot reset time
+-------------------
+- **Tried:** the 2 um / 2 um MOS delay cap cut to 2 um / 1.1 um, 0.8 um and 0.9 um of length, then replaced by a MIM (next entry). It is sized so that rst stays high for about 20 ns at slow_cold (t_fall + t_hold 20.2 ns), the eight time constants of the reset there. reset_residual_mv at slow_cold reads −0.27 mV.
+
+One-shot sleep current
+----------------------
+- **Failed:** 20.4 nA at ff, 1.32 V, 70 C with the MOS delay cap.
+- **Cause:** gate tunnelling of the 1.8 um² cap held at vdd in sleep, 7.6 nA.
+- **Fix:** a MIM of 3.05 um a side (14 fF): 12.8 nA.
+
+Comparator block bench's noise point
+------------------------------------
+- **Failed:** with the faster comparator the block bench's noise operating point came out high at tt.
+- **Cause:** the point sits inside the hysteresis band, and a nodeset on out alone does not pick the state.
+- **Fix:** nodesets on outb, drive and stage.

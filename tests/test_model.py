@@ -103,6 +103,18 @@ def test_parse_model_curve_takes_any_currents_in_order():
         model.parse_model("f_model 1.0e-09 1.0e3\n", currents=None)
 
 
+# DEAD TIME
+
+def test_dead_time_is_the_sum_of_the_three_delays():
+    params = {"g_sig": 1.0, "g_amb": 1.0, "i_floor": 0.0, "c_ramp": 2e-12, "v_offset": 0.0, "v_step": 0.0,
+              "t_rise": 11e-9, "t_fall": 7e-9, "t_hold": 10e-9}
+    figures = model.parameter_figures(params)
+    assert figures["dead_ns"] == pytest.approx(28.0)
+    assert figures["t_rise_ns"] == pytest.approx(11.0)
+    params["t_hold"] = 20e-9
+    assert model.parameter_figures(params)["dead_ns"] == pytest.approx(38.0)
+
+
 # LONG RECORDS
 
 import model_curves  # noqa: E402

@@ -131,7 +131,8 @@ def parameter_figures(params):
     return {"g_sig": params["g_sig"], "g_amb": params["g_amb"], "i_floor_pa": params["i_floor"] * 1e12,
             "c_ramp_pf": params["c_ramp"] * 1e12, "v_offset_mv": params["v_offset"] * 1e3,
             "v_step_mv": params["v_step"] * 1e3, "t_rise_ns": params["t_rise"] * 1e9,
-            "t_fall_ns": params["t_fall"] * 1e9, "t_hold_ns": params["t_hold"] * 1e9}
+            "t_fall_ns": params["t_fall"] * 1e9, "t_hold_ns": params["t_hold"] * 1e9,
+            "dead_ns": (params["t_rise"] + params["t_fall"] + params["t_hold"]) * 1e9}
 
 
 def main(argv):
