@@ -7,11 +7,11 @@ PYTHON := $(VENV)/bin/python
 ROW_BENCHES := channel gain linearity residual jitter zero supply power startup
 
 CROSSING_CONFIG := crossings/crossings.toml
-CROSSING_BENCHES := comparator_block oneshot_block residual gain zero lowpoint
+CROSSING_BENCHES := comparator_block oneshot_block residual gain zero lowpoint bright sleep wakeup race_100na race_1ua
 # ss at 1.08 V and 0 C; ff at 1.08 V and 70 C; each process with the passives at the other end
 CROSSINGS := slow_cold fast,temp=70,vdd=1.08 slow_bcs fast_wcs
 
-.PHONY: all bench benches counter tools unit signoff test layout layout-plot clean crossings model-curves datasheet-records plots
+.PHONY: all bench benches counter tools unit signoff test layout layout-plot clean crossings crossing-bright-hot model-curves datasheet-records plots
 
 # The channel's figures at typical, with the counter's count word. The benches simulate the drawn core as
 # extracted, so its layout is built first. A row that is not met fails this run unless signoff/pending lists it.
@@ -36,7 +36,7 @@ benches: tools layout
 	for name in $(ROW_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$name --corner $(CORNER) || exit 1; done
 
 # Crossings outside CI, one log a bench under build/crossings: make -j6 crossings
-crossings: $(addprefix crossing-,$(CROSSING_BENCHES)) crossing-zero-mismatch
+crossings: $(addprefix crossing-,$(CROSSING_BENCHES)) crossing-zero-mismatch crossing-bright-hot
 
 crossing-%: tools layout
 	@mkdir -p build/crossings
@@ -51,6 +51,11 @@ crossing-%: tools layout
 crossing-zero-mismatch: crossing-zero layout
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim $(CROSSING_CONFIG) zero --corner tt --at temp=70 --samples 40 2>&1 | tee build/crossings/zero_mismatch.log
+
+# The bright-ambient sweep at ff, 1.32 V and 70 C, where the replica's dark current is largest
+crossing-bright-hot: tools layout
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim $(CROSSING_CONFIG) bright --corner fast --at temp=70 --out build/crossings/bright_hot 2>&1 | tee build/crossings/bright_hot.log
 
 tools:
 	@for tool in $(SIGNOFF) ngspice magic netgen klayout iverilog vvp yosys openroad python3; do \

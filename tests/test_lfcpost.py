@@ -603,10 +603,10 @@ def race_record(path, delay, pulses=1, excess=0.0, sleep_i=2e-6, trip=1e-6, late
     write_table(path, RACE_COLUMNS, rows)
 
 
-def race_folder(folder, special=None, **options):
+def race_folder(folder, special=None, currents=lfcpost.RACE_CURRENTS, **options):
     """Every case with one pulse and no excess, except those named in special: {(current, delay): options}."""
     special = special or {}
-    for current in lfcpost.RACE_CURRENTS:
+    for current in currents:
         for delay in lfcpost.RACE_DELAYS:
             chosen = dict(options, **special.get((current, delay), {}))
             race_record(os.path.join(str(folder), f"race_{current:g}_{delay:g}.dat"), delay, **chosen)
@@ -684,6 +684,18 @@ def test_race_garbled_case_fails(tmp_path, monkeypatch):
         run(monkeypatch, tmp_path, "race")
 
 
+@pytest.mark.parametrize("bench, current, other", [("race_100na", 1e-7, 1e-6), ("race_1ua", 1e-6, 1e-7)])
+def test_race_half_reads_its_own_current_alone(tmp_path, monkeypatch, bench, current, other):
+    race_folder(tmp_path, {(current, 10e-9): {"pulses": 2}}, currents=(current,))
+    figures = run(monkeypatch, tmp_path, bench)
+    assert (figures["pulses_min"], figures["pulses_max"]) == (1, 2)
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, "race")
+    race_folder(tmp_path, currents=(other,))
+    with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, bench)
+
+
 # POINT DECKS
 
 def test_point_deck_keeps_title_and_puts_overrides_last():
@@ -720,3 +732,6 @@ def test_race_runner_sets_en_after_each_trip(tmp_path, monkeypatch):
         assert float(values["tsleep"]) == pytest.approx(1.5e-6 + delay - points.EN_LAG, rel=1e-9)
         assert float(values["twake"]) - float(values["tsleep"]) == pytest.approx(3e-6, rel=1e-9)
     lfcpost.race_files(str(tmp_path))
+    runs.clear()
+    assert points.race(str(tmp_path), "deck", VDD, [1e-6]) == 0
+    assert sorted(values["isig"] for tag, values in runs) == [1e-6] * 4

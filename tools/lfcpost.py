@@ -1,3 +1,4 @@
+import functools
 import glob
 import math
 import os
@@ -358,7 +359,7 @@ def wakeup(folder, vdd, least=2):
     }
 
 
-def race_files(folder):
+def race_files(folder, currents=RACE_CURRENTS):
     """Records of the race's cases, keyed by (current, delay); every case must be there."""
     found = {}
     for path in glob.glob(os.path.join(folder, "race_*_*.dat")):
@@ -369,7 +370,7 @@ def race_files(folder):
             found[(float(parts[1]), float(parts[2]))] = path
         except ValueError:
             raise ValueError(f"{path}: not a race record") from None
-    expected = sorted((i, d) for i in RACE_CURRENTS for d in RACE_DELAYS)
+    expected = sorted((i, d) for i in currents for d in RACE_DELAYS)
     if sorted(found) != expected:
         raise ValueError(f"race records for {sorted(found)}, expected {expected}")
     return dict(sorted(found.items()))
@@ -395,9 +396,9 @@ def race_case(path, vdd, delay):
     return pulses, after - asleep, fall - trips[0]
 
 
-def race(folder, vdd):
+def race(folder, vdd, currents=RACE_CURRENTS):
     figures, counts, excess, delays = {}, [], [], []
-    for (current, delay), path in race_files(folder).items():
+    for (current, delay), path in race_files(folder, currents).items():
         pulses, extra, actual = race_case(path, vdd, delay)
         label = f"{current * 1e9:g}na_{delay * 1e9:g}ns"
         figures[f"pulses_{label}"] = pulses
@@ -425,6 +426,9 @@ BENCHES = {
     "sleep": sleep,
     "wakeup": wakeup,
     "race": race,
+    # the race split by current, so that CI runs the halves side by side
+    "race_100na": functools.partial(race, currents=(1e-7,)),
+    "race_1ua": functools.partial(race, currents=(1e-6,)),
 }
 
 

@@ -62,10 +62,10 @@ def run_deck(folder, body, tag, record, overrides=(), attempts=ATTEMPTS):
     raise ValueError(f"{tag}: ngspice stopped at every one of {len(attempts)} attempts")
 
 
-def race(folder, body, vdd):
+def race(folder, body, vdd, currents=lfcpost.RACE_CURRENTS):
     """Each current's trip from a run that stops there, then one run a delay with en falling after it."""
     retries = 0
-    for current in lfcpost.RACE_CURRENTS:
+    for current in currents:
         tag = f"racetrip_{current:g}"
         record, tries = run_deck(folder, body, tag, "race.dat", [("isig", current), ("find", 1)])
         retries += tries
@@ -104,8 +104,9 @@ def main(argv):
         # A deck writes its record under its own name, so one deck can serve several benches.
         written = os.path.splitext(os.path.basename(deck_path))[0] + ".dat"
         retries = 0
-        if bench == "race":
-            retries, values = race(folder, body, lfcpost.corner_vdd()), []
+        if bench.startswith("race"):
+            currents = [float(value) for value in values] if parameter == "isig" else lfcpost.RACE_CURRENTS
+            retries, values = race(folder, body, lfcpost.corner_vdd(), currents), []
         for value in values:
             if parameter is None:
                 record, tries = run_deck(folder, body, bench, written)
