@@ -378,3 +378,23 @@ Comparator block bench's noise point
 - **Failed:** with the faster comparator the block bench's noise operating point came out high at tt.
 - **Cause:** the point sits inside the hysteresis band, and a nodeset on out alone does not pick the state.
 - **Fix:** nodesets on outb, drive and stage.
+
+Stops at trips came back with the faster blocks
+-----------------------------------------------
+- **Failed:** the first whole run with the faster comparator, the one-shot's arm latch and the power-down devices repeated one attempt of the channel bench at tt (a stop at 133.4 us), one linearity point in each of the three runs at tt (3 nA at 27 C, 1 nA at 0 C, 100 nA at 40 C), and 8 of the 10 start-up segments' first tries at fast (4 in the first release). The first release ran the channel and linearity benches with no repeated attempt. Each stop fell on a trip and was named at the signal photodiode's junction.
+- **Cause, as far as it was followed:** the 100 nA deck at 40 C stopped at its third trip (30.79 us) with the new comparator and one-shot, and ran through with either block put back to its first-release netlist, and with chgtol at 0.1 fC or 0.001 fC (5,523 and 9,458 time points against 7,944). The same deck without its stop-and-resume pauses ran through too. None of the new nodes floats: steer rests on the footer through the offset source, aset on the supply through its enabled pMOS, gmid on the arm device, arm on its set path, and foot on the footer. As in the entries above, the stop follows the step sequence into a snap, and any change of circuit or step moves it.
+- **Fix:** none in the circuit. The retry ladder gets every point through, and each bench prints its repeated attempts as retries (README).
+
+Floor at 0 C after the wider units
+----------------------------------
+- **Found:** the model's fit reads I_floor at −205 pA at fast (ff, 1.32 V, 0 C), so the ramp gains about 0.2 nA with no input and the 1 nA point reads 1.19 nA there (0.99 to 1.00 nA at tt and slow_cold, 0.92 nA at slow). The first release read −18 pA. With the core alone, dark, its ramp held at 0.45 V (schematic, ff, 1.32 V, 0 C) the ramp gains 249 pA: the return mirror gives 906 pA where the output sinks 654 pA.
+- **Cause:** gate tunnelling, which hardly changes with temperature. The replica diode's sleep switch, gate at 0 V and channel near 1.05 V, draws 171 pA through its gate from the replica's branch, and each of the replica's 40 um cascodes 74 pA from its drain at 1.05 V into its gate at vss, where the output cascodes' drains sit at the ramp and draw 5 pA. The return mirror copies all of it to the ramp.
+- **Tried:** the schematic core with the replica diode's switch taken out: +83 pA at ff, 1.32 V, 0 C, but −279 pA at 70 C against −88 pA with it, so the replica would need resizing again at 70 C.
+- **Fix:** none in this release. The zero row at 70 C reads +0.018 to +0.076 nA, and the 1 nA point stays within the 0.25 nA target at every corner. A smaller replica diode switch, or none with the replica resized, is for the next redraw of the core.
+- **Also found:** the en inverter's nMOS (0.5 um / 20 um, gate at vdd while awake) draws 12.8 nA through its gate at ff, 1.32 V, 0 C. It costs power in normal operation only.
+
+Comparator block bench's noise point at slow_bcs
+------------------------------------------------
+- **Failed:** the crossing run of the comparator's block bench at slow_bcs (ss, 1.08 V, 70 C, passives at bcs) found the comparator high at its noise point, 3 mV under the rising trip, and failed its check.
+- **Cause:** that point lies inside the hysteresis band (8.6 to 9 mV), where the Schmitt trigger holds either state, and the nodesets did not pick the low one there.
+- **Fix:** the noise point sits 2 mV under the falling trip, where only the low state exists, as in the jitter bench.

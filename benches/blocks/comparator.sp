@@ -49,7 +49,7 @@ xwire out 0 cparasitic c=5f
 .option method=gear reltol=1e-4 chgtol=1e-16
 * chgtol at 0.1 fC, as in the linearity deck: with the default 10 fC the step stayed at its 20 ns cap while
 * drive slewed into the Schmitt trigger's threshold, and ngspice stopped at the snap at slow_bcs.
-* the noise point sits inside the hysteresis band, so its state is given
+* the noise point's state is given as well
 .nodeset v(out)=0 v(xdut.outb)={vdd} v(xdut.drive)=0 v(xdut.stage)={0.65*vdd}
 
 .control
@@ -239,11 +239,12 @@ while i lt n
 end
 
 * NOISE
-* Just below the rising trip the output is low, the hysteresis current is off
+* Just below the falling trip the output can only be low, the hysteresis current is off
 * and the input stage is a linear amplifier. Its output noise, integrated
 * 1 Hz to 1 GHz, is divided by its low-frequency gain, so the figure covers the
-* input stage's own bandwidth.
-let v_noise = v_trip_up - 3m
+* input stage's own bandwidth. Inside the hysteresis band the operating point came out high at
+* slow_bcs even with the nodesets, because the Schmitt trigger holds either state there.
+let v_noise = v_trip_down - 2m
 alter vinp dc = $&v_noise
 save all
 op
