@@ -398,3 +398,10 @@ Comparator block bench's noise point at slow_bcs
 - **Failed:** the crossing run of the comparator's block bench at slow_bcs (ss, 1.08 V, 70 C, passives at bcs) found the comparator high at its noise point, 3 mV under the rising trip, and failed its check.
 - **Cause:** that point lies inside the hysteresis band (8.6 to 9 mV), where the Schmitt trigger holds either state, and the nodesets did not pick the low one there.
 - **Fix:** the noise point sits 2 mV under the falling trip, where only the low state exists, as in the jitter bench.
+
+Floor at 0 C, attempt 2: no switch in the replica's branch
+----------------------------------------------------------
+- **Tried:** the replica diode's sleep switch taken out, so its gate current no longer reaches the return mirror, and the replica units sized again.
+- **Figures:** the zero bench's net_na at 70 C, extracted core: with the replica at the output's 5 um, +0.171, +0.165 and +0.248 nA at tt, slow and fast (the last over the row's 0.2 nA) and +0.120 nA at ff, 1.08 V, 70 C. At 4.92 um, +0.070, +0.115 and +0.050 nA, and −0.077 nA at ff, 1.08 V, 70 C, against −0.188 nA there with 4.85 um and the switch. The core alone at ff, 1.32 V, 0 C, ramp held at 0.45 V, gains 111 pA instead of 249 pA, and the 1 nA point there reads 1.04 nA instead of 1.19 nA. The sleep current at ff, 1.32 V, 70 C rises by about 9 nA, to 30 nA.
+- **Fix:** replica units of 4.92 um and no switch in the replica's branch (the present core).
+- **Still open:** at ff, 1.08 V, 70 C the linearity deck's 1 nA point gives three pulses where the post needs four, so it reads under 0.73 nA, although the ramp rises at −0.077 nA near vrst. The wider units' off current grows with the output's drain voltage over the swing, where the replica, with its drain near 1 V, does not follow (doc/crossings.rst).

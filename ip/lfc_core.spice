@@ -31,22 +31,25 @@ xmnc_o2 ramp namb nao vss sg13_lv_nmos w=40u l=4u
 * FLOOR REPLICA
 * With the ambient photodiode dark, the output sinks its units' off current from the ramp. This copy of
 * the output, held off, carries the same current, and the pMOS mirror returns it to the ramp.
-xmnr_1 nrc vss vss vss sg13_lv_nmos w=4.85u l=20u     ; output's units, 3% narrower: the replica's
-xmnr_2 nrc vss vss vss sg13_lv_nmos w=4.85u l=20u     ; drain sits near 1 V, the output's at the ramp
-xmnrc_1 nrd vss nrc vss sg13_lv_nmos w=40u l=4u       ; output's cascodes
-xmnrc_2 nrd vss nrc vss sg13_lv_nmos w=40u l=4u
+* Its drain sits near 1 V and the output's at the ramp, so it carries a little more at 70 C, and its
+* cascodes draw about 74 pA each through their gates at ff, 1.32 V; the return mirror copies both.
+xmnr_1 nrc vss vss vss sg13_lv_nmos w=4.92u l=20u     ; output's units, 1.6% narrower for the higher drain
+xmnr_2 nrc vss vss vss sg13_lv_nmos w=4.92u l=20u     ; balances ff, 70 C at 1.08 and 1.32 V
+xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=40u l=4u      ; output's cascodes
+xmnrc_2 nrep vss nrc vss sg13_lv_nmos w=40u l=4u
 xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; W/L 1/40, off current far under the replica's
 xmpr_o nrr nrep vdd vdd sg13_lv_pmos w=1.5u l=60u     ; 90 um2, sets the offset spread
 
 * SLEEP SWITCHES
 * en low opens the copies' drains, so the copies draw nothing above the photocurrents. The pMOS diodes
-* stay on and keep both photodiodes biased. The ambient switch works into namb, so its gate drive is low
+* stay on and keep both photodiodes biased. The replica's branch has no switch and draws its off current
+* in sleep (about 7 nA at ff, 70 C), because a switch there drew 171 pA into the return mirror through its
+* gate while awake, a floor at 0 C that no replica cancels. The ambient switch works into namb, so its gate drive is low
 * and it drops about 0.3 V at 1 uA, which the ambient copy's headroom takes (0.48 V left across the copy
 * at ss, 1.08 V, 0 C).
 xmsw_s ramp enb nsc vdd sg13_lv_pmos w=1.5u l=1u    ; signal copy, 30 mV at 1 uA
 xmsw_a namb enb nac vdd sg13_lv_pmos w=1.5u l=1u    ; ambient copy
 xmsw_r ramp enb nrr vdd sg13_lv_pmos w=1.5u l=1u     ; return mirror
-xmsw_d nrd enb nrep vdd sg13_lv_pmos w=1.5u l=1u     ; replica's diode, 8 nA at ff, 70 C
 xmen_p enb en vdd vdd sg13_lv_pmos w=1.5u l=1u      ; en inverter, drawn as the switches
 xmen_n enb en vss vss sg13_lv_nmos w=0.5u l=20u      ; long, little leak in sleep
 

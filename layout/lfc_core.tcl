@@ -3,7 +3,7 @@ set mirror_w 3        ;# photodiode mirror units
 set mirror_l 10
 set rev_w 5           ;# reversing units
 set rev_l 20
-set rep_w 4.85        ;# replica units
+set rep_w 4.92        ;# replica units
 set casc_w 40         ;# cascodes, reversing and replica
 set casc_l 4
 set ret_w 1.5         ;# return mirror
@@ -297,11 +297,11 @@ track ramp_return $dx
 
 # SLEEP SWITCHES
 # One row under the column, each switch turned with its source up and its drain down: the en inverter's
-# pMOS, the signal and ambient copies' switches, and the replica's and the return's under their pair.
+# pMOS, the signal and ambient copies' switches, and the return's under its unit.
 # A turned switch is as wide as a return unit, so its pins stand as far in from its left edge.
 set sw_pin [expr {[lindex [pin MRD/D] 0] - [lindex [bounds MRD] 0]}]
 set sw_list [list MSWP $x0 MSWS [expr {$::tx(nsc) - $sw_pin}] MSWA [expr {$::tx(nac) - $sw_pin}] \
-    MSWD [lindex [bounds MRD] 0] MSWR [lindex [bounds MRO] 0]]
+    MSWR [lindex [bounds MRO] 0]]
 # The inverter's pMOS is turned the other way, so that its gate pad stands clear of the lines to the left.
 foreach {inst sx} $sw_list {
     place $inst sg13_lv_pmos $sx $sw_y [expr {$inst eq "MSWP" ? 90 : 270}] w $sw_w l $sw_l botc 0
@@ -324,7 +324,6 @@ foreach {inst sx} $sw_list {
         }
         MSWS { rise nsc $py h ; rise ramp_s $qy h }
         MSWA { rise nac $py h ; rise namb_s $qy h }
-        MSWD { rise nrep $py h ; track nrd $qx ; rise nrd $qy h }
         MSWR { rise nrr $py h ; rise ramp_return $qy h }
     }
     # gate down to the enb line
@@ -335,7 +334,7 @@ foreach {inst sx} $sw_list {
 }
 rect m2 [expr {$::tx(enb) - 0.15}] [expr {$enb_y - 0.1}] [expr {$enb_right + 0.15}] [expr {$enb_y + 0.1}]
 rise enb $enb_y h
-foreach y $replica_top { rise nrd $y h }
+foreach y $replica_top { rise nrep $y h }
 foreach inst {MRD MRO} {
     track vdd_$inst [lindex [pin $inst/S] 0]
     rise vdd_$inst [lindex [pin $inst/S] 1] h
