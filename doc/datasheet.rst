@@ -12,7 +12,7 @@ The channel turns the difference between a signal photodiode current and a shiel
                                        Cint (4 × cap_cmim) + NMOS reset switch to vrst ◄─ rst
    ibias ──► bias ──► comparator, one-shot (nbias)
 
-Each photodiode's cathode sits on the gate and drain of a long pMOS diode (3 um / 10 um units in weak inversion), which holds the photodiode's reverse bias and copies its current. The ambient copy is reversed by a composite nMOS mirror of 2 um / 40 um units under 10 um / 1 um cascodes, so the ramp node receives the signal minus the ambient current. A replica of the reversing output held off carries that output's off current, and a 1.5 um / 60 um pMOS mirror returns it to the ramp, which cancels the dark floor of the subtraction. The ramp integrates on four 18 um MIM units from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis on its falling trip snaps through a Schmitt trigger, and a current-starved one-shot holds the reset switch on while the comparator is high and for about 26 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls.
+Each photodiode's cathode sits on the gate and drain of a long pMOS diode (3 um / 10 um units in weak inversion), which holds the photodiode's reverse bias and copies its current. The ambient copy is reversed by a composite nMOS mirror of 5 um / 20 um units under 40 um / 4 um cascodes, which stays saturated with the ramp at vrst up to 1 uA of ambient, so the ramp node receives the signal minus the ambient current. A replica of the reversing output held off carries that output's off current, and a 1.5 um / 60 um pMOS mirror returns it to the ramp, which cancels the dark floor of the subtraction. The ramp integrates on four 17.65 um MIM units from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis on its falling trip snaps through a Schmitt trigger, and a current-starved one-shot holds the reset switch on while the comparator is high and for about 10 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls. A pin en puts the channel to sleep (Power-down, below).
 
 The period is
 
@@ -46,7 +46,7 @@ Pins
      - 0 to 1 uA
    * - ibias
      - input
-     - bias current into the pin from vdd
+     - bias current into the pin from vdd, off while en is low
      - 1.0 uA
    * - vth
      - input
@@ -56,9 +56,13 @@ Pins
      - input
      - reset level, from a buffered reference through up to 500 ohm, no large decoupling
      - 0.20 V
+   * - en
+     - input
+     - enable, active high, a logic level on vdd; low puts the channel to sleep, and the bias source on ibias must then be off too
+     - vdd
    * - pulse
      - output
-     - one pulse per ramp, rail to rail, about 60 ns wide
+     - one pulse per ramp, rail to rail, 15 to 20 ns wide
      - up to about 1 MHz at 1 uA
    * - clk, rst_n, win_sel[1:0]
      - input
@@ -88,14 +92,16 @@ Operating conditions
    * - photodiode
      - the benches use the kit's ddnwpsub diode of 200 um × 200 um (about 2.2 pF) with its own dark current
    * - supply current at 100 nA, tt
-     - 3.8 uA (4.57 uW), photocurrent excluded
+     - 3.64 uA (4.37 uW), photocurrent excluded
+   * - supply current in sleep at 70 C, 1 uA on both photodiodes
+     - 2.5 to 30.1 nA above the photocurrents, with the ibias source off
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C), fast (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C), with resistors and capacitors at wcs beside ss and at bcs beside ff.
 
 Results
 -------
 
-Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml and signoff/lfc_core.toml, SIGNOFF PASS on both, 795 s on 8 cores). The drawn core is simulated as extracted (capacitance only), and the comparator, one-shot, bias and top level as schematics with estimated wire loads. No row is open.
+Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml and signoff/lfc_core.toml, SIGNOFF PASS on both, 975 s on 8 cores). The drawn core is simulated as extracted (capacitance only), and the comparator, one-shot, bias and top level as schematics with estimated wire loads. No row is open. The slow and slow_cold cells of the rows at 70 C are one run, ss at 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -106,20 +112,20 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - slow
      - fast
      - slow_cold
-     - view
+     - netlist
    * - function_typical, 200 nA signal and 100 nA ambient
      - 75 to 125 kHz
-     - 96.85
+     - 97.32
      -
      -
      -
      - extracted core
    * - function
      - 75 to 125 kHz
-     - 96.85
-     - 88.15
-     - 107.47
-     - 87.71
+     - 97.32
+     - 88.93
+     - 107.52
+     - 88.34
      - extracted core
    * - count_word, word minus pulses in the first window
      - 1 count at most
@@ -130,73 +136,87 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - extracted core, counter RTL through d_cosim
    * - startup, from 90% of the supply to 2% settling at 100 nA
      - 300 us at most
-     - 61.3
+     - 82.3
      - 79.3
-     - 55.2
-     - 54.0
+     - 64.8
+     - 65.3
      - extracted core
    * - nonlinearity, 1 nA to 1 uA, best-fit line
      - 3% of the 1 uA reading at most
-     - 0.76
-     - 0.71
-     - 0.83
-     - 0.72
+     - 0.43
+     - 0.42
+     - 0.44
+     - 0.46
      - extracted core
    * - gain at 100 nA
      - 0.75 to 1.25 MHz/uA
      - 0.973
-     - 0.887
-     - 1.078
+     - 0.886
+     - 1.075
      - 0.887
      - extracted core
    * - ambient_residual, 500 nA on both inputs, 40 samples
      - sigma 15 nA at most
-     - 4.64
+     - 5.62
      -
      -
      -
      - extracted core
    * - jitter at 10 nA (estimate from .noise)
      - 0.6% at most
-     - 0.126
-     - 0.125
-     - 0.135
-     - 0.114
-     - schematic core copy
+     - 0.115
+     - 0.122
+     - 0.123
+     - 0.107
+     - extracted core
    * - zero_input at 70 C
      - 0.2 nA at most
-     - 0.068
-     - 0.064
-     - 0.101
-     - 0.064
+     - 0.070
+     - 0.115
+     - 0.050
+     - 0.115
      - extracted core
    * - supply, 1.08 to 1.32 V at 100 nA
      - 2% at most
-     - 0.092
-     - 0.064
-     - 0.110
-     - 0.168
+     - 0.32
+     - 0.33
+     - 0.35
+     - 0.44
      - extracted core
    * - power at 100 nA, photocurrent excluded
      - 16 uW at most
-     - 4.57
+     - 4.37
      -
      -
      -
      - extracted core
    * - nonlinearity_reading (stretch), tt at 0 and 40 C
      - 5% of each reading
-     - 3.36, 3.36
+     - 1.86, 1.83
      -
      -
      -
      - extracted core
+   * - sleep_current at 70 C, 1 uA on both photodiodes, photocurrents excluded
+     - 50 nA at most
+     - 7.5
+     - 2.5
+     - 30.1
+     - 2.5
+     - extracted core
+   * - wakeup, first period after en rises against the settled period, 100 nA
+     - 1% at most
+     - 0.26
+     - 0.23
+     - 0.29
+     - 0.31
+     - extracted core
    * - model_agreement, 1 to 1000 nA
      - 2% at most
-     - 0.82
-     - 0.55
-     - 1.34
-     - 0.48
+     - 0.99
+     - 0.67
+     - 1.63
+     - 0.60
      - model against extracted core
    * - counter_bench failures
      - 0
@@ -234,6 +254,47 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      -
      - flow, slow and fast Liberty, 5% derate
 
+Rows of the project's own (signoff/lfc.toml), with the worst of the six race cases at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - netlist
+   * - bright_ambient, net ramp current over 0.2 to 0.72 V with 1 uA on both photodiodes
+     - 10 nA at most
+     - 5.82
+     - 9.62
+     - 5.24
+     - 7.46
+     - extracted core, DC sweep
+   * - dead_time, t_rise + t_fall + t_hold
+     - 35 ns at most
+     - 27.5
+     - 30.8
+     - 25.4
+     - 32.3
+     - block runs, comparator and one-shot schematics
+   * - race, pulses for a crossing with en falling 5, 10 and 20 ns after the trip, 100 nA and 1 uA
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted core
+   * - race, supply current 1 us after en falls above its sleep value
+     - 1 uA at most
+     - 0.0031
+     - 0.0038
+     - 0.0025
+     - 0.0029
+     - extracted core
+
 
 Transfer
 --------
@@ -242,7 +303,7 @@ Transfer
 
 .. image:: plots/nonlinearity.png
 
-The lines come from the model fitted at each corner (61 points from 1 nA to 1 uA, `make model-curves`), and the circles from the transistor channel with the drawn core extracted (the model bench's five points at each corner). The error is taken against each corner's least-squares line over the model's points and given in percent of the 1 uA reading. Its shape is the dead time: the reading at 1 uA is compressed by about 5%, which the line spreads over the range.
+The lines come from the model fitted at each corner (61 points from 1 nA to 1 uA, `make model-curves`), and the circles from the transistor channel with the drawn core extracted (the model bench's five points at each corner). In the second plot the error is taken as the nonlinearity row takes it: against each corner's least-squares line through the seven currents of the linearity bench (1, 3, 10, 30, 100, 300 and 1000 nA), here the model's frequencies at those currents, which are marked by squares, in percent of the 1 uA reading. The line over the model's curve and the circles of the transistor channel are taken against the same line. Its shape is the dead time: the reading at 1 uA is compressed by about 2.7%, which the line spreads over the range.
 
 Model
 -----
@@ -258,52 +319,52 @@ The model bench (`signoff sim signoff/lfc.toml model`) fits the parameters from 
      - fast
      - slow_cold
    * - G_sig
-     - 1.0063
-     - 1.0037
-     - 1.0092
-     - 1.0037
+     - 1.0058
+     - 1.0033
+     - 1.0088
+     - 1.0028
    * - G_amb
-     - 1.0116
-     - 1.0101
-     - 1.0131
-     - 1.0144
+     - 1.0054
+     - 0.9998
+     - 1.0090
+     - 1.0052
    * - I_floor (pA, current lost by the ramp)
-     - −2.0
-     - −8.0
-     - −18.3
-     - −0.4
+     - +14.3
+     - +39.7
+     - −56.1
+     - +2.4
    * - C_ramp (pF)
-     - 2.043
-     - 2.240
-     - 1.845
-     - 2.240
+     - 2.048
+     - 2.237
+     - 1.861
+     - 2.230
    * - V_trip − vth (mV)
-     - −0.65
-     - −0.97
-     - −0.48
-     - −0.57
+     - −0.51
+     - +0.33
+     - −0.89
+     - +1.23
    * - V_step, ramp start − vrst (mV)
-     - −2.90
-     - −2.23
-     - −3.78
-     - −2.20
+     - −2.64
+     - −1.95
+     - −3.50
+     - −1.93
    * - t_rise, t_fall, t_hold (ns)
-     - 17.7, 6.4, 26.7
-     - 19.4, 6.3, 25.9
-     - 16.5, 6.6, 27.9
-     - 18.0, 6.4, 28.1
+     - 11.1, 6.7, 9.7
+     - 12.7, 6.9, 11.2
+     - 10.3, 6.3, 8.8
+     - 12.1, 8.0, 12.2
    * - model.error_pct (limit 2%)
-     - 0.82
-     - 0.55
-     - 1.34
-     - 0.48
+     - 0.99
+     - 0.67
+     - 1.63
+     - 0.60
 
-The worst point is 1 nA at every corner, because the gains are taken at 100 nA and the signal mirror's gain is 0.3 to 0.9% lower at 1 nA. The parameters above come from `make model-curves` (2026-12-21), which fits the model at the four corners, and are the same as the clean-clone run's model bench; model.error_pct is from the clean-clone run.
+The worst point is 1 nA at every corner, because the gains are taken at 100 nA and the signal mirror's gain is lower at 1 nA. The parameters and model.error_pct come from the clean-clone run's model bench; `make model-curves` fits the same at the four corners.
 
 Error budget
 ------------
 
-Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from the fitted parameters above. Their sum gives the gain bench's figure within 0.3%.
+Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from the fitted parameters above. Their sum gives the gain bench's figure within 0.4%.
 
 .. list-table::
    :header-rows: 1
@@ -315,51 +376,51 @@ Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from t
      - slow_cold
      - source
    * - Cint and the ramp's parasitics (2.0 pF nominal)
-     - −2.1
-     - −10.7
-     - +8.4
-     - −10.7
+     - −2.3
+     - −10.6
+     - +7.5
+     - −10.3
      - C_ramp, AC run; the MIM at wcs beside ss and at bcs beside ff
    * - signal mirror gain
      - +0.6
-     - +0.4
+     - +0.3
      - +0.9
-     - +0.4
+     - +0.3
      - G_sig, DC run
    * - swing: comparator offset and the switch's charge
-     - −0.7
-     - −0.6
-     - −0.9
+     - −0.4
+     - −0.5
+     - −0.5
      - −0.6
      - V_trip − vth and V_step, block runs
    * - dead time (f·t_dead)
-     - −0.5
-     - −0.5
-     - −0.6
-     - −0.5
+     - −0.3
+     - −0.3
+     - −0.3
+     - −0.3
      - t_rise + t_fall + t_hold, block runs
    * - sum
-     - −2.7
-     - −11.5
-     - +7.9
-     - −11.4
+     - −2.4
+     - −11.0
+     - +7.5
+     - −11.0
      -
    * - gain bench
      - −2.7
-     - −11.3
-     - +7.8
+     - −11.4
+     - +7.5
      - −11.3
      - gain row
    * - signal mirror mismatch (1 sigma, estimate)
-     - ±0.7
+     - ±0.8
      -
      -
      -
-     - residual bench's 0.93% of 500 nA over two paths
+     - residual bench's 1.12% of 500 nA over two paths
 
-The function point (200 nA signal, 100 nA ambient) sees the mirrors as 2·G_sig − G_amb, which is 1.001 at tt and 0.993 to 1.005 at the other corners, so it follows the gain.
+The function point (200 nA signal, 100 nA ambient) sees the mirrors as 2·G_sig − G_amb, which is 1.006 at tt and 1.000 to 1.009 at the other corners, so it follows the gain.
 
-Offset. With no photocurrent the ramp rises at +0.064 to +0.101 nA at 70 C on every corner (zero bench, net_na), +0.066 nA at ff, 1.08 V, 70 C, and +0.067 nA with a sigma of 0.012 nA over 40 mismatch samples at tt and 70 C (doc/crossings.rst). At 27 C the model's floor is −2 pA. The floor's replica over-cancels slightly, so the offset is positive and the lowest input always gives pulses. The 1 nA point reads 1.00 to 1.013 nA through zero on the 100 nA gain at the four corners, and 0.945 nA at ff, 1.08 V, 70 C.
+Offset. With no photocurrent the ramp rises at +0.050 to +0.115 nA at 70 C on every corner (zero bench, net_na), and at −0.077 nA at ff, 1.08 V, 70 C (doc/crossings.rst). The model's floor is +14 pA at tt, 27 C and gains 56 pA at fast, 0 C, where gate tunnelling in the replica's branch outweighs the units' off current (doc/design_notes.rst, "Floor at 0 C"). The 1 nA point reads 0.96 to 1.04 nA through zero on the 100 nA gain at the four corners.
 
 Nonlinearity against a best-fit line over the seven points 1, 3, 10, 30, 100, 300 and 1000 nA.
 
@@ -373,10 +434,10 @@ Nonlinearity against a best-fit line over the seven points 1, 3, 10, 30, 100, 30
      - slow_cold
      - source
    * - dead time
-     - 0.79
-     - 0.73
-     - 0.87
-     - 0.74
+     - 0.43
+     - 0.44
+     - 0.44
+     - 0.46
      - the model's equation with the fitted parameters; 0 with t_dead = 0
    * - floor
      - under 0.01
@@ -385,37 +446,104 @@ Nonlinearity against a best-fit line over the seven points 1, 3, 10, 30, 100, 30
      - under 0.01
      - the same with I_floor = 0
    * - linearity bench (nl_fs_pct, limit 3%)
-     - 0.76
-     - 0.71
-     - 0.83
-     - 0.72
+     - 0.43
+     - 0.42
+     - 0.44
+     - 0.46
      - nonlinearity row, extracted core
 
-The mirror gain's drift over the range (1.000 at 1 nA, 1.006 at 100 nA, 1.003 at 1 uA at tt) is not in the model and accounts for the remaining 0.03 to 0.04%. The charge left by each reset (reset_residual_mv, −0.2 to −0.4 mV of the 0.5 V swing) is constant and moves the gain, not the linearity.
+The dead time is now 25.4 to 32.3 ns against 50.8 to 52.5 ns in the first release, and the nonlinearity fell with it from 0.71 to 0.83% to 0.42 to 0.46% (README, Dead time). The charge left by each reset (reset_residual_mv, −0.12 to −0.34 mV of the 0.5 V swing) is constant and moves the gain, not the linearity.
+
+Power-down
+----------
+
+en low puts the channel to sleep. The bias generator that drives ibias must be off while en is low: the channel isolates its bias diode and rppd line from the pin, and a source left on would lift the pin towards the supply (in the benches its 10 Mohm does) and dump that charge into nbias at wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - in sleep
+   * - lfc_bias
+     - a pin switch isolates the diode and the rppd line, and nbias is pulled to vss, so every nbias copy is off
+   * - lfc_comparator
+     - stage is pulled to vdd and drive to vss, so out falls through its own Schmitt trigger and inverter; a footer opens under the tail, the keep-alive sinks and the hysteresis source
+   * - lfc_oneshot
+     - hold is charged as a high trig would, so rst holds the ramp at vrst and pulse is low; an arm latch, cleared in sleep, lets pulse rise again only once hold has fallen (or trig has risen) with en high
+   * - lfc_core
+     - the signal copy, the ambient copy and the return mirror's output are switched off; the pMOS diodes keep both photodiodes biased, so their nodes need no settling at wake-up
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - bench
+   * - supply current in sleep at 70 C, 1 uA on both photodiodes, above the photocurrents (nA)
+     - 7.5
+     - 2.5
+     - 30.1
+     - 2.5
+     - sleep
+   * - of which into the ibias pin (nA)
+     - 0.37
+     - 0.24
+     - 0.83
+     - 0.24
+     - sleep
+   * - en rising to rst's release (us)
+     - 0.39
+     - 0.40
+     - 0.35
+     - 0.53
+     - wakeup
+   * - first period after en rises against the settled period at 100 nA (%)
+     - +0.26
+     - +0.23
+     - +0.29
+     - +0.31
+     - wakeup
+   * - pulses for a crossing with en falling 5, 10 or 20 ns after the trip, 100 nA and 1 uA
+     - 1
+     - 1
+     - 1
+     - 1
+     - race_100na, race_1ua
+   * - supply current 1 us after en falls, above its sleep value (nA)
+     - 3.1
+     - 3.8
+     - 2.5
+     - 2.9
+     - race_100na, race_1ua
+
+At wake-up the ibias pin charges from 0 V (the wake-up and race benches hold it at vss while en is low, as the chip's bias generator would), nbias rises, and the one-shot's hold node discharges once nbias is up, so rst falls 0.35 to 0.53 us after en rises, with the comparator settled low. The first ramp starts at vrst. As en rises, the copies' drains fall from vdd to the ramp, which pulls about 13 fC from each diode's node; a compensation unit at each end of the pMOS row, with its source and drain on en, gives that charge back (doc/design_notes.rst, "First ramp after wake-up ran fast"). In the sleep bench the comparator and the one-shot take about 19 nA at ff, 1.32 V, 70 C, and the replica's branch, which has no switch, about 9 nA. The model has en as well: pulse falls with en, and the first ramp starts at vrst a time T_WAKE after en rises (1 us by default).
 
 Supply and temperature
 ----------------------
 
 .. image:: plots/supply_temperature.png
 
-The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`). Over 1.08 to 1.32 V the frequency moves by 0.14% at 10 nA, 0.06% at 100 nA and 0.32% at 1 uA, where the dead time grows with the supply (t_rise + t_fall + t_hold is 48.7 ns at 1.08 V and 53.2 ns at 1.32 V). From 0 to 70 C it moves by under 0.05%. The supply row on transistors gives 0.06 to 0.17% at 100 nA at the four corners (limit 2%).
+The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`). Over 1.08 to 1.32 V the frequency moves by 0.67% at 10 nA, 0.46% at 100 nA and 0.30% at 1 uA. The floor moves most at the low currents (I_floor from +24 pA at 1.08 V to +1 pA at 1.32 V) and the mirrors' gain by about 0.3%, while the dead time stays at 27.1 to 27.9 ns. From 0 to 70 C it moves by 1.0% at 10 nA, 0.17% at 100 nA and 0.04% at 1 uA, because the floor over the ramp's swing goes from −1 pA at 0 C to +91 pA at 70 C. The supply row on transistors gives 0.32 to 0.44% at 100 nA at the four corners (limit 2%).
 
 One reset
 ---------
 
 .. image:: plots/reset.png
 
-At 1 uA and tt the comparator trips 17.7 ns before rst rises, the switch pulls the ramp to vrst within about 10 ns, trig falls and rst follows 26 ns later. rst and pulse are 31.4 ns wide (reset_waveform record). From the transistor channel with the extracted core.
+At 1 uA and tt the ramp passes vth 10.2 ns before rst rises (trig rises 0.4 ns before rst), the switch pulls the ramp to within 10 mV of vrst in 6.6 ns, trig falls and rst follows 9.6 ns later. rst and pulse are 16.0 ns wide (reset_waveform record, `make datasheet-records`). From the transistor channel with the extracted core.
 
 Jitter
 ------
 
-The relative period jitter at 10 nA is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the ramp's current noise (the mirrors and the photocurrent's shot noise) over one period and adds the comparator's input noise over the ramp's slope and kTC on the ramp. It gives 0.114 to 0.135% at the four corners (limit 0.6%).
+The relative period jitter at 10 nA is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the ramp's current noise (the mirrors and the photocurrent's shot noise) over one period and adds the comparator's input noise over the ramp's slope and kTC on the ramp. It gives 0.107 to 0.123% at the four corners (limit 0.6%).
 
 Bias pin open
 -------------
 
-With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA the channel then reads 0.948 MHz/uA against 0.973 MHz/uA with 1 uA of bias at tt (2.6% low), and 0.860 against 0.887 MHz/uA at slow_cold (3.0% low), with one pulse per crossing (ibias_open record beside the gain bench, `make datasheet-records` and the same at `--corner slow_cold`). The plan expected 6 to 9%. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
+With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA and tt the channel then reads 0.958 MHz/uA against 0.973 MHz/uA with 1 uA of bias (1.5% low), with one pulse per crossing (ibias_open record beside the gain bench, `make datasheet-records`). The first release read 2.6% low there; the slow_cold case was not rerun. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
 
 Counter
 -------
@@ -476,11 +604,11 @@ valid is high for one clk cycle as each word is loaded. rst_n is asserted asynch
 Crossings
 ---------
 
-The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). Every figure met its row or target there: the gain 0.887 to 1.076 MHz/uA, the residual sigma 4.2 to 5.0 nA, net_na +0.064 to +0.101 nA, the 1 nA reading 0.945 to 1.012 nA, trig's edge 0.16 to 0.59 ns, and one pulse per crossing. Start-up with a 20 us supply ramp settled in 60.3 us at tt.
+The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI with the present circuits (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). The gain reads 0.887 to 1.070 MHz/uA, the residual sigma 5.0 to 6.1 nA, net_na −0.077 to +0.115 nA, the sleep current 2.5 to 30.1 nA, the first period after wake-up 0.25 to 0.34% long, and every raced crossing gives one pulse. Two figures miss at ff and 70 C and stand in signoff/pending: the bright-ambient sweep (12.7 nA at 1.08 V, 12.8 nA at 1.32 V, against 10 nA) and the 1 nA point at 1.08 V, which reads under 0.73 nA because the floor grows with the ramp's voltage there.
 
 Layout
 ------
 
 .. image:: lfc_core_layout.png
 
-lfc_core is drawn by layout/lfc_core.tcl from the kit's Magic device generators (6199.5 um²). The eight pMOS units of the two photodiode mirrors share one common-centroid row with dummies, the reversing units, their cascodes and the replica form a common-centroid array with dummies inside a substrate-tap ring, and Cint is a 2 × 2 array of 18 um MIM units with the reset switch at its ramp corner. It passes Magic DRC, the kit's KLayout deck and netgen LVS, and every channel row simulates its extracted netlist (capacitance only). The comparator, the one-shot, the bias and the top level are not drawn.
+lfc_core is drawn by layout/lfc_core.tcl from the kit's Magic device generators (8527.2 um²). The eight pMOS units of the two photodiode mirrors share one common-centroid row, with the two wake-up compensation units at its ends where the dummies were, and the sleep switches sit in a row under it. The reversing units, their cascodes and the replica form a common-centroid array with dummies inside a substrate-tap ring, with the en inverter's nMOS on top, and Cint is a 2 × 2 array of 17.65 um MIM units with the reset switch at its ramp corner. It passes Magic DRC, the kit's KLayout deck and netgen LVS, and every channel row simulates its extracted netlist (capacitance only). The comparator, the one-shot, the bias and the top level are not drawn. The core grew from 6199.5 um² with the wider reversing units and their 40 um cascodes.

@@ -383,7 +383,7 @@ Stops at trips came back with the faster blocks
 -----------------------------------------------
 - **Failed:** the first whole run with the faster comparator, the one-shot's arm latch and the power-down devices repeated one attempt of the channel bench at tt (a stop at 133.4 us), one linearity point in each of the three runs at tt (3 nA at 27 C, 1 nA at 0 C, 100 nA at 40 C), and 8 of the 10 start-up segments' first tries at fast (4 in the first release). The first release ran the channel and linearity benches with no repeated attempt. Each stop fell on a trip and was named at the signal photodiode's junction.
 - **Cause, as far as it was followed:** the 100 nA deck at 40 C stopped at its third trip (30.79 us) with the new comparator and one-shot, and ran through with either block put back to its first-release netlist, and with chgtol at 0.1 fC or 0.001 fC (5,523 and 9,458 time points against 7,944). The same deck without its stop-and-resume pauses ran through too. None of the new nodes floats: steer rests on the footer through the offset source, aset on the supply through its enabled pMOS, gmid on the arm device, arm on its set path, and foot on the footer. As in the entries above, the stop follows the step sequence into a snap, and any change of circuit or step moves it.
-- **Fix:** none in the circuit. The retry ladder gets every point through, and each bench prints its repeated attempts as retries (README).
+- **Fix:** none in the circuit. The retry ladder gets every point through, and each bench prints its repeated attempts as retries (README). The clean-clone CI run of the final core (replica without its switch) repeated no channel or linearity attempt, and five start-up segments at fast after their first try.
 
 Floor at 0 C after the wider units
 ----------------------------------

@@ -66,11 +66,11 @@ The channel's plan was reviewed before design work from the specification and th
      - CI took 1458 s, 1215 s of it in the linearity bench at slow_cold (nine periods of 1 ms at 1 nA, and retries). The drawn core, the model, the counter and its flow would take it past 30 minutes.
      - medium
      - Each linearity point starts at vrst and runs four pulses, with a largest step of a 500th of the nominal period, and the gain, supply and power decks start at vrst too. The transient decks run at reltol 1e-3 with ngspice's charge floor on the comparator's nodes kept (chgtol 0.01 fC). Faults aim at short benches, and the configurations run side by side.
-     - CI wall time and each bench's time, in the README: 795 s on a clean clone with the model, the counter and its flow, the extracted core and four faults, within the 20 minutes set for CI. The linearity bench prints its retries at every corner (0 in that run).
+     - CI wall time and each bench's time, in the README: 975 s on a clean clone with the model, the counter and its flow, the extracted core, the power-down benches and five faults, within the 20 minutes set for CI. The linearity bench prints its retries at every corner (0 in that run).
    * - R12
      - The kit's Magic generator clamps a cap_cmim to 30 um a side with only a warning, so a 36 um Cint comes out at 1.37 pF, and LVS fails on size or the gain reads about 1.37 MHz/uA.
      - medium
-     - Cint is a 2 × 2 array of 18 um units, four instances in the schematic. The layout script reads back each device's size and stops on a difference.
+     - Cint is a 2 × 2 array of 18 um units (17.65 um since the reversing mirror's wide cascodes), four instances in the schematic. The layout script reads back each device's size and stops on a difference.
      - the core's LVS in signoff/lfc_core.toml; gain row on the extracted core.
    * - R13
      - A least-squares line over the seven log-spaced points has an intercept of about +2 kHz at 45 ns of dead time, so the 1 nA point can't be judged against it.
@@ -96,19 +96,19 @@ The channel's plan was reviewed before design work from the specification and th
      - With 1 uA on both diodes the reversing mirror's net current ran from +29 to -10.1 nA over 0.2 to 0.7 V at ss, 0 C (+75 to -3.1 nA at ff, 70 C), because its output cascode is in triode near vrst, and the residual row sees only 0.45 V. A sample that reads 9 nA there stalls below vth in the LED-off half, which counts 0 with no flag. A pedestal's minimum series switch leaks 0.7 nA into pd_sig at ff, 1.32 V, 70 C.
      - high
      - The reversing mirror's headroom near vrst is repaired first: net current within ±10 nA over 0.2 to 0.72 V with 1 uA on both diodes at every corner. In synchronous sampling, a pedestal of at least 60 nA switched at its gate (off current at most 20 pA), the LED-off half judged on the lowest net current over the swing over 40 samples, and a flag for a half with fewer than 2 pulses.
-     - bright_ambient row (benches/bright.sp, a DC sweep of the core) at every corner; the rest is synchronous sampling, not built yet.
+     - bright_ambient row of the project's own (benches/bright.sp, a DC sweep of the core) at every corner: 5.2 to 9.6 nA; the rest is synchronous sampling, not built yet.
    * - R18
      - The sleep budget assumed about 1 nA of leakage per um of width. The built blocks leaked 41.4 nA at ff, 1.32 V, 70 C in the dark (comparator 22.5, one-shot 15.0, core 3.9 nA), mostly the comparator's tail units with vth on their drains, and with 1 uA on both diodes the core's copies drew 2.0 uA above the photocurrent.
      - high
      - Series pMOS switches in the core's copies, a footer under the comparator's tail, and the sleep row run with 1 uA on both diodes.
-     - sleep_current row (benches/sleep.sp) at 70 C at every corner.
+     - sleep_current row (benches/sleep.sp) at 70 C at every corner: 2.5 to 30.1 nA.
    * - R19
      - en falling within the 24 ns in which the comparator is high left its stage node low with the tail off, and its output pMOS fought the planned pull-down: trig sat at 0.61 to 0.64 V and the comparator drew 97 to 170 uA for 12.5 to 168 us. The one-shot's hold node could then discharge only through an nbias copy that en had turned off, so pulse rose again at wake-up and the crossing counted twice.
      - medium
      - In sleep the comparator's state is cleared (stage to vdd, drive low), the one-shot's hold node is charged as a trig would, and pulse is gated until hold has fallen once after wake-up.
-     - en_race row (benches/race.sp): en falling 5, 10 and 20 ns after a trip at 100 nA and 1 uA at every corner; wakeup row.
+     - race rows of the project's own (benches/race.sp, benches race_100na and race_1ua): en falling 5, 10 and 20 ns after a trip at 100 nA and 1 uA at every corner, one pulse for the crossing and the supply within 4 nA of its sleep value 1 us after en falls; wakeup row (0.23 to 0.31%).
    * - R20
      - With the bias diode disconnected, the bench's 1 uA source returns through its 10 Mohm and lifts the ibias pin to about 11 V, which dumps about 22 pC into nbias at wake-up, and an rppd left on the pin would sink the 1 uA to vss. In silicon the pin starts at 0 V and takes about 0.85 us to charge to its operating level.
      - medium
      - The benches' ibias source follows en, the sleep switches isolate both the diode and the rppd line, the datasheet says that ibias must be off in sleep, and the wake-up time includes the pin's charge.
-     - wakeup row (benches/wakeup.sp) and sleep_current row at every corner.
+     - wakeup row (benches/wakeup.sp), whose deck holds the ibias pin at vss in sleep, and sleep_current row at every corner; the bias pin's charge is in release_us (0.35 to 0.53 us).

@@ -10,57 +10,99 @@ errand-lux is the analog channel of a wrist-worn optical heart-rate (PPG) front 
  ibias ──► bias ──► comparator, one-shot (nbias)
 ```
 
-Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by an nMOS mirror, so the ramp node receives the signal minus the ambient current. A replica of the reversing output, held off, carries the same off current as that output and returns it to the ramp through a long pMOS mirror, so the dark floor of the subtraction cancels. The ramp integrates on four 18 um MIM units (1.96 pF) from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there and snaps through a Schmitt trigger at its output, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 26 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up.
+Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by a composite nMOS mirror, so the ramp node receives the signal minus the ambient current. A replica of the reversing output, held off, carries the same off current as that output and returns it to the ramp through a long pMOS mirror, so the dark floor of the subtraction cancels. The ramp integrates on four 17.65 um MIM units (1.88 pF) from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there and snaps through a Schmitt trigger at its output, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 10 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up. The dead time of each pulse (t_rise + t_fall + t_hold) is 25 to 32 ns.
 
-The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, every row with its figure at each corner, the error budget, the transfer curves and the counter's timing.
+A pin en puts the channel to sleep when low: the bias pin is isolated and nbias pulled low, the comparator's state is cleared and its tail footed off, the one-shot holds the ramp in reset with pulse low, and the core's copies are switched off while their diodes keep the photodiodes biased. The channel then takes 2.5 to 30 nA above the photocurrents at 70 C, and its first period after en rises is within 0.31% of the settled one at 100 nA.
+
+The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, every row with its figure at each corner, the error budget, the transfer curves, the power-down mode and the counter's timing.
 
 ## Results
 
-The drawn core is extracted (capacitance only) and the comparator, one-shot, bias and top level are schematics with estimated wire loads. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on both configurations). It took 795 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml and for signoff/lfc_core.toml, with all four planted faults caught.
+The drawn core is extracted (capacitance only), and the comparator, one-shot, bias and top level are schematics with estimated wire loads. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on both configurations). It took 975 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml and for signoff/lfc_core.toml, with all five planted faults caught. The "netlist" column names what the run simulated.
 
-| row | limit | tt | slow | fast | slow_cold | view |
+| row | limit | tt | slow | fast | slow_cold | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 96.85 | | | | extracted core |
-| function | 75 to 125 kHz | 96.85 | 88.15 | 107.47 | 87.71 | extracted core |
+| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 97.32 | | | | extracted core |
+| function | 75 to 125 kHz | 97.32 | 88.93 | 107.52 | 88.34 | extracted core |
 | count_word (word minus pulses counted, first window) | 1 count at most | 0 (23, 23) | 0 (21, 21) | 0 (26, 26) | 0 (21, 21) | extracted core, counter RTL in Icarus through d_cosim |
-| startup | 300 us at most | 61.3 | 79.3 | 55.2 | 54.0 | extracted core |
-| nonlinearity | 3% of the 1 uA reading at most | 0.76 | 0.71 | 0.83 | 0.72 | extracted core |
-| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.973 | 0.887 | 1.078 | 0.887 | extracted core |
-| ambient_residual | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core |
-| core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core alone |
-| jitter at 10 nA (estimate) | 0.6% at most | 0.126 | 0.125 | 0.135 | 0.114 | schematic (the deck holds its own core copy) |
-| zero_input at 70 C | 0.2 nA at most | 0.068 | 0.064 | 0.101 | 0.064 | extracted core |
-| supply | 2% at most | 0.092 | 0.064 | 0.110 | 0.168 | extracted core |
-| power | 16 uW at most | 4.57 | | | | extracted core |
-| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 3.36, 3.36 | | | | extracted core, gates nothing |
-| model_agreement | 2% at most | 0.82 | 0.55 | 1.34 | 0.48 | model against the transistor channel, extracted core |
+| startup | 300 us at most | 82.3 | 79.3 | 64.8 | 65.3 | extracted core |
+| nonlinearity | 3% of the 1 uA reading at most | 0.43 | 0.42 | 0.44 | 0.46 | extracted core |
+| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.973 | 0.886 | 1.075 | 0.887 | extracted core |
+| ambient_residual | sigma 15 nA at most | 5.62 (40 samples) | | | | extracted core |
+| core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 5.62 (40 samples) | | | | extracted core alone |
+| jitter at 10 nA (estimate) | 0.6% at most | 0.115 | 0.122 | 0.123 | 0.107 | extracted core |
+| zero_input at 70 C | 0.2 nA at most | 0.070 | 0.115 | 0.050 | 0.115 | extracted core |
+| supply | 2% at most | 0.32 | 0.33 | 0.35 | 0.44 | extracted core |
+| power | 16 uW at most | 4.37 | | | | extracted core |
+| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 1.86, 1.83 | | | | extracted core, gates nothing |
+| sleep_current at 70 C | 50 nA at most | 7.5 | 2.5 | 30.1 | 2.5 | extracted core |
+| wakeup (first period after en rises, 100 nA) | 1% at most | 0.26 | 0.23 | 0.29 | 0.31 | extracted core |
+| model_agreement | 2% at most | 0.99 | 0.67 | 1.63 | 0.60 | model against the transistor channel, extracted core |
 | counter_bench | 0 failures | 0 (25 words, 10 cases) | | | | RTL in Icarus |
 | counter_reset | 0 outputs unknown | 0 (3000 cycles) | | | | RTL in Icarus |
 | counter_route | 0 violations | 0 | | | | stock OpenROAD flow |
 | counter_setup | slack 0 ns at least | 18.58 | | | | worst of the flow's slow and fast corners, 5% derate |
 | counter_hold | slack 0 ns at least | 0.115 | | | | worst of the flow's slow and fast corners, 5% derate |
 
-The count_word cells give the error and, in brackets, the word and the pulses the bench counted on the transistor output. The planted faults: ramp_wire_typo (the ramp's wire load typed as 2 pF) fails the gain row (0.45 to 0.55 MHz/uA), cint_unit_size (Cint's units at 15 um in the schematic and the layout) fails the gain row, sync_stage_bypassed fails counter_bench, and copy_drain_on_diode fails the core's LVS.
+The count_word cells give the error and, in brackets, the word and the pulses the bench counted on the transistor output. The slow and slow_cold cells of the rows taken at 70 C are one run, ss at 1.08 V and 70 C. The planted faults: ramp_wire_typo (the ramp's wire load typed as 2 pF) fails the gain row, cint_unit_size (Cint's units at 15 um in the schematic and the layout) fails the gain row, bias_pin_switch_left_out (the bias block's diode and rppd line left on the pin) fails the sleep row, sync_stage_bypassed fails counter_bench, and copy_drain_on_diode fails the core's LVS.
 
-The floor of the subtraction is cancelled: with no photocurrent the ramp rises slightly, at +0.064 to +0.101 nA (net_na) at 70 C on every corner. The linearity bench's figures for the low point and the comparator's edge:
+Rows of the project's own, in signoff/lfc.toml:
+
+| row | limit | tt | slow | fast | slow_cold | netlist |
+| --- | --- | --- | --- | --- | --- | --- |
+| bright_ambient (net ramp current over 0.2 to 0.72 V, 1 uA on both photodiodes) | 10 nA at most | 5.82 | 9.62 | 5.24 | 7.46 | extracted core, DC sweep |
+| dead_time (t_rise + t_fall + t_hold) | 35 ns at most | 27.5 | 30.8 | 25.4 | 32.3 | block runs of the model bench: comparator and one-shot schematics, the reset switch as a device |
+| race_100na_pulses_min, _max (en falling 5, 10 and 20 ns after a trip) | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | extracted core |
+| race_1ua_pulses_min, _max | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | extracted core |
+| race_100na_current (supply 1 us after en falls, above its sleep value) | 1 uA at most | 0.0014 | 0.0016 | 0.0013 | 0.0014 | extracted core |
+| race_1ua_current | 1 uA at most | 0.0031 | 0.0038 | 0.0025 | 0.0029 | extracted core |
+
+The floor of the subtraction is cancelled: with no photocurrent the ramp rises slightly, at +0.050 to +0.115 nA (net_na) at 70 C on every corner. The crossings (doc/crossings.rst) were rerun with the present circuits, and two figures miss at ff and 70 C, which stand in signoff/pending: the bright-ambient sweep reads 12.7 nA at 1.08 V and 12.8 nA at 1.32 V against 10 nA, and the 1 nA point at 1.08 V reads under 0.73 nA, because the floor grows with the ramp's voltage there. The linearity bench's figures for the low point and the comparator's edge:
 
 | linearity figure | tt | slow | fast | slow_cold |
 | --- | --- | --- | --- | --- |
-| read_1na_na | 1.002 | 1.010 | 1.013 | 1.003 |
-| trig_edge_1na_ns | 0.27 | 0.56 | 0.16 | 0.59 |
-| trig_edge_1000na_ns | 0.16 | 0.24 | 0.11 | 0.22 |
+| read_1na_na | 0.982 | 0.961 | 1.042 | 0.999 |
+| trig_edge_1na_ns | 0.31 | 1.14 | 0.25 | 1.24 |
+| trig_edge_1000na_ns | 0.18 | 0.29 | 0.12 | 0.26 |
 | pulses_per_crossing at 1 nA and 1 uA | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | retries | 0 | 0 | 0 | 0 |
 
-No channel, gain, linearity, supply, power, zero or model run needed a retry. The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): none at tt, four at slow, four at fast and one at slow_cold. The charge left by each reset (reset_residual_mv) is −0.21 to −0.39 mV of the 0.5 V swing.
+No channel, gain, linearity, supply, power, zero, model, sleep, wake-up or race run needed a repeated attempt in this run; the run before it repeated one channel attempt and three linearity points, each after a stop at a trip (doc/design_notes.rst, "Stops at trips came back with the faster blocks"). The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): one at tt, none at slow, five at fast and two at slow_cold. The charge left by each reset (reset_residual_mv) is −0.12 to −0.34 mV of the 0.5 V swing.
 
-The drawn core (signoff/lfc_core.toml) is SIGNOFF PASS: Magic and KLayout DRC clean, LVS match, 6199.5 um², its residual row met on the extracted core and its layout fault caught by LVS. The crossings are in doc/crossings.rst.
+The drawn core (signoff/lfc_core.toml) is SIGNOFF PASS: Magic and KLayout DRC clean, LVS match, 8527.2 um², its residual row met on the extracted core and its layout fault caught by LVS. The crossings are in doc/crossings.rst.
+
+## Dead time
+
+The comparator's rising delay was the largest part of the dead time, and the one-shot's reset ran longer than the eight time constants that the reset needs at ss, 1.08 V, 0 C. Figures from the model bench's block runs (t_rise, the ramp at the trip to rst high on a ramp at 1 uA's slope; t_fall, the ramp's drop to the comparator low; t_hold, the comparator low to rst low), and the rows they move:
+
+| figure | tt | slow | fast | slow_cold |
+| --- | --- | --- | --- | --- |
+| t_rise + t_fall + t_hold before (ns) | 17.7 + 6.4 + 26.7 = 50.8 | 19.4 + 6.3 + 25.9 = 51.6 | 16.5 + 6.6 + 27.9 = 51.0 | 18.0 + 6.4 + 28.1 = 52.5 |
+| t_rise + t_fall + t_hold now (ns) | 11.1 + 6.7 + 9.7 = 27.5 | 12.7 + 6.9 + 11.2 = 30.8 | 10.3 + 6.3 + 8.8 = 25.4 | 12.1 + 8.0 + 12.2 = 32.3 |
+| rst high, t_fall + t_hold now (ns) | 16.4 | 18.1 | 15.1 | 20.2 |
+| nonlinearity before, now (% of the 1 uA reading) | 0.76, 0.43 | 0.71, 0.42 | 0.83, 0.44 | 0.72, 0.46 |
+| power at 100 nA before, now (uW) | 4.57, 4.37 | | | |
+
+The input pair went from 2 um / 2 um to 4 um / 1 um (the same gate area, four times the W/L), the stage node's load from two 0.5 um / 0.5 um pull-ups to one 0.3 um / 0.13 um, and the gain stage's sink from 1.5 uA to about 0.6 uA, which took the rising delay from 17.7 to 11.1 ns at tt. The hysteresis current is no longer dumped from vdd while out is low, which saves 0.16 uA. The one-shot's delay cap became a 3.05 um MIM (14 fF), sized for 20 ns of reset at slow_cold. The stretch row went from 3.36% to 1.86% of each reading. The attempts are in doc/design_notes.rst, from "Dead time, attempt 1".
+
+## Power-down
+
+en is a logic level on vdd, driven in the benches through 1 kohm with 1 ns edges, and the channel sleeps while it is low. The bias generator that feeds ibias must be off in sleep as well, and the benches' ibias source follows en (R20).
+
+| block | in sleep |
+| --- | --- |
+| lfc_bias | an nMOS pin switch isolates the diode and the rppd line from the ibias pin, and nbias is pulled to vss, so every nbias copy is off |
+| lfc_comparator | stage is pulled to vdd and drive to vss, so out falls through its own Schmitt trigger and inverter, and a footer opens under the tail, the keep-alive sinks and the hysteresis source |
+| lfc_oneshot | hold is charged as a high trig would, so rst holds the ramp at vrst; a footer opens the discharge paths, and pulse is gated by an arm latch, cleared in sleep and set again only once hold has fallen (or trig has risen) with en high, so a crossing raced by en is not sent again at wake-up |
+| lfc_core | pMOS switches open the signal copy, the ambient copy and the return mirror's output; the diodes keep both photodiodes biased. Two compensation units at the ends of the pMOS row, gates on the diodes' nodes and source and drain on en, give back the charge that the copies pull from those nodes as en rises |
+
+At wake-up the ibias pin charges from 0 V and nbias rises, the one-shot's hold node discharges once nbias is up, and rst falls 0.35 to 0.53 us after en rises, with the comparator settled low. The first ramp then starts at vrst and the first period is a whole one, 0.23 to 0.31% longer than the settled period at 100 nA. The sleep current at 70 C is 2.5 nA at ss, 7.5 nA at tt and 30.1 nA at ff, 1.32 V. Of that the ibias pin takes 0.24 to 0.83 nA, the comparator and one-shot about 19 nA at ff, and the replica's branch, which has no switch, about 9 nA at ff. With en falling 5, 10 or 20 ns after a trip, at 100 nA and at 1 uA, the crossing gives exactly one pulse, and 1 us after en falls the supply current is within 4 nA of its sleep value. The model (rtl/lfc_channel_model.sv) has en too: pulse falls with en, and the first ramp starts from vrst a time T_WAKE after en rises (benches/model/sleep_tb.sv, run by tests/test_model.py).
 
 ## Layout
 
 ![lfc_core layout](doc/lfc_core_layout.png)
 
-The plot is made from the drawn layout (build/layout/lfc_core.gds) by `make layout-plot` (layout/plot.py). The pMOS column on the left holds the two photodiode mirrors as one common-centroid row with dummies (sd ad so ao ao so ad sd between dummies) and the return mirror standing beside it. The nMOS array below holds the reversing units, their cascodes and the replica in rows x r d o o d r x inside a substrate ring. Cint is the 2 × 2 array of 18 um units on the right, with the reset switch at its ramp corner.
+The plot is made from the drawn layout (build/layout/lfc_core.gds) by `make layout-plot` (layout/plot.py). The pMOS column on the left holds the two photodiode mirrors as one common-centroid row (sd ad so ao ao so ad sd), with the wake-up compensation units at its two ends where the dummies were, and the return mirror standing beside it. The sleep switches and the en inverter's pMOS sit in one row under the column. The nMOS array below holds the reversing units, their cascodes and the replica in rows x r d o o d r x inside a substrate ring, with the en inverter's nMOS on top. Cint is the 2 × 2 array of 17.65 um units on the right, with the reset switch at its ramp corner. The core is 8527.2 um², against 6199.5 um² before the wider reversing units and their cascodes.
 
 ## Counter
 
@@ -84,19 +126,21 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-The clean-clone run above took 795 s (13.3 minutes) on 8 cores: 709 s for the rows of signoff/lfc.toml, then 70 s for its three faults, with signoff/lfc_core.toml (about 40 s) beside them, and about 15 s for the unit tests and the layout before. That is within the 20 minutes set for CI. The clean-clone run just before it, on the same benches before the gain, supply and power decks became one (which changed no figure), took 1106 s on this shared machine. signoff starts the benches in the order of the rows in the locked limits file, so the stretch row's linearity runs and the counter's flow start last, and the flow (202 s) ends the rows' part alone. Each bench's time at each corner, from the first to the last file of its run folder in the 795 s run (the benches share the 8 cores, so each time includes waiting):
+The clean-clone run above took 975 s (16.3 minutes) on 8 cores: 871 s for the rows of signoff/lfc.toml, then 90 s for its four faults, with signoff/lfc_core.toml (about 40 s) beside them, and about 15 s for the unit tests and the layout before. That is within the 20 minutes set for CI. A whole `signoff run signoff/lfc.toml` of the tree before its last change to the core, on the same machine, took 1165 s for the rows, with one channel attempt, three linearity points and twelve start-up segments repeated and the race in one bench, so the wall time moves by a few minutes between runs. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 975 s run (the benches share the 8 cores, so each time includes waiting):
 
 | bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
-| linearity | 272 | 261 | 244 | 249 | 243 and 246 at tt, 0 and 40 C (stretch row) |
-| channel (250 us with the counter) | 275 | 262 | 298 | 249 | |
-| startup | 156 | 279 | 305 | 165 | |
-| model | 192 | 183 | 181 | 174 | |
-| supply | 105 | 84 | 84 | 96 | |
-| gain | 37 | 34 | 29 | 31 | |
-| power | 30 | | | | |
-| counter_flow | 202 | | | | |
-| zero, counter_bench, jitter | under 15 | | | | |
+| linearity | 284 | 285 | 284 | 305 | 322 and 323 at tt, 0 and 40 C (stretch row) |
+| channel (250 us with the counter) | 312 | 285 | 329 | 297 | |
+| startup | 202 | 150 | 369 | 229 | |
+| model | 240 | 235 | 232 | 236 | |
+| supply | 117 | 118 | 119 | 122 | |
+| race_100na, race_1ua | 71, 68 | 69, 63 | 66, 73 | 61, 65 | |
+| wakeup | 44 | 44 | 41 | 44 | |
+| gain | 35 | 37 | 39 | 39 | |
+| power | 41 | | | | |
+| counter_flow | 243 | | | | |
+| sleep, zero, counter_bench, jitter, bright | under 17 | | | | |
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -104,11 +148,11 @@ The clean-clone run above took 795 s (13.3 minutes) on 8 cores: 709 s for the ro
 
 | block | file | ports | function |
 | --- | --- | --- | --- |
-| lfc_core | ip/lfc_core.spice, layout/lfc_core.tcl | vdd vss pd_sig pd_amb vrst rst ramp | two pMOS mirrors, the composite nMOS reversing mirror, its off-current replica and return mirror, Cint (four units) and the reset switch; drawn |
-| lfc_comparator | ip/lfc_comparator.spice | vdd vss inp inn nbias out | nMOS-input two-stage comparator, hysteresis on the falling trip only, Schmitt trigger before the output inverter |
-| lfc_oneshot | ip/lfc_oneshot.spice | vdd vss trig nbias rst pulse | rst high with trig and for tp after it falls, separate rst and pulse drivers |
-| lfc_bias | ip/lfc_bias.spice | vdd vss ibias nbias | nMOS diode for ibias (1 uA), filtered nbias line for the unit copies |
-| lfc_channel | ip/lfc_channel.spice | vdd vss pd_sig pd_amb ibias vth vrst pulse | top level with estimated wire loads (not a signoff cell) |
+| lfc_core | ip/lfc_core.spice, layout/lfc_core.tcl | vdd vss pd_sig pd_amb vrst rst ramp en | two pMOS mirrors, the composite nMOS reversing mirror, its off-current replica and return mirror, Cint (four units), the reset switch, the sleep switches and the wake-up compensation units; drawn |
+| lfc_comparator | ip/lfc_comparator.spice | vdd vss inp inn nbias out en | nMOS-input two-stage comparator, hysteresis on the falling trip only, Schmitt trigger before the output inverter, state cleared and tail footed off in sleep |
+| lfc_oneshot | ip/lfc_oneshot.spice | vdd vss trig nbias rst pulse en | rst high with trig and for tp after it falls, separate rst and pulse drivers, rst held and pulse gated in sleep |
+| lfc_bias | ip/lfc_bias.spice | vdd vss ibias nbias en | nMOS diode for ibias (1 uA), filtered nbias line for the unit copies, pin switch and nbias pull-down for sleep |
+| lfc_channel | ip/lfc_channel.spice | vdd vss pd_sig pd_amb ibias vth vrst en pulse | top level with estimated wire loads (not a signoff cell) |
 | lfc_counter | rtl/lfc_counter.sv, flow/ | clk rst_n pulse win_sel[1:0] count[15:0] valid overflow | gated pulse counter with a pin-selected window (Counter, below) |
 
 No block adds a bias line: the comparator and the one-shot take nbias alone.
@@ -119,7 +163,8 @@ No block adds a bias line: the comparator and the one-shot take nbias alone.
 | --- | --- | --- |
 | vdd | supply through 1 ohm, 100 pF | 1.08, 1.20, 1.32 V |
 | pd_sig, pd_amb | the kit's ddnwpsub of 200 um × 200 um with the photocurrent in parallel, 1 pF on the pin (benches/photodiode.sp) | 1 nA to 1 uA each |
-| ibias | 1 uA from vdd with 10 Mohm and 1 pF in parallel, 1 pF on the pin | 1.0 uA |
+| ibias | 1 uA from vdd with 10 Mohm and 1 pF in parallel, 1 pF on the pin; the source follows en, and in the wake-up and race benches a 1 kohm switch holds the pin at vss while en is low, as the chip's bias generator would | 1.0 uA |
+| en | the supply's level through 1 kohm with 1 ns edges, 1 pF on the pin; low in the sleep, wake-up and race benches only | vdd |
 | vth | 0.70 V through 10 kohm, 1 pF on the pin | 0.70 V |
 | vrst | 0.20 V through 500 ohm, 1 pF on the pin | 0.20 V |
 | pulse | 50 fF and the CLK pin of the kit's sg13g2_dfrbp_1, on a supply of its own | rail to rail |
@@ -141,9 +186,13 @@ One plain ngspice deck per row under benches/, with the sources in benches/sourc
 | supply | shift_pct over 1.08, 1.20 and 1.32 V at 100 nA |
 | power | uw, supply power at 100 nA over whole periods, photocurrent excluded, ibias included |
 | startup | settle_us from the supply at 90%, ramp held above vth through power-up, ambient dark, 100 nA |
+| bright | worst_na, the largest magnitude of the net ramp current over a DC sweep of the held ramp from 0.2 to 0.72 V with 1 uA on both photodiodes, and the signed current at each end |
+| sleep | supply_na, the supply current minus the current into both photodiode pins, 1 uA on each, averaged over the last 10 us of a 120 us sleep at 70 C, with ibias_pin_na and drift_na |
+| wakeup | first_period_error_pct, the first period after en rises (rst's release to the first pulse) against the settled periods measured alike, at 100 nA after 5 us of sleep, with release_us and the pulses before the release and in sleep |
+| race_100na, race_1ua | pulses_min and pulses_max for the crossing over three cases (en falling 5, 10 and 20 ns after trig rises, 3 us of sleep, then the first ramp after wake-up), and excess_ua, the supply current 1 us after en falls above its value at the end of the sleep; tools/points.py finds each trip first |
 | counter_bench | failures of the self-checking Icarus bench (benches/counter_tb.sv) around the channel model, and unknown_outputs, the clk cycles after reset with an output at x or z (benches/counter_reset_tb.sv); tools/counter_bench.py |
 | counter_flow | route_violations, setup_slack_ns and hold_slack_ns from the stock OpenROAD flow's own reports, worst over its slow and fast corners; tools/counter_flow.py |
-| model | error_pct, the largest |f_model / f_transistor − 1| over 1, 10, 100, 300 and 1000 nA, each frequency of both, and the parameters fitted from benches/model (ramp.sp, timing.sp, reset.sp); tools/model.py runs the fit, the transistor channel (the linearity bench's deck, stopped at the third pulse) and the model in Icarus (benches/model/model_tb.sv) |
+| model | error_pct, the largest |f_model / f_transistor − 1| over 1, 10, 100, 300 and 1000 nA, each frequency of both, and the parameters fitted from benches/model (ramp.sp, timing.sp, reset.sp), with dead_ns, their t_rise + t_fall + t_hold; tools/model.py runs the fit, the transistor channel (the linearity bench's deck, stopped at the third pulse) and the model in Icarus (benches/model/model_tb.sv) |
 
 The channel bench runs the clk source, its 50 ohm and the kit's sg13g2_buf_1 alone first (benches/clk_buffer.sp, through tools/cosim.py, which also compiles the counter's .vvp into the run folder), and hands each of the buffer's crossings of vdd/2 to the logic as a digital edge (an XSPICE d_source), 1 ns late as the bridges make pulse, because the buffer inside the channel deck made the record take over 30 minutes and its edges replayed as analog ramps still took a small step each (doc/design_notes.rst). The counter bench's cases: windows at every win_sel, no input, 104,167 pulses in a window of 65536 cycles (R4, read as 65535 with overflow), a change of win_sel in mid-count, a reset in mid-window released on a pulse edge, pulse at 50 MHz against clk at 10 MHz, and a burst of pulses across a window's end. Its expected count is the bench's own count of pulse edges sampled at the same clk edges; in RTL the sampling is exact, so no count of ambiguity is allowed there. In silicon a pulse edge inside the first flop's aperture falls in either of two neighbouring windows, which the count_word row's 1 count covers.
 
@@ -153,13 +202,13 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 
 | command | what it does |
 | --- | --- |
-| `make` | runs the channel bench at typical and prints its figures; exits 0 unless a row outside signoff/pending is missed |
+| `make` | draws the core, runs the channel bench at typical on its extracted netlist and prints the figures; exits 0 unless a row outside signoff/pending is missed |
 | `make test` | the CI checks: the measurement tests, the drawn core, then `signoff run` on every configuration in signoff/ side by side, then the open items |
-| `make bench BENCH=gain CORNER=slow` | one bench at one corner |
+| `make bench BENCH=gain CORNER=slow` | one bench at one corner, after drawing the core |
 | `make counter` | the counter's Icarus benches and its flow, printing their figures |
 | `make layout` | draws lfc_core in Magic and writes build/layout/lfc_core.gds |
 | `make layout-plot` | writes doc/lfc_core_layout.png from that GDS (KLayout) |
-| `make -j6 crossings` | the crossing runs outside CI, one log a bench under build/crossings (doc/crossings.rst) |
+| `make -j4 crossings` | the crossing runs outside CI, one log a bench under build/crossings (doc/crossings.rst) |
 | `make model-curves` | the model bench at the four corners and the model's fit at seven supplies and eight temperatures, with the long records in Icarus, under build/model |
 | `make datasheet-records` | one reset's waveforms at 1 uA and the gain with the ibias source open, at tt, under build/datasheet |
 | `make plots` | doc/plots/*.png from those records (matplotlib, installed into build/venv) |
@@ -169,7 +218,7 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 ## Documents
 
 - doc/datasheet.rst: the datasheet, with its plots in doc/plots (doc/plots.py).
-- doc/design_review.rst: the plan's two reviews, R1 to R15, and what covers each row now.
+- doc/design_review.rst: the plan's three reviews, R1 to R20, and what covers each row now.
 - doc/crossings.rst: the crossing runs outside CI, each with the command that made it.
 - doc/design_notes.rst: the failures met while building, with cause and fix.
 
