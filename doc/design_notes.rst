@@ -404,4 +404,4 @@ Floor at 0 C, attempt 2: no switch in the replica's branch
 - **Tried:** the replica diode's sleep switch taken out, so its gate current no longer reaches the return mirror, and the replica units sized again.
 - **Figures:** the zero bench's net_na at 70 C, extracted core: with the replica at the output's 5 um, +0.171, +0.165 and +0.248 nA at tt, slow and fast (the last over the row's 0.2 nA) and +0.120 nA at ff, 1.08 V, 70 C. At 4.92 um, +0.070, +0.115 and +0.050 nA, and −0.077 nA at ff, 1.08 V, 70 C, against −0.188 nA there with 4.85 um and the switch. The core alone at ff, 1.32 V, 0 C, ramp held at 0.45 V, gains 111 pA instead of 249 pA, and the 1 nA point there reads 1.04 nA instead of 1.19 nA. The sleep current at ff, 1.32 V, 70 C rises by about 9 nA, to 30 nA.
 - **Fix:** replica units of 4.92 um and no switch in the replica's branch (the present core).
-- **Still open:** at ff, 1.08 V, 70 C the linearity deck's 1 nA point gives three pulses where the post needs four, so it reads under 0.73 nA, although the ramp rises at −0.077 nA near vrst. The wider units' off current grows with the output's drain voltage over the swing, where the replica, with its drain near 1 V, does not follow (doc/crossings.rst).
+- **Still open:** at ff, 1.08 V, 70 C the linearity deck's 1 nA point gives three pulses where the post needs four, so it reads under 0.73 nA, although the ramp rises at −0.077 nA near vrst (doc/crossings.rst). The core alone there, dark, schematic, with its ramp held: the net current is −135 pA at 0.2 V and −484 pA at 0.68 V. The replica returns 8.64 nA at both, while the output's units sink 8.92 nA at 0.2 V and 9.04 nA at 0.68 V (their gates sit on namb's dark level, not at vss, and their drain current grows with the ramp). The signal and return switches, gates at 0 V, draw 45 pA each through their gates at 0.68 V and 2 pA at 0.2 V, and the output cascodes 34 pA each from the ramp into namb at 0.68 V. Shorter switches would take about 80 pA off that slope; the rest needs a replica whose drain follows the ramp, for the next redraw of the core.
