@@ -5,7 +5,7 @@
 xmtaila tail nbias foot vss sg13_lv_nmos w=2u l=2u         ; nbias unit
 xmtailb tail nbias foot vss sg13_lv_nmos w=2u l=2u         ; second unit, 2 uA tail
 xmfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u           ; footer, about 5 mV at 2.3 uA
-xminp stage inp tail vss sg13_lv_nmos w=4u l=1u            ; 4 um2 as before, W/L 4 for gm
+xminp stage inp tail vss sg13_lv_nmos w=4u l=1u            ; 4 um2 for offset, W/L 4 for gm
 xminn mirror inn tail vss sg13_lv_nmos w=4u l=1u           ; matches xminp
 xmloadd mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u   ; mirror input
 xmloado stage mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u    ; mirror output

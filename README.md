@@ -126,7 +126,7 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-The clean-clone run above took 975 s (16.3 minutes) on 8 cores: 871 s for the rows of signoff/lfc.toml, then 90 s for its four faults, with signoff/lfc_core.toml (about 40 s) beside them, and about 15 s for the unit tests and the layout before. That is within the 20 minutes set for CI. A whole `signoff run signoff/lfc.toml` of the tree before its last change to the core, on the same machine, took 1165 s for the rows, with one channel attempt, three linearity points and twelve start-up segments repeated and the race in one bench, so the wall time moves by a few minutes between runs. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 975 s run (the benches share the 8 cores, so each time includes waiting):
+The clean-clone run above took 975 s (16.3 minutes) on 8 cores: 871 s for the rows of signoff/lfc.toml, then 90 s for its four faults, with signoff/lfc_core.toml (about 40 s) beside them, and about 15 s for the unit tests and the layout before. That is within the 20 minutes set for CI. A second clean-clone run, of the commit that added these records, took 922 s with the same figures and the same repeated start-up segments. A whole `signoff run signoff/lfc.toml` of the tree before its last change to the core, on the same machine, took 1165 s for the rows, with one channel attempt, three linearity points and twelve start-up segments repeated and the race in one bench, so the wall time moves by a few minutes between runs. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 975 s run (the benches share the 8 cores, so each time includes waiting):
 
 | bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
