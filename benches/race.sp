@@ -1,6 +1,7 @@
 race: en falling just after a trip, a short sleep and the wake-up, ambient dark
 .include benches/photodiode.sp
 .include benches/sources.sp
+.include benches/bias_off.sp
 .include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vsup} tpwr=1n isig=100n iamb=0 tscale=1 find=0
 .csparam tscale={tscale}
@@ -9,13 +10,6 @@ race: en falling just after a trip, a short sleep and the wake-up, ambient dark
 .csparam find={find}
 .csparam twake={twake}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
-
-* BIAS GENERATOR OFF
-* On the chip the bias generator's output is at vss while it is off, so the pin starts each wake-up at
-* 0 V and charges for about 0.8 us. Left to the 10 Mohm, the pin would sit at vdd through the sleep and
-* dump its charge into the diode at wake-up, which brings nbias back at once.
-sgen ibias 0 0 en_src swgen
-.model swgen sw(vt={-0.5*vsup} vh=0 ron=1k roff=1e15)
 
 * The ramp starts about 1 us of its rise under vth (0.5 V/us at 1 uA into 2 pF), so the trip comes early.
 * tools/points.py first runs the deck to the trip (find = 1), then once a case with tsleep set so that en

@@ -1,6 +1,7 @@
 wakeup: the first period after en rises against the settled period, 100 nA, ambient dark
 .include benches/photodiode.sp
 .include benches/sources.sp
+.include benches/bias_off.sp
 .include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vsup} tpwr=1n isig=100n iamb=0 tscale=1
 .param tsleep=4u twake=9u
@@ -8,13 +9,6 @@ wakeup: the first period after en rises against the settled period, 100 nA, ambi
 .csparam vsup={vsup}
 .csparam twake={twake}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
-
-* BIAS GENERATOR OFF
-* On the chip the bias generator's output is at vss while it is off, so the pin starts each wake-up at
-* 0 V and charges for about 0.8 us. Left to the 10 Mohm, the pin would sit at vdd through the sleep and
-* dump its charge into the diode at wake-up, which brings nbias back at once.
-sgen ibias 0 0 en_src swgen
-.model swgen sw(vt={-0.5*vsup} vh=0 ron=1k roff=1e15)
 
 * The ramp starts at 0.45 V, so en falls at 4 us in mid-ramp; 5 us of sleep lets nbias and the blocks'
 * nodes fall, and the bias source rises with en.
