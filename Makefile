@@ -110,14 +110,23 @@ test: tools unit layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
+# The four leaves first, then the macro, which reads their GDS.
+LAYOUT_CELLS := lfc_core lfc_comparator lfc_oneshot lfc_bias lfc_channel
+
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/lfc_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lfc_core.tcl </dev/null
-	@test -s build/layout/lfc_core.gds || { echo "layout/lfc_core.tcl wrote no GDS"; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null > build/layout/$$cell.log 2>&1 || \
+	    { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  grep 'magic drc' build/layout/$$cell.log; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "layout/$$cell.tcl wrote no GDS"; exit 1; }; \
+	done
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lfc_core.gds doc/lfc_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/lfc_channel.gds doc/lfc_channel_layout.png
 
 clean:
 	rm -rf build

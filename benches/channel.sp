@@ -1,7 +1,6 @@
 channel: whole channel at 200 nA signal and 100 nA ambient, counted by the counter's logic
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=200n iamb=100n tscale=1
 .param tclk={1/4.194304meg}
 .csparam tscale={tscale}

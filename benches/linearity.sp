@@ -1,7 +1,6 @@
 linearity: settled frequency at one input current, ambient dark
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=1n iamb=0 tscale=1 pulses=4
 .csparam tscale={tscale}
 .csparam isig={isig}

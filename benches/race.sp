@@ -2,7 +2,6 @@ race: en falling just after a trip, a short sleep and the wake-up, ambient dark
 .include benches/photodiode.sp
 .include benches/sources.sp
 .include benches/bias_off.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vsup} tpwr=1n isig=100n iamb=0 tscale=1 find=0
 .csparam tscale={tscale}
 .csparam vsup={vsup}

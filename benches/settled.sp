@@ -1,7 +1,6 @@
 settled: the channel at 100 nA and one supply, ambient dark, for the gain, supply and power benches
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vsup} tpwr=1n isig=100n iamb=0 tscale=1
 .csparam tscale={tscale}
 .csparam vsup={vsup}

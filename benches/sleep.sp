@@ -1,7 +1,6 @@
 sleep: supply current with en low and the bias source off, 1 uA on both photodiodes
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vsup} tpwr=1n isig=1u iamb=1u tscale=1
 .param tsleep=1u twake=1
 .csparam tscale={tscale}

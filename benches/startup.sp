@@ -1,7 +1,6 @@
 startup: power-up with the ramp held above vth, ambient photodiode dark, 100 nA signal
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart=0 tpwr=2u isig=100n iamb=0 tscale=1
 .csparam tscale={tscale}
 .csparam tpwr={tpwr}

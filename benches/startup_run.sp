@@ -1,7 +1,6 @@
 startup_run: the start-up record after the power-up, from every node voltage at 5 us
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0 tscale=1 tseg=395u
 .csparam tscale={tscale}
 .csparam tseg={tseg}

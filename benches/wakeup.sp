@@ -2,7 +2,6 @@ wakeup: the first period after en rises against the settled period, 100 nA, ambi
 .include benches/photodiode.sp
 .include benches/sources.sp
 .include benches/bias_off.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vsup} tpwr=1n isig=100n iamb=0 tscale=1
 .param tsleep=4u twake=9u
 .csparam tscale={tscale}

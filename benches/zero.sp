@@ -1,7 +1,6 @@
 zero: ramp rise over 200 us after a reset, with no photocurrent or with 1 nA to calibrate
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=0 iamb=0 tscale=1
 .csparam tscale={tscale}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel

@@ -405,3 +405,42 @@ Floor at 0 C, attempt 2: no switch in the replica's branch
 - **Figures:** the zero bench's net_na at 70 C, extracted core: with the replica at the output's 5 um, +0.171, +0.165 and +0.248 nA at tt, slow and fast (the last over the row's 0.2 nA) and +0.120 nA at ff, 1.08 V, 70 C. At 4.92 um, +0.070, +0.115 and +0.050 nA, and −0.077 nA at ff, 1.08 V, 70 C, against −0.188 nA there with 4.85 um and the switch. The core alone at ff, 1.32 V, 0 C, ramp held at 0.45 V, gains 111 pA instead of 249 pA, and the 1 nA point there reads 1.04 nA instead of 1.19 nA. The sleep current at ff, 1.32 V, 70 C rises by about 9 nA, to 30 nA.
 - **Fix:** replica units of 4.92 um and no switch in the replica's branch (the present core).
 - **Still open:** at ff, 1.08 V, 70 C the linearity deck's 1 nA point gives three pulses where the post needs four, so it reads under 0.73 nA, although the ramp rises at −0.077 nA near vrst (doc/crossings.rst). The core alone there, dark, schematic, with its ramp held: the net current is −135 pA at 0.2 V and −484 pA at 0.68 V. The replica returns 8.64 nA at both, while the output's units sink 8.92 nA at 0.2 V and 9.04 nA at 0.68 V (their gates sit on namb's dark level, not at vss, and their drain current grows with the ramp). The signal and return switches, gates at 0 V, draw 45 pA each through their gates at 0.68 V and 2 pA at 0.2 V, and the output cascodes 34 pA each from the ramp into namb at 0.68 V. Shorter switches would take about 80 pA off that slope; the rest needs a replica whose drain follows the ramp, for the next redraw of the core.
+
+Floor's slope at ff, 1.08 V, 70 C, attempt 1: smaller switches
+--------------------------------------------------------------
+- **Failed:** the linearity deck's 1 nA point at ff, 1.08 V, 70 C (a crossing) read under 0.73 nA. The core alone there, dark, schematic, ramp held: −135, −265 and −484 pA at 0.2, 0.44 and 0.68 V, −303 pA averaged over 0.2 to 0.72 V.
+- **Cause:** device by device (the same run, 0.2 V against 0.68 V): the output's units sink 53 pA more through the cascodes' drain dependence; the output cascodes draw 61 pA more from the ramp into namb through their gates, and namb's mirror copies that current to the ramp again (122 pA in all); the reset switch's off current to vrst grows by 45 pA; the signal and return switches' gates draw 90 pA more; the return mirror and the signal copy lose 41 pA to their shorter drain-source voltage. The replica's current stays where it is, its drain on the return mirror's diode.
+- **Tried:** the signal and return switches at 0.5 um / 0.5 um instead of 1.5 um / 1 um (the ambient switch stays, since namb's low gate drive needs its width).
+- **Figures:** −139, −257 and −413 pA, −280 pA averaged: the gate current goes, the rest stays.
+
+Floor's slope at ff, 1.08 V, 70 C, attempt 2: the replica's drain held by a shield
+---------------------------------------------------------------------------------
+- **Tried:** an nMOS shield between the replica's cascodes and the return mirror's diode, so that the replica's drain no longer sits on the diode (0.75 V at 1.08 V, 1 V at 1.32 V). With its gate on the ramp (20 um / 1 um) the drain followed the ramp and the supply dependence went: −343 pA averaged at 1.08 V and −317 pA at 1.32 V (ff, 70 C), where the replica without the shield returned 160 pA more at 1.32 V than at 1.08 V, so no replica width suited both supplies. That gate loads the ramp and bends the gain, so the gate went to vrst: the shield (W/L 20) then holds the drain at 0.19 to 0.26 V over the corners, near the ramp's low end, with no load on the ramp.
+- **Figures:** with a 10 um / 0.5 um shield on vrst and the replica's units at 5.06 um, the core alone, dark, schematic, ramp held, averaged over 0.2 to 0.72 V: −49 pA at ff, 1.08 V, 70 C (+92 pA at 0.2 V, −182 pA at 0.68 V), −30 pA at ff, 1.32 V, 70 C, +30 pA at tt, 70 C, +25 pA at ss, 1.08 V, 70 C, −23 pA at ff, 1.32 V, 0 C, 0 pA at tt, 27 C. The zero bench at 70 C on the extracted core reads +0.117, +0.126, +0.116 and +0.126 nA at tt, slow, fast and slow_cold (limit 0.2 nA). The 1 nA point at ff, 1.08 V, 70 C reads 0.940 nA (the extracted core, the other blocks as schematics). The bright sweep reads 6.02, 8.98, 5.40 and 7.92 nA at the four corners, and the first period after wake-up 0.30 to 0.34%.
+- **Fix:** the shield and the smaller switches (the present core). The slope over the swing stays, about −270 pA from 0.2 to 0.68 V at ff, 70 C, but its middle now sits near zero at both supplies. The core grew by 27.6 um² (8554.8 um²).
+
+Bright ambient at ff, 70 C
+--------------------------
+- **Failed:** the bright sweep at ff, 70 C (a crossing) reads 12.66 nA at 1.08 V and 12.82 nA at 1.32 V against 10 nA, all of it at the ramp's low end.
+- **Cause:** the replica returns its whole dark current (8.8 nA at ff, 70 C) at any ambient level. In the dark the output sinks the same current, but in bright light the output's units carry the copied ambient current and their off current is inside it, so the replica's return is all error. The signal copy adds about 4 nA at 0.2 V, its drain far from its diode's.
+- **Attempt 1:** the composite's sizes (Bright ambient headroom, attempt 1): 5 um / 20 um units under 40 um / 4 um cascodes met the four corners but not this crossing, since wider units leak more.
+- **Attempt 2:** the replica's shield (above): 12.45 nA at 1.08 V and 12.65 nA at 1.32 V.
+- **Attempt 3:** the smaller switches (above) change nothing at 0.2 V, where the switch gates draw 2 pA.
+- **Still open:** the crossing stays in signoff/pending. Meeting it needs a replica that turns off as the ambient rises (its branch cut when namb leaves its dark level), or reversing units with a fifth of the off current, which the headroom at 1 uA does not allow (attempt 1 of the headroom).
+
+Macro lost the rppd's EXTBlock
+------------------------------
+- **Failed:** the macro's LVS found no rppd in the layout, with ndiode and nbias one net, although lfc_bias alone matched.
+- **Cause:** lfc_bias writes the EXTBlock layer (111/0) over its rppd as a mask hint on its top cell. The macro's script read the bias GDS to edit it, and Magic drops that layer on reading, so the macro's GDS had the line's poly with no EXTBlock over it.
+- **Fix:** the macro's script reads lfc_bias with `gds readonly true`, which keeps its layers as they are.
+
+Comparator slowed by its wiring
+-------------------------------
+- **Failed:** on the first drawn comparator the model bench's block runs gave a dead time of 49.7 ns at slow_cold (t_rise 19.4, t_fall 17.1, t_hold 13.2 ns), against 27.3 ns on the schematics, where the row allows 35 ns.
+- **Cause:** the cell was 14 um × 27 um, tall because of two 20 um long keep-alive sinks and a 10 um long hysteresis source, and its fast nets ran the length of it: drive 7.3 fF, stage 6.7 fF, mirror 5.5 fF, out and outb 4.3 fF each, against the 1 to 2 fF estimates the schematic carried. The one-shot's wiring (held 6.5 fF) added about 2 ns to t_hold.
+- **Fix:** the keep-alive sinks at 0.15 um / 6 um and the hysteresis source at 0.3 um / 3 um, the same W/L (27.1 ns at slow_cold and 23.0 ns at tt on the schematics, against 27.3 and 23.4 ns), and the comparator redrawn compactly (below).
+
+Estimated wire loads gave way to the extraction
+-----------------------------------------------
+- **Changed:** every row now simulates the extracted macro, so ip/lfc_channel.spice, ip/lfc_comparator.spice and ip/lfc_oneshot.spice lost their estimated wire loads, and the decks no longer include ip/lfc_channel.spice (signoff supplies the macro's netlist).
+- **Faults:** ramp_wire_typo patched the ramp's wire load, which no longer exists, so it went. bias_pin_switch_left_out patched the bias netlist alone, which no row simulates any more; its successor, bias_pin_switch_strapped, leaves a strap across the pin switch in the bias script and in its netlist alike, and the copy's layout is rebuilt.

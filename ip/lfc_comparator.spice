@@ -12,8 +12,8 @@ xmloado stage mirror vdd vdd sg13_lv_pmos w=0.5u l=0.5u    ; mirror output
 
 * Keep-alive sinks hold the mirror gate near its active level while inn is
 * off, so the falling edge does not wait for it to slew down from vdd.
-xmkeepd mirror nbias foot vss sg13_lv_nmos w=0.5u l=20u    ; about 0.05 uA
-xmkeepo stage nbias foot vss sg13_lv_nmos w=0.5u l=20u     ; cancels xmkeepd
+xmkeepd mirror nbias foot vss sg13_lv_nmos w=0.15u l=6u   ; about 0.05 uA, short for a compact cell
+xmkeepo stage nbias foot vss sg13_lv_nmos w=0.15u l=6u    ; cancels xmkeepd
 
 * GAIN STAGE
 * The stage node's time constant sets most of the rising delay, so its load is one minimum pull-up.
@@ -39,7 +39,7 @@ xmoutn out outb vss vss sg13_lv_nmos w=0.5u l=0.13u        ; one-shot input and 
 * The offset current pulls the stage node down only while out is high, so the
 * rising trip stays at inn and the falling trip moves below it. While out is low the source
 * rests in triode at steer = 0 V instead of drawing its 0.19 uA from vdd.
-xmoffset steer nbias foot vss sg13_lv_nmos w=1u l=10u      ; about 0.19 uA, sets hysteresis
+xmoffset steer nbias foot vss sg13_lv_nmos w=0.3u l=3u     ; about 0.19 uA, sets hysteresis
 xmsteero stage out steer vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum width, small kick on stage
 
 * SLEEP
@@ -49,9 +49,4 @@ xmenp enb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u          ; local inverter
 xmenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u          ; local inverter
 xmset stage en vdd vdd sg13_lv_pmos w=0.15u l=0.13u        ; sleep, stage high
 
-* WIRE LOADS
-xwstage stage vss cparasitic c=2f                          ; estimate
-xwmirror mirror vss cparasitic c=2f                        ; estimate
-xwdrive drive vss cparasitic c=1f                          ; estimate
-xwout out vss cparasitic c=1f                              ; estimate, inside the block
 .ends lfc_comparator

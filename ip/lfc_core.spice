@@ -31,12 +31,14 @@ xmnc_o2 ramp namb nao vss sg13_lv_nmos w=40u l=4u
 * FLOOR REPLICA
 * With the ambient photodiode dark, the output sinks its units' off current from the ramp. This copy of
 * the output, held off, carries the same current, and the pMOS mirror returns it to the ramp.
-* Its drain sits near 1 V and the output's at the ramp, so it carries a little more at 70 C, and its
-* cascodes draw about 74 pA each through their gates at ff, 1.32 V; the return mirror copies both.
-xmnr_1 nrc vss vss vss sg13_lv_nmos w=4.92u l=20u     ; output's units, 1.6% narrower for the higher drain
-xmnr_2 nrc vss vss vss sg13_lv_nmos w=4.92u l=20u     ; balances ff, 70 C at 1.08 and 1.32 V
-xmnrc_1 nrep vss nrc vss sg13_lv_nmos w=40u l=4u      ; output's cascodes
-xmnrc_2 nrep vss nrc vss sg13_lv_nmos w=40u l=4u
+* The shield holds the replica's drain near 0.25 V, at the low end of the ramp's swing, whatever the
+* supply: with the drain on the return mirror's diode (0.75 V at 1.08 V, 1 V at 1.32 V) the replica
+* returned 160 pA more at 1.32 V than at 1.08 V (ff, 70 C), so no width suited both supplies.
+xmnr_1 nrc vss vss vss sg13_lv_nmos w=5.06u l=20u     ; output's units, 1.2% wider for the shield's lower drain
+xmnr_2 nrc vss vss vss sg13_lv_nmos w=5.06u l=20u     ; sets the dark offset at 70 C
+xmnrc_1 nry vss nrc vss sg13_lv_nmos w=40u l=4u       ; output's cascodes
+xmnrc_2 nry vss nrc vss sg13_lv_nmos w=40u l=4u
+xmnsh nrep vrst nry vss sg13_lv_nmos w=10u l=0.5u     ; shield, W/L 20 so nry sits above vrst
 xmpr_d nrep nrep vdd vdd sg13_lv_pmos w=1.5u l=60u    ; W/L 1/40, off current far under the replica's
 xmpr_o nrr nrep vdd vdd sg13_lv_pmos w=1.5u l=60u     ; 90 um2, sets the offset spread
 
@@ -47,10 +49,10 @@ xmpr_o nrr nrep vdd vdd sg13_lv_pmos w=1.5u l=60u     ; 90 um2, sets the offset 
 * gate while awake, a floor at 0 C that no replica cancels. The ambient switch works into namb, so its gate drive is low
 * and it drops about 0.3 V at 1 uA, which the ambient copy's headroom takes (0.48 V left across the copy
 * at ss, 1.08 V, 0 C).
-xmsw_s ramp enb nsc vdd sg13_lv_pmos w=1.5u l=1u    ; signal copy, 30 mV at 1 uA
-xmsw_a namb enb nac vdd sg13_lv_pmos w=1.5u l=1u    ; ambient copy
-xmsw_r ramp enb nrr vdd sg13_lv_pmos w=1.5u l=1u     ; return mirror
-xmen_p enb en vdd vdd sg13_lv_pmos w=1.5u l=1u      ; en inverter, drawn as the switches
+xmsw_s ramp enb nsc vdd sg13_lv_pmos w=0.5u l=0.5u  ; signal copy, small gate: 45 pA from the ramp at 1.5u/1u
+xmsw_a namb enb nac vdd sg13_lv_pmos w=1.5u l=1u    ; ambient copy, wide for namb's low drive
+xmsw_r ramp enb nrr vdd sg13_lv_pmos w=0.5u l=0.5u  ; return mirror, small gate as xmsw_s
+xmen_p enb en vdd vdd sg13_lv_pmos w=1.5u l=1u      ; en inverter, drawn as the ambient switch
 xmen_n enb en vss vss sg13_lv_nmos w=0.5u l=20u      ; long, little leak in sleep
 
 * WAKE-UP COMPENSATION

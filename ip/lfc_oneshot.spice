@@ -13,7 +13,6 @@ xmcs tail nbias foot vss sg13_lv_nmos w=2u l=2u         ; 1 uA copy sets tp
 xccap hold vss cap_cmim w=3.05u l=3.05u                ; delay cap, 14 fF, sets tp with xmcs
 xmsnap hold sense foot vss sg13_lv_nmos w=0.3u l=0.5u   ; weak, snaps hold low once sense flips
 xmfoot foot en vss vss sg13_lv_nmos w=1u l=0.13u        ; footer, opens both paths in sleep
-xwhold hold vss cparasitic c=2f                         ; wire
 
 * SENSE
 xms1p sense hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u    ; small load on hold

@@ -3,7 +3,9 @@ set mirror_w 3        ;# photodiode mirror units
 set mirror_l 10
 set rev_w 5           ;# reversing units
 set rev_l 20
-set rep_w 4.92        ;# replica units
+set rep_w 5.06        ;# replica units
+set sh_w 10           ;# replica's shield
+set sh_l 0.5
 set casc_w 40         ;# cascodes, reversing and replica
 set casc_l 4
 set ret_w 1.5         ;# return mirror
@@ -11,8 +13,10 @@ set ret_l 60
 set rst_w 8           ;# reset switch
 set rst_l 0.13
 set cap_side 17.65    ;# Cint units, 2 x 2
-set sw_w 1.5          ;# sleep switches and the en inverter's pMOS
+set sw_w 1.5          ;# ambient switch and the en inverter's pMOS
 set sw_l 1
+set swr_w 0.5         ;# signal and return switches
+set swr_l 0.5
 set inv_w 0.5         ;# en inverter's nMOS
 set inv_l 20
 
@@ -149,7 +153,9 @@ foreach kind $nrow {
 # The en inverter's nMOS lies above the array, inside the ring.
 set ib [place NINV sg13_lv_nmos $x0 $y 0 w $inv_w l $inv_l botc 0]
 pad NINV
-set y [expr {[lindex $ib 3] + $row_gap}]
+# The replica's shield lies beside it, turned as the cascodes are, gate to the left.
+set hb [place MSH sg13_lv_nmos [expr {[lindex $ib 2] + 2.5}] $y 270 w $sh_w l $sh_l botc 0]
+set y [expr {max([lindex $ib 3], [lindex $hb 3]) + $row_gap}]
 set ring_top [expr {$y - $row_gap + $ring_gap}]
 set ring_left [expr {$x0 - $ring_gap - 0.3}]
 set ring_right [expr {$unit_right + $ring_gap + 0.3}]
@@ -157,6 +163,7 @@ set ring_right [expr {$unit_right + $ring_gap + 0.3}]
 foreach {name dx} $col_x { track $name [expr {$x0 + $dx}] }
 foreach {name dx} $unit_x { track $name [expr {$xu + $dx}] }
 track vss_source [lindex [pin NU0/S] 0]
+track nry [expr {[lindex $hb 0] + 3.0}]
 
 set i 0
 foreach kind $nrow {
@@ -187,7 +194,7 @@ foreach kind $nrow {
     switch $kind {
         d { rise namb $top_y h }
         o { rise ramp $top_y h }
-        r { lappend replica_top $top_y }
+        r { rise nry $top_y h }
         x { rect m2 [expr {$gx - 0.145}] [expr {$bot_y - 0.1}] [expr {$gx + 0.7}] [expr {$top_y + 0.1}] }
     }
     rise [expr {$kind in {d o} ? "namb_unit" : "vss_unit"}] $uy h
@@ -204,6 +211,14 @@ rise vss_col $ry h
 lassign [pin NINV/G] gx gy
 rect m2 [expr {$::tx(en) - 0.15}] [expr {$gy - 0.1}] $gx [expr {$gy + 0.1}]
 rise en $gy h
+
+# Shield: source to nry, drain over Metal4 to the nrep track, gate up to vrst (below).
+set hs [pin MSH/S] ; set hd [pin MSH/D]
+rise nry [lindex $hs 1] h
+set hop_x [expr {$::tx(nry) + 2.0}]
+via via2 $hop_x [lindex $hd 1] m2 h m3 v
+via via3 $hop_x [lindex $hd 1] m3 v m4 h
+rect m3 [expr {$hop_x - 0.1}] [expr {[lindex $hd 1] - 0.4}] [expr {$hop_x + 0.1}] [expr {[lindex $hd 1] + 0.4}]
 
 foreach x [array names inner] {
     set ys [lsort -real $inner($x)]
@@ -290,6 +305,10 @@ rect m2 $nrep_x [expr {$ny - 0.1}] $gx [expr {$ny + 0.1}]
 rect m2 [expr {$gx - 0.45}] [expr {$ny - 0.1}] $gx [expr {$dy + 0.7}]       ;# 0.25 from the drain strip
 track nrep $nrep_x
 rise nrep $dy h
+# down to the shield's drain
+rect m4 [expr {$nrep_x - 0.15}] [expr {[lindex $hd 1] - 0.15}] [expr {$hop_x + 0.15}] [expr {[lindex $hd 1] + 0.15}]
+via via3 $nrep_x [lindex $hd 1] m3 v m4 h
+reach nrep [lindex $hd 1]
 lassign [pin MRO/D] dx dy
 track nrr $dx
 rise nrr $dy h
@@ -304,7 +323,23 @@ set sw_list [list MSWP $x0 MSWS [expr {$::tx(nsc) - $sw_pin}] MSWA [expr {$::tx(
     MSWR [lindex [bounds MRO] 0]]
 # The inverter's pMOS is turned the other way, so that its gate pad stands clear of the lines to the left.
 foreach {inst sx} $sw_list {
-    place $inst sg13_lv_pmos $sx $sw_y [expr {$inst eq "MSWP" ? 90 : 270}] w $sw_w l $sw_l botc 0
+    set small [expr {$inst in {MSWS MSWR}}]
+    set b [place $inst sg13_lv_pmos $sx $sw_y [expr {$inst eq "MSWP" ? 90 : 270}] \
+        w [expr {$small ? $swr_w : $sw_w}] l [expr {$small ? $swr_l : $sw_l}] botc 0]
+    # A smaller switch is moved so that its pins stand where the return unit's would.
+    if {$small} {
+        set dx [expr {$sx + $sw_pin - [lindex [pin $inst/S] 0]}]
+        select cell $inst
+        move to [um [expr {[lindex $b 0] + $dx}]] [um [lindex $b 1]]
+        select clear
+        # strips and gate pad out to Metal2's minimum area
+        foreach term {S D} {
+            lassign [pin $inst/$term] px py
+            rect m2 [expr {$px - 0.25}] [expr {$py - 0.1}] [expr {$px + 0.5}] [expr {$py + 0.1}]
+        }
+        lassign [pin $inst/G] px py
+        rect m2 [expr {$px - 0.57}] [expr {$py - 0.1}] [expr {$px + 0.15}] [expr {$py + 0.1}]
+    }
 }
 set enb_y [expr {$sw_y - 0.5}]
 foreach {inst sx} $sw_list {
@@ -334,7 +369,6 @@ foreach {inst sx} $sw_list {
 }
 rect m2 [expr {$::tx(enb) - 0.15}] [expr {$enb_y - 0.1}] [expr {$enb_right + 0.15}] [expr {$enb_y + 0.1}]
 rise enb $enb_y h
-foreach y $replica_top { rise nrep $y h }
 foreach inst {MRD MRO} {
     track vdd_$inst [lindex [pin $inst/S] 0]
     rise vdd_$inst [lindex [pin $inst/S] 1] h
@@ -415,7 +449,12 @@ foreach name {ramp pd_sig pd_amb en} { reach $name [expr {$top - 0.15}] }
 lassign [pin MRST/S] vx vy
 via via2 $vx $vy m2 v m3 h
 set vx_up [expr {$vx + 1.0}]
-rect m3 [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {$vx_up + 0.1}] [expr {$vy + 0.1}]
+# The shield's gate climbs to the same line.
+lassign [pin MSH/G] hgx hgy
+rect m2 [expr {$hgx - 0.57}] [expr {$hgy - 0.1}] [expr {$hgx + 0.15}] [expr {$hgy + 0.1}]
+via via2 $hgx $hgy m2 h m3 v
+rect m3 [expr {$hgx - 0.1}] $hgy [expr {$hgx + 0.1}] $vy
+rect m3 [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {max($vx_up, $hgx) + 0.1}] [expr {$vy + 0.1}]
 rect m3 [expr {$vx_up - 0.1}] $vy [expr {$vx_up + 0.1}] [expr {$top - 0.15}]
 lassign [pin MRST/G] gx gy
 rect m2 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.65}]

@@ -1,7 +1,6 @@
 datasheet ibias open: frequency at 100 nA with the bias pin fed by the bench's 10 Mohm alone
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=100n iamb=0 tscale=1
 .csparam tscale={tscale}
 xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel

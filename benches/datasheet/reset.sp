@@ -1,7 +1,6 @@
 datasheet reset: the ramp, trig, rst and pulse around one reset at 1 uA
 .include benches/photodiode.sp
 .include benches/sources.sp
-.include ip/lfc_channel.spice
 .param vsup={vdd} vstart={vdd} tpwr=1n isig=1u iamb=0
 xdut vdd 0 pd_sig pd_amb ibias vth vrst en pulse lfc_channel
 
