@@ -60,7 +60,11 @@ box values 0 0 0 0
 units microns
 
 # PLACEMENT
-put lfc_core XCORE 0 0
+# The core keeps its own coordinates, in which Cint's top and its vdd bar are given below.
+box values 0 0 0 0
+getcell lfc_core child 0 0 parent 0 0
+identify XCORE
+select clear
 set core [bounds XCORE]
 lassign [pin XCORE/vdd] vx vy
 set rail_top [expr {$vy + 0.2}]
@@ -75,7 +79,7 @@ foreach {cell inst} $leaves {
     set x [expr {$x + $w + $leaf_gap}]
 }
 if {$x - $leaf_gap > [lindex $core 2] + 1e-3} { error "leaves run past the core's right edge ([expr {$x - $leaf_gap}])" }
-set cap_top 95.67      ;# Cint's bottom plates, Metal5
+set cap_top 95.67      ;# top of Cint's bottom plates, Metal5
 foreach inst {XCMP XBIAS XOSH} {
     if {[lindex $box($inst) 1] < $cap_top + 1.0} { error "$inst comes down onto Cint" }
 }
@@ -83,7 +87,7 @@ foreach inst {XCMP XBIAS XOSH} {
 # SUPPLIES
 # vdd: one Metal4 bar along the leaves' vdd bars, from the end of the core's.
 set leaves_right [lindex $box(XOSH) 2]
-set core_vdd_end 18.46 ;# the core's vdd bar
+set core_vdd_end 18.46 ;# right end of the core's vdd bar
 rect m4 [expr {$core_vdd_end - 0.5}] [expr {$rail_top - 0.4}] $leaves_right $rail_top
 # vss: Metal5 straps from Cint's bottom plates up to each leaf's vss bar.
 foreach {inst sx} {XCMP 3.0 XBIAS 4.0 XOSH 2.0} {

@@ -14,6 +14,8 @@ Each photodiode's cathode sits on a long-channel pMOS diode that holds its rever
 
 A pin en puts the channel to sleep when low: the bias pin is isolated and nbias pulled low, the comparator's state is cleared and its tail footed off, the one-shot holds the ramp in reset with pulse low, and the core's copies are switched off while their diodes keep the photodiodes biased. The channel then takes 2.5 to 30 nA above the photocurrents at 70 C, and its first period after en rises is within 0.31% of the settled one at 100 nA.
 
+The whole channel is drawn as one macro of 8806.4 um² from the kit's Magic device generators (Layout, below), and every row runs on its extracted netlist.
+
 The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, every row with its figure at each corner, the error budget, the transfer curves, the power-down mode and the counter's timing.
 
 ## Results
@@ -100,9 +102,30 @@ At wake-up the ibias pin charges from 0 V and nbias rises, the one-shot's hold n
 
 ## Layout
 
-![lfc_core layout](doc/lfc_core_layout.png)
+![lfc_channel layout](doc/lfc_channel_layout.png)
 
-The plot is made from the drawn layout (build/layout/lfc_core.gds) by `make layout-plot` (layout/plot.py). The pMOS column on the left holds the two photodiode mirrors as one common-centroid row (sd ad so ao ao so ad sd), with the wake-up compensation units at its two ends where the dummies were, and the return mirror standing beside it. The sleep switches and the en inverter's pMOS sit in one row under the column. The nMOS array below holds the reversing units, their cascodes and the replica in rows x r d o o d r x inside a substrate ring, with the en inverter's nMOS on top. Cint is the 2 × 2 array of 17.65 um units on the right, with the reset switch at its ramp corner. The core is 8527.2 um², against 6199.5 um² before the wider reversing units and their cascodes.
+The channel is one drawn macro, lfc_channel, 67.43 um × 130.6 um (8806.4 um²). layout/lfc_channel.tcl reads the four leaves' GDS, places them with getcell and draws the straight Metal3 and Metal4 tracks between them; it is a placement script, no router. The core keeps its own coordinates; the three leaves stand in the space above Cint, their tops on the core's vdd bar: the comparator at the reset switch's corner, 1.5 um from the core's vrst and rst lines, the bias beside it, and the one-shot at the far end, where pulse leaves the macro. Five Metal4 tracks above the core join en, ramp, rst, nbias and trig; the ports are labelled on Metal3 at the top edge (vdd and vss on Metal4), and ramp, rst, trig and nbias are labelled inside, so the benches probe them by name on the extracted macro. Each leaf's vss bar reaches Cint's bottom plates (vss) through a Metal5 strap. The plots are made from the GDS by `make layout-plot` (layout/plot.py).
+
+| cell | script | size (um) | area (um²) | drawn |
+| --- | --- | --- | --- | --- |
+| lfc_core | layout/lfc_core.tcl | 67.43 × 126.87 | 8554.8 | the photodiode mirrors' common-centroid pMOS row with the wake-up units at its ends, the reversing and replica array (x r d o o d r x) with dummies in a substrate ring, the replica's shield and the en inverter's nMOS above it, the sleep switches, Cint (2 × 2 units of 17.65 um) with the reset switch at its ramp corner |
+| lfc_comparator | layout/lfc_comparator.tcl | 14.0 × 15.0 | 210.0 | the input pair as two 2 um / 1 um units a side in one common-centroid row, A B B A, with a dummy at each end, the tail units beside it, the load mirror units side by side in their well, the gain stage, Schmitt trigger and output inverter close to the stage node, a substrate ring |
+| lfc_oneshot | layout/lfc_oneshot.tcl | 17.83 × 13.9 | 247.8 | four rows of minimum devices on shared rails, the delay MIM (3.05 um) beside the starved source, the rst driver at one end and the pulse driver at the other |
+| lfc_bias | layout/lfc_bias.tcl | 8.0 × 13.2 | 105.6 | the rppd line standing with its EXTBlock (a mask hint on the cell, since Magic writes none), the diode, the pin switch, the pull-down and inverter, and the line's decoupling nMOS at its nbias end |
+| lfc_channel | layout/lfc_channel.tcl | 67.43 × 130.6 | 8806.4 | the four leaves and the tracks between them |
+
+Each script reads back every generated device's size and stops on a difference, and stops on a Magic DRC error. signoff/lfc_channel.toml checks all five cells (the kit's KLayout DRC, netgen LVS of each cell and of the flattened macro against its flattened schematic) and judges the macro's gain at every corner; signoff/lfc_core.toml still judges the core alone.
+
+Budgets of the drawn macro, from the extraction (rows of signoff/lfc_channel.toml, tools/wiring.py):
+
+| quantity | budget | figure | run |
+| --- | --- | --- | --- |
+| ramp wiring outside the core | 20 fF at most | RAMP_FF fF | wiring bench: the Cw capacitors touching ramp in the extracted macro minus those in the extracted core |
+| rst wiring outside the core | 15 fF at most | RST_FF fF | the same for rst |
+| macro area | 9000 um² at most | 8806.4 um² | lfc_channel.area_um2 |
+| comparator offset, sigma | 2 mV at most | OFFSET_MV mV, missed | offset bench (benches/blocks/offset.sp) on the extracted comparator, 40 mismatch samples at tt; printed as a stretch row, gates nothing |
+
+The offset budget is missed. Its cause is the sizes that the dead time set: the load mirror's 0.5 um / 0.5 um units and the 4 um² pair units. On the schematic the pair alone gives 2.7 mV of sigma and the load mirror 3.0 mV; a pair of 8 um / 1 um with 1 um / 1 um loads gives 2.3 mV and 30.8 ns of dead time at slow_cold, and 8 um / 2 um with 1.2 um / 1.2 um loads gives 1.74 mV and 34.1 ns before any wiring, where the drawn comparator adds about 6 ns (doc/design_notes.rst, "Comparator offset against the dead time"). The offset moves the trip and so the swing: 4.4 mV of sigma is 0.9% of the 0.5 V swing, which moves the gain and function rows by 0.9% for one sigma, inside their 25% limits.
 
 ## Counter
 
@@ -148,11 +171,11 @@ The clean-clone run above took 975 s (16.3 minutes) on 8 cores: 871 s for the ro
 
 | block | file | ports | function |
 | --- | --- | --- | --- |
-| lfc_core | ip/lfc_core.spice, layout/lfc_core.tcl | vdd vss pd_sig pd_amb vrst rst ramp en | two pMOS mirrors, the composite nMOS reversing mirror, its off-current replica and return mirror, Cint (four units), the reset switch, the sleep switches and the wake-up compensation units; drawn |
-| lfc_comparator | ip/lfc_comparator.spice | vdd vss inp inn nbias out en | nMOS-input two-stage comparator, hysteresis on the falling trip only, Schmitt trigger before the output inverter, state cleared and tail footed off in sleep |
-| lfc_oneshot | ip/lfc_oneshot.spice | vdd vss trig nbias rst pulse en | rst high with trig and for tp after it falls, separate rst and pulse drivers, rst held and pulse gated in sleep |
-| lfc_bias | ip/lfc_bias.spice | vdd vss ibias nbias en | nMOS diode for ibias (1 uA), filtered nbias line for the unit copies, pin switch and nbias pull-down for sleep |
-| lfc_channel | ip/lfc_channel.spice | vdd vss pd_sig pd_amb ibias vth vrst en pulse | top level with estimated wire loads (not a signoff cell) |
+| lfc_core | ip/lfc_core.spice, layout/lfc_core.tcl | vdd vss pd_sig pd_amb vrst rst ramp en | two pMOS mirrors, the composite nMOS reversing mirror, its off-current replica with its shield and return mirror, Cint (four units), the reset switch, the sleep switches and the wake-up compensation units; drawn |
+| lfc_comparator | ip/lfc_comparator.spice, layout/lfc_comparator.tcl | vdd vss inp inn nbias out en | nMOS-input two-stage comparator, hysteresis on the falling trip only, Schmitt trigger before the output inverter, state cleared and tail footed off in sleep; drawn |
+| lfc_oneshot | ip/lfc_oneshot.spice, layout/lfc_oneshot.tcl | vdd vss trig nbias rst pulse en | rst high with trig and for tp after it falls, separate rst and pulse drivers, rst held and pulse gated in sleep; drawn |
+| lfc_bias | ip/lfc_bias.spice, layout/lfc_bias.tcl | vdd vss ibias nbias en | nMOS diode for ibias (1 uA), filtered nbias line for the unit copies, pin switch and nbias pull-down for sleep; drawn |
+| lfc_channel | ip/lfc_channel.spice, layout/lfc_channel.tcl | vdd vss pd_sig pd_amb ibias vth vrst en pulse | the four blocks; the drawn macro |
 | lfc_counter | rtl/lfc_counter.sv, flow/ | clk rst_n pulse win_sel[1:0] count[15:0] valid overflow | gated pulse counter with a pin-selected window (Counter, below) |
 
 No block adds a bias line: the comparator and the one-shot take nbias alone.
@@ -202,13 +225,13 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 
 | command | what it does |
 | --- | --- |
-| `make` | draws the core, runs the channel bench at typical on its extracted netlist and prints the figures; exits 0 unless a row outside signoff/pending is missed |
-| `make test` | the CI checks: the measurement tests, the drawn core, then `signoff run` on every configuration in signoff/ side by side, then the open items |
-| `make bench BENCH=gain CORNER=slow` | one bench at one corner, after drawing the core |
+| `make` | draws the macro, runs the channel bench at typical on its extracted netlist and prints the figures; exits 0 unless a row outside signoff/pending is missed |
+| `make test` | the CI checks: the measurement tests, the drawn cells, then `signoff run` on every configuration in signoff/ side by side, then the open items |
+| `make bench BENCH=gain CORNER=slow` | one bench at one corner, after drawing the macro |
 | `make counter` | the counter's Icarus benches and its flow, printing their figures |
-| `make layout` | draws lfc_core in Magic and writes build/layout/lfc_core.gds |
-| `make layout-plot` | writes doc/lfc_core_layout.png from that GDS (KLayout) |
-| `make -j4 crossings` | the crossing runs outside CI, one log a bench under build/crossings (doc/crossings.rst) |
+| `make layout` | draws the core, the comparator, the one-shot, the bias and the macro in Magic and writes build/layout/CELL.gds for each |
+| `make layout-plot` | writes doc/lfc_core_layout.png and doc/lfc_channel_layout.png from the GDS (KLayout) |
+| `make -j6 crossings` | the crossing runs outside CI, one log a bench under build/crossings (doc/crossings.rst) |
 | `make model-curves` | the model bench at the four corners and the model's fit at seven supplies and eight temperatures, with the long records in Icarus, under build/model |
 | `make datasheet-records` | one reset's waveforms at 1 uA and the gain with the ibias source open, at tt, under build/datasheet |
 | `make plots` | doc/plots/*.png from those records (matplotlib, installed into build/venv) |
