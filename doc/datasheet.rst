@@ -101,7 +101,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C), fast (ff, 1.32 V, 0 C) an
 Results
 -------
 
-Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml and signoff/lfc_core.toml, SIGNOFF PASS on both, 975 s on 8 cores). The drawn core is simulated as extracted (capacitance only), and the comparator, one-shot, bias and top level as schematics with estimated wire loads. No row is open. The slow and slow_cold cells of the rows at 70 C are one run, ss at 1.08 V and 70 C.
+Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, SIGNOFF PASS on all three, 1120 s on 8 cores). Every row runs on the extracted macro (capacitance only): the four drawn blocks and the tracks between them, in one flat netlist. The residual row holds the core alone, and the jitter deck the core, comparator and bias, each as extracted. No row is open. The slow and slow_cold cells of the rows at 70 C are one run, ss at 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -115,109 +115,109 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - netlist
    * - function_typical, 200 nA signal and 100 nA ambient
      - 75 to 125 kHz
-     - 97.32
+     - 98.39
      -
      -
      -
-     - extracted core
+     - extracted macro
    * - function
      - 75 to 125 kHz
-     - 97.32
-     - 88.93
-     - 107.52
-     - 88.34
-     - extracted core
+     - 98.39
+     - 89.93
+     - 108.71
+     - 89.18
+     - extracted macro
    * - count_word, word minus pulses in the first window
      - 1 count at most
      - 0
      - 0
      - 0
      - 0
-     - extracted core, counter RTL through d_cosim
+     - extracted macro, counter RTL through d_cosim
    * - startup, from 90% of the supply to 2% settling at 100 nA
      - 300 us at most
-     - 82.3
-     - 79.3
-     - 64.8
-     - 65.3
-     - extracted core
+     - 92.0
+     - 78.8
+     - 83.1
+     - 64.7
+     - extracted macro
    * - nonlinearity, 1 nA to 1 uA, best-fit line
      - 3% of the 1 uA reading at most
-     - 0.43
-     - 0.42
      - 0.44
-     - 0.46
-     - extracted core
+     - 0.45
+     - 0.45
+     - 0.49
+     - extracted macro
    * - gain at 100 nA
      - 0.75 to 1.25 MHz/uA
-     - 0.973
-     - 0.886
-     - 1.075
-     - 0.887
-     - extracted core
+     - 0.984
+     - 0.897
+     - 1.088
+     - 0.897
+     - extracted macro
    * - ambient_residual, 500 nA on both inputs, 40 samples
      - sigma 15 nA at most
-     - 5.62
+     - 4.87
      -
      -
      -
      - extracted core
    * - jitter at 10 nA (estimate from .noise)
      - 0.6% at most
-     - 0.115
+     - 0.116
      - 0.122
      - 0.123
      - 0.107
-     - extracted core
+     - extracted core, comparator and bias
    * - zero_input at 70 C
      - 0.2 nA at most
-     - 0.070
-     - 0.115
-     - 0.050
-     - 0.115
-     - extracted core
+     - 0.117
+     - 0.126
+     - 0.112
+     - 0.126
+     - extracted macro
    * - supply, 1.08 to 1.32 V at 100 nA
      - 2% at most
-     - 0.32
-     - 0.33
-     - 0.35
-     - 0.44
-     - extracted core
+     - 0.20
+     - 0.24
+     - 0.17
+     - 0.36
+     - extracted macro
    * - power at 100 nA, photocurrent excluded
      - 16 uW at most
-     - 4.37
+     - 4.36
      -
      -
      -
-     - extracted core
+     - extracted macro
    * - nonlinearity_reading (stretch), tt at 0 and 40 C
      - 5% of each reading
-     - 1.86, 1.83
+     - 1.93, 1.90
      -
      -
      -
-     - extracted core
+     - extracted macro
    * - sleep_current at 70 C, 1 uA on both photodiodes, photocurrents excluded
      - 50 nA at most
-     - 7.5
-     - 2.5
+     - 7.6
+     - 2.6
      - 30.1
-     - 2.5
-     - extracted core
+     - 2.6
+     - extracted macro
    * - wakeup, first period after en rises against the settled period, 100 nA
      - 1% at most
-     - 0.26
-     - 0.23
      - 0.29
-     - 0.31
-     - extracted core
+     - 0.26
+     - 0.35
+     - 0.32
+     - extracted macro
    * - model_agreement, 1 to 1000 nA
      - 2% at most
-     - 0.99
-     - 0.67
-     - 1.63
-     - 0.60
-     - model against extracted core
+     - 0.37
+     - 0.35
+     - 1.03
+     - 0.48
+     - model against the extracted macro
    * - counter_bench failures
      - 0
      - 0
@@ -268,33 +268,35 @@ Rows of the project's own (signoff/lfc.toml), with the worst of the six race cas
      - netlist
    * - bright_ambient, net ramp current over 0.2 to 0.72 V with 1 uA on both photodiodes
      - 10 nA at most
-     - 5.82
-     - 9.62
-     - 5.24
-     - 7.46
+     - 6.02
+     - 8.98
+     - 5.40
+     - 7.92
      - extracted core, DC sweep
    * - dead_time, t_rise + t_fall + t_hold
      - 35 ns at most
-     - 27.5
-     - 30.8
-     - 25.4
-     - 32.3
-     - block runs, comparator and one-shot schematics
+     - 28.6
+     - 31.9
+     - 26.3
+     - 33.5
+     - block runs, extracted comparator, one-shot and core
    * - race, pulses for a crossing with en falling 5, 10 and 20 ns after the trip, 100 nA and 1 uA
      - exactly 1
      - 1
      - 1
      - 1
      - 1
-     - extracted core
+     - extracted macro
    * - race, supply current 1 us after en falls above its sleep value
      - 1 uA at most
-     - 0.0031
-     - 0.0038
-     - 0.0025
      - 0.0029
-     - extracted core
+     - 0.0035
+     - 0.0024
+     - 0.0028
+     - extracted macro
 
+
+The drawn macro's rows (signoff/lfc_channel.toml): channel_gain, the locked row, reads 0.984, 0.897, 1.088 and 0.897 MHz/uA at tt, slow, fast and slow_cold (limit 0.75 to 1.25). The rows of the project's own there: the ramp's wiring outside the core 9.53 fF (20 fF at most), rst's 7.61 fF (15 fF at most), the macro's area 8806.4 um² (9000 um² at most), and the comparator's offset, a sigma of 4.45 mV over 40 mismatch samples at tt against a budget of 2 mV, printed as a stretch row because the sizes that meet it miss the dead time (doc/design_notes.rst, "Comparator offset against the dead time"). One sigma of offset moves the swing, and so the gain, by 0.9%.
 
 Transfer
 --------
@@ -303,14 +305,14 @@ Transfer
 
 .. image:: plots/nonlinearity.png
 
-The lines come from the model fitted at each corner (61 points from 1 nA to 1 uA, `make model-curves`), and the circles from the transistor channel with the drawn core extracted (the model bench's five points at each corner). In the second plot the error is taken as the nonlinearity row takes it: against each corner's least-squares line through the seven currents of the linearity bench (1, 3, 10, 30, 100, 300 and 1000 nA), here the model's frequencies at those currents, which are marked by squares, in percent of the 1 uA reading. The line over the model's curve and the circles of the transistor channel are taken against the same line. Its shape is the dead time: the reading at 1 uA is compressed by about 2.7%, which the line spreads over the range.
+The lines come from the model fitted at each corner (61 points from 1 nA to 1 uA, `make model-curves`), and the circles from the transistor channel on the extracted macro (the model bench's five points at each corner). In the second plot the error is taken as the nonlinearity row takes it: against each corner's least-squares line through the seven currents of the linearity bench (1, 3, 10, 30, 100, 300 and 1000 nA), here the model's frequencies at those currents, which are marked by squares, in percent of the 1 uA reading. The line over the model's curve and the circles of the transistor channel are taken against the same line. Its shape is the dead time: the reading at 1 uA is compressed by about 2.8%, which the line spreads over the range.
 
 Model
 -----
 
 The model bench (`signoff sim signoff/lfc.toml model`) fits the parameters from three block runs at the corner, runs the transistor channel at 1, 10, 100, 300 and 1000 nA, runs the model in Icarus at the same currents, and prints the largest difference. The runs are benches/model/ramp.sp (the core with its ramp held by a source: each path's DC transfer at 100 nA and 0.45 V, the floor at zero signal averaged over 0.20 to 0.68 V, and the ramp capacitance from an AC run), benches/model/timing.sp (the comparator into the one-shot on ramps at 1 nA's and 1 uA's slope, and a 2 ns fall as the reset gives) and benches/model/reset.sp (the one-shot fired once into the core).
 
-.. list-table:: Fitted parameters and agreement (model bench, extracted core)
+.. list-table:: Fitted parameters and agreement (model bench, extracted macro and leaves)
    :header-rows: 1
 
    * - parameter
@@ -319,52 +321,52 @@ The model bench (`signoff sim signoff/lfc.toml model`) fits the parameters from 
      - fast
      - slow_cold
    * - G_sig
-     - 1.0058
-     - 1.0033
-     - 1.0088
-     - 1.0028
+     - 1.0056
+     - 1.0031
+     - 1.0087
+     - 1.0024
    * - G_amb
      - 1.0054
      - 0.9998
      - 1.0090
      - 1.0052
    * - I_floor (pA, current lost by the ramp)
-     - +14.3
-     - +39.7
-     - −56.1
-     - +2.4
+     - −3.6
+     - −27.8
+     - +8.2
+     - −0.6
    * - C_ramp (pF)
-     - 2.048
-     - 2.237
-     - 1.861
-     - 2.230
+     - 2.035
+     - 2.226
+     - 1.845
+     - 2.225
    * - V_trip − vth (mV)
-     - −0.51
-     - +0.33
-     - −0.89
-     - +1.23
+     - −0.48
+     - +0.45
+     - −0.95
+     - +1.34
    * - V_step, ramp start − vrst (mV)
-     - −2.64
-     - −1.95
-     - −3.50
-     - −1.93
+     - −2.61
+     - −1.90
+     - −3.49
+     - −1.92
    * - t_rise, t_fall, t_hold (ns)
-     - 11.1, 6.7, 9.7
-     - 12.7, 6.9, 11.2
-     - 10.3, 6.3, 8.8
-     - 12.1, 8.0, 12.2
+     - 11.4, 7.0, 10.2
+     - 12.9, 7.2, 11.8
+     - 10.5, 6.6, 9.2
+     - 12.3, 8.4, 12.8
    * - model.error_pct (limit 2%)
-     - 0.99
-     - 0.67
-     - 1.63
-     - 0.60
+     - 0.37
+     - 0.35
+     - 1.03
+     - 0.48
 
-The worst point is 1 nA at every corner, because the gains are taken at 100 nA and the signal mirror's gain is lower at 1 nA. The parameters and model.error_pct come from the clean-clone run's model bench; `make model-curves` fits the same at the four corners.
+The worst point is 1 nA at fast (1.03%, the model 1.0% high there); at the other corners every point agrees within 0.5%, the worst at 1 uA at tt, 10 nA at slow and 100 nA at slow_cold. The parameters and model.error_pct come from the clean-clone run's model bench; `make model-curves` fits the same at the four corners.
 
 Error budget
 ------------
 
-Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from the fitted parameters above. Their sum gives the gain bench's figure within 0.4%.
+Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from the fitted parameters above. Their sum gives the gain bench's figure within 0.5%.
 
 .. list-table::
    :header-rows: 1
@@ -376,16 +378,16 @@ Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from t
      - slow_cold
      - source
    * - Cint and the ramp's parasitics (2.0 pF nominal)
-     - −2.3
-     - −10.6
-     - +7.5
-     - −10.3
+     - −1.7
+     - −10.2
+     - +8.4
+     - −10.1
      - C_ramp, AC run; the MIM at wcs beside ss and at bcs beside ff
    * - signal mirror gain
      - +0.6
      - +0.3
      - +0.9
-     - +0.3
+     - +0.2
      - G_sig, DC run
    * - swing: comparator offset and the switch's charge
      - −0.4
@@ -400,27 +402,27 @@ Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from t
      - −0.3
      - t_rise + t_fall + t_hold, block runs
    * - sum
-     - −2.4
-     - −11.0
-     - +7.5
-     - −11.0
+     - −1.8
+     - −10.7
+     - +8.5
+     - −10.8
      -
    * - gain bench
-     - −2.7
-     - −11.4
-     - +7.5
-     - −11.3
+     - −1.6
+     - −10.3
+     - +8.8
+     - −10.3
      - gain row
    * - signal mirror mismatch (1 sigma, estimate)
-     - ±0.8
+     - ±0.7
      -
      -
      -
-     - residual bench's 1.12% of 500 nA over two paths
+     - residual bench's 0.97% of 500 nA over two paths
 
-The function point (200 nA signal, 100 nA ambient) sees the mirrors as 2·G_sig − G_amb, which is 1.006 at tt and 1.000 to 1.009 at the other corners, so it follows the gain.
+The function point (200 nA signal, 100 nA ambient) sees the mirrors as 2·G_sig − G_amb, which is 1.006 at tt and 1.000 to 1.008 at the other corners, so it follows the gain.
 
-Offset. With no photocurrent the ramp rises at +0.050 to +0.115 nA at 70 C on every corner (zero bench, net_na), and at −0.077 nA at ff, 1.08 V, 70 C (doc/crossings.rst). The model's floor is +14 pA at tt, 27 C and gains 56 pA at fast, 0 C, where gate tunnelling in the replica's branch outweighs the units' off current (doc/design_notes.rst, "Floor at 0 C"). The 1 nA point reads 0.96 to 1.04 nA through zero on the 100 nA gain at the four corners.
+Offset. With no photocurrent the ramp rises at +0.112 to +0.126 nA at 70 C on every corner (zero bench, net_na), and at ff, 1.08 V, 70 C, where the floor's slope over the swing is steepest, the 1 nA point reads 0.940 nA (doc/crossings.rst). The replica's shield holds its drain near the ramp's low end at any supply, so the floor no longer moves with the supply. The model's floor is −3.6 pA at tt, 27 C and +8.2 pA (lost by the ramp) at fast, 0 C. The 1 nA point reads 0.98 to 1.03 nA through zero on the 100 nA gain at the four corners.
 
 Nonlinearity against a best-fit line over the seven points 1, 3, 10, 30, 100, 300 and 1000 nA.
 
@@ -433,26 +435,26 @@ Nonlinearity against a best-fit line over the seven points 1, 3, 10, 30, 100, 30
      - fast
      - slow_cold
      - source
-   * - dead time
-     - 0.43
-     - 0.44
-     - 0.44
+   * - dead time (model)
+     - 0.45
      - 0.46
-     - the model's equation with the fitted parameters; 0 with t_dead = 0
+     - 0.46
+     - 0.48
+     - the model's curve with the fitted parameters, at the bench's seven currents (make model-curves); the dead time's share, since it reads 0 with t_dead = 0
    * - floor
      - under 0.01
      - under 0.01
      - under 0.01
      - under 0.01
-     - the same with I_floor = 0
+     - the same with I_floor = 0, from the release before the macro; not rerun
    * - linearity bench (nl_fs_pct, limit 3%)
-     - 0.43
-     - 0.42
      - 0.44
-     - 0.46
-     - nonlinearity row, extracted core
+     - 0.45
+     - 0.45
+     - 0.49
+     - nonlinearity row, extracted macro
 
-The dead time is now 25.4 to 32.3 ns against 50.8 to 52.5 ns in the first release, and the nonlinearity fell with it from 0.71 to 0.83% to 0.42 to 0.46% (README, Dead time). The charge left by each reset (reset_residual_mv, −0.12 to −0.34 mV of the 0.5 V swing) is constant and moves the gain, not the linearity.
+The dead time is now 26.3 to 33.5 ns on the drawn leaves against 50.8 to 52.5 ns in the first release, and the nonlinearity fell with it from 0.71 to 0.83% to 0.44 to 0.49% (README, Dead time). The charge left by each reset (reset_residual_mv, −0.17 to −0.37 mV of the 0.5 V swing) is constant and moves the gain, not the linearity.
 
 Power-down
 ----------
@@ -483,10 +485,10 @@ en low puts the channel to sleep. The bias generator that drives ibias must be o
      - slow_cold
      - bench
    * - supply current in sleep at 70 C, 1 uA on both photodiodes, above the photocurrents (nA)
-     - 7.5
-     - 2.5
+     - 7.6
+     - 2.6
      - 30.1
-     - 2.5
+     - 2.6
      - sleep
    * - of which into the ibias pin (nA)
      - 0.37
@@ -495,16 +497,16 @@ en low puts the channel to sleep. The bias generator that drives ibias must be o
      - 0.24
      - sleep
    * - en rising to rst's release (us)
+     - 0.38
      - 0.39
-     - 0.40
-     - 0.35
-     - 0.53
+     - 0.34
+     - 0.52
      - wakeup
    * - first period after en rises against the settled period at 100 nA (%)
-     - +0.26
-     - +0.23
      - +0.29
-     - +0.31
+     - +0.26
+     - +0.35
+     - +0.32
      - wakeup
    * - pulses for a crossing with en falling 5, 10 or 20 ns after the trip, 100 nA and 1 uA
      - 1
@@ -513,37 +515,37 @@ en low puts the channel to sleep. The bias generator that drives ibias must be o
      - 1
      - race_100na, race_1ua
    * - supply current 1 us after en falls, above its sleep value (nA)
-     - 3.1
-     - 3.8
-     - 2.5
      - 2.9
+     - 3.5
+     - 2.4
+     - 2.8
      - race_100na, race_1ua
 
-At wake-up the ibias pin charges from 0 V (the wake-up and race benches hold it at vss while en is low, as the chip's bias generator would), nbias rises, and the one-shot's hold node discharges once nbias is up, so rst falls 0.35 to 0.53 us after en rises, with the comparator settled low. The first ramp starts at vrst. As en rises, the copies' drains fall from vdd to the ramp, which pulls about 13 fC from each diode's node; a compensation unit at each end of the pMOS row, with its source and drain on en, gives that charge back (doc/design_notes.rst, "First ramp after wake-up ran fast"). In the sleep bench the comparator and the one-shot take about 19 nA at ff, 1.32 V, 70 C, and the replica's branch, which has no switch, about 9 nA. The model has en as well: pulse falls with en, and the first ramp starts at vrst a time T_WAKE after en rises (1 us by default).
+At wake-up the ibias pin charges from 0 V (the wake-up and race benches hold it at vss while en is low, as the chip's bias generator would), nbias rises, and the one-shot's hold node discharges once nbias is up, so rst falls 0.34 to 0.52 us after en rises, with the comparator settled low. The first ramp starts at vrst. As en rises, the copies' drains fall from vdd to the ramp, which pulls about 13 fC from each diode's node; a compensation unit at each end of the pMOS row, with its source and drain on en, gives that charge back (doc/design_notes.rst, "First ramp after wake-up ran fast"). In the sleep bench the comparator and the one-shot take about 19 nA at ff, 1.32 V, 70 C, and the replica's branch, which has no switch, about 9 nA. The model has en as well: pulse falls with en, and the first ramp starts at vrst a time T_WAKE after en rises (1 us by default).
 
 Supply and temperature
 ----------------------
 
 .. image:: plots/supply_temperature.png
 
-The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`). Over 1.08 to 1.32 V the frequency moves by 0.67% at 10 nA, 0.46% at 100 nA and 0.30% at 1 uA. The floor moves most at the low currents (I_floor from +24 pA at 1.08 V to +1 pA at 1.32 V) and the mirrors' gain by about 0.3%, while the dead time stays at 27.1 to 27.9 ns. From 0 to 70 C it moves by 1.0% at 10 nA, 0.17% at 100 nA and 0.04% at 1 uA, because the floor over the ramp's swing goes from −1 pA at 0 C to +91 pA at 70 C. The supply row on transistors gives 0.32 to 0.44% at 100 nA at the four corners (limit 2%).
+The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`, on the extracted macro's leaves). Over 1.08 to 1.32 V the frequency moves by 0.20% at 10 nA, 0.17% at 100 nA and 0.08% at 1 uA. The floor hardly moves with the supply now that the replica's shield holds its drain (I_floor from −2.4 pA at 1.08 V to −5.1 pA at 1.32 V, negative where the ramp gains), the mirrors' gain by about 0.3%, and the dead time goes from 28.2 to 29.2 ns. From 0 to 70 C it moves by 0.62% at 10 nA, 0.27% at 100 nA and 0.30% at 1 uA: the floor over the ramp's swing goes from +0.9 pA at 0 C to −38.5 pA at 70 C, and the dead time from 28.9 to 28.1 ns. The supply row on transistors gives 0.17 to 0.36% at 100 nA at the four corners (limit 2%).
 
 One reset
 ---------
 
 .. image:: plots/reset.png
 
-At 1 uA and tt the ramp passes vth 10.2 ns before rst rises (trig rises 0.4 ns before rst), the switch pulls the ramp to within 10 mV of vrst in 6.6 ns, trig falls and rst follows 9.6 ns later. rst and pulse are 16.0 ns wide (reset_waveform record, `make datasheet-records`). From the transistor channel with the extracted core.
+At 1 uA and tt the ramp passes vth 10.4 ns before rst rises (trig rises 0.5 ns before rst), the switch pulls the ramp to within 10 mV of vrst in 6.6 ns, trig falls and rst follows 10.2 ns later. rst and pulse are 15.6 ns wide (reset_waveform record, `make datasheet-records`). From the transistor channel on the extracted macro.
 
 Jitter
 ------
 
-The relative period jitter at 10 nA is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the ramp's current noise (the mirrors and the photocurrent's shot noise) over one period and adds the comparator's input noise over the ramp's slope and kTC on the ramp. It gives 0.107 to 0.123% at the four corners (limit 0.6%).
+The relative period jitter at 10 nA is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter bench integrates the ramp's current noise (the mirrors and the photocurrent's shot noise) over one period and adds the comparator's input noise over the ramp's slope and kTC on the ramp. It gives 0.107 to 0.123% at the four corners (limit 0.6%), with the core, the comparator and the bias as extracted.
 
 Bias pin open
 -------------
 
-With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA and tt the channel then reads 0.958 MHz/uA against 0.973 MHz/uA with 1 uA of bias (1.5% low), with one pulse per crossing (ibias_open record beside the gain bench, `make datasheet-records`). The first release read 2.6% low there; the slow_cold case was not rerun. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
+With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA and tt the channel then reads 0.969 MHz/uA against 0.984 MHz/uA with 1 uA of bias (1.6% low), with one pulse per crossing (ibias_open record beside the gain bench on the extracted macro, `make datasheet-records`; the ibias_open run repeated one attempt after a stop at a trip). The first release read 2.6% low there; the slow_cold case was not rerun. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
 
 Counter
 -------
@@ -604,11 +606,15 @@ valid is high for one clk cycle as each word is loaded. rst_n is asserted asynch
 Crossings
 ---------
 
-The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI with the present circuits (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). The gain reads 0.887 to 1.070 MHz/uA, the residual sigma 5.0 to 6.1 nA, net_na −0.077 to +0.115 nA, the sleep current 2.5 to 30.1 nA, the first period after wake-up 0.25 to 0.34% long, and every raced crossing gives one pulse. Two figures miss at ff and 70 C and stand in signoff/pending: the bright-ambient sweep (12.7 nA at 1.08 V, 12.8 nA at 1.32 V, against 10 nA) and the 1 nA point at 1.08 V, which reads under 0.73 nA because the floor grows with the ramp's voltage there.
+The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI on the extracted macro (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). The gain reads 0.897 to 1.089 MHz/uA, the residual sigma 4.3 to 5.3 nA, net_na +0.113 to +0.126 nA, the 1 nA point 0.940 to 1.029 nA, the sleep current 2.6 to 30.1 nA, the first period after wake-up 0.28 to 0.32% long, and every raced crossing gives one pulse. Two figures miss and stand in signoff/pending: the bright-ambient sweep at ff and 70 C (12.45 nA at 1.08 V, 12.65 nA at 1.32 V, against 10 nA), and the zero bench over 40 mismatch samples at tt and 70 C, whose net_na reaches +0.261 nA in two samples against 0.2 nA.
 
 Layout
 ------
 
+.. image:: lfc_channel_layout.png
+
+The channel is one drawn macro, lfc_channel, 67.43 um × 130.6 um (8806.4 um²), made by layout/lfc_channel.tcl from the four leaves' GDS (`make layout`; the plot by `make layout-plot` from build/layout/lfc_channel.gds). The core fills most of it: the photodiode mirrors' pMOS column on the left, the reversing and replica array below, Cint on the right. The comparator (14 × 15 um, 210 um²), the bias (8 × 13.2 um, 105.6 um²) and the one-shot (17.83 × 13.9 um, 247.8 um²) stand above Cint, the comparator at the reset switch's corner and the one-shot at the far end, where pulse leaves. Five Metal4 tracks above the core carry en, ramp, rst, nbias and trig; the ports are at the top edge.
+
 .. image:: lfc_core_layout.png
 
-lfc_core is drawn by layout/lfc_core.tcl from the kit's Magic device generators (8527.2 um²). The eight pMOS units of the two photodiode mirrors share one common-centroid row, with the two wake-up compensation units at its ends where the dummies were, and the sleep switches sit in a row under it. The reversing units, their cascodes and the replica form a common-centroid array with dummies inside a substrate-tap ring, with the en inverter's nMOS on top, and Cint is a 2 × 2 array of 17.65 um MIM units with the reset switch at its ramp corner. It passes Magic DRC, the kit's KLayout deck and netgen LVS, and every channel row simulates its extracted netlist (capacitance only). The comparator, the one-shot, the bias and the top level are not drawn. The core grew from 6199.5 um² with the wider reversing units and their 40 um cascodes.
+lfc_core (8554.8 um²): the eight pMOS units of the two photodiode mirrors share one common-centroid row, with the two wake-up compensation units at its ends where the dummies were, and the sleep switches sit in a row under it. The reversing units, their cascodes and the replica form a common-centroid array with dummies inside a substrate-tap ring, with the replica's shield and the en inverter's nMOS on top, and Cint is a 2 × 2 array of 17.65 um MIM units with the reset switch at its ramp corner. The comparator's input pair is one common-centroid row of 2 um / 1 um units (dummy, A, B, B, A, dummy) with its tail units beside it and its load mirror units side by side; the bias's rppd carries its EXTBlock layer. Every cell passes Magic DRC, the kit's KLayout deck and netgen LVS (signoff/lfc_channel.toml, which also matches the flattened macro against its flattened schematic), and every row simulates the extracted macro (capacitance only).

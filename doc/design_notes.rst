@@ -457,3 +457,20 @@ Comparator offset against the dead time
 - **Attempt 2:** the pair at 8 um / 1 um and the loads at 1 um / 1 um: 2.30 mV, 30.8 ns at slow_cold on the schematic.
 - **Attempt 3:** the pair at 8 um / 2 um and the loads at 1.2 um / 1.2 um: 1.74 mV, 34.1 ns at slow_cold on the schematic, where the drawn comparator adds about 6 ns, over the dead time row's 35 ns.
 - **Still open:** no size meets both the offset budget and the dead time row; the row keeps the present sizes and the offset is printed as a stretch row (signoff/lfc_channel.toml). A sigma of 4.45 mV moves the trip by 0.9% of the 0.5 V swing, so the gain and function rows by 0.9% for one sigma, inside their 25% limits. A faster gain stage would let the pair and the loads grow.
+
+Stops at the trip on the extracted macro
+----------------------------------------
+- **Failed:** in the first clean-clone run on the extracted macro, ngspice stopped with 'timestep too small' six times in the channel bench at tt before its seventh attempt ran through, once in the channel bench at fast, twice in linearity (tt at 0 and 40 C), once in supply at slow and four times in race_100na at tt. The channel bench at tt took 1109 s, and the whole run 1239 s.
+- **Traced:** the attempt that stopped 10.02 us in was run alone with the comparator's nodes saved. It stops at the first trip, as drive rises through the Schmitt trigger's threshold at 11 mV/ns with stage falling at 0.9 mV/ns, before outb moves; no node drifts or floats, tail, mirror and namb are steady, and the supply has moved by 20 uV. ngspice names the signal photodiode's junction, the largest charge in the circuit, once the step has collapsed. Any change to the step control (maxord 2, chgtol 1e-18, gmin 1e-15, trtol 1), or the core's old switch sizes, carries the same attempt through, so the stop follows the step sequence into the snap and not a node of the circuit.
+- **Fix:** none beyond the retries of tools/points.py, which every transient bench already has. Each stop and retry is printed in the bench's retries figure.
+
+A missing label read as the last place
+--------------------------------------
+- **Found:** Magic's findlabel only prints a message when no label matches and leaves the box where it was, so the scripts' pin helpers would have returned the previous pin's place for a misspelt terminal, and the macro's catch around it never fired.
+- **Fix:** each script's pin helper sets the box off the layout first and stops when findlabel leaves it there. All five GDS files came out identical to those before the change (KLayout's layout comparison).
+
+Zero over mismatch after the shield
+-----------------------------------
+- **Failed:** the zero bench over 40 mismatch samples at tt, 70 C (a crossing) reads net_na from −0.011 to +0.261 nA, mean +0.121 nA and sigma 0.055 nA, so 2 samples pass the zero row's 0.2 nA. Before the shield it read −0.005 to +0.182 nA, mean +0.085 nA.
+- **Cause:** the replica's units (5.06 um) are sized for the floor's average over the swing at ff, 1.08 V, 70 C, which puts the ramp's rise near vrst at +0.11 to +0.13 nA at every corner, against +0.05 to +0.12 nA before; the spread, mostly the return mirror's, is unchanged.
+- **Still open:** listed in signoff/pending. A replica between 5.0 and 5.03 um would centre the zero bench's samples at the cost of part of the 1 nA point's margin at ff, 1.08 V, 70 C (0.940 nA now, 0.75 nA needed); not tried.

@@ -51,12 +51,12 @@ The channel's plan was reviewed before design work from the specification and th
      - With ibias open the bench's 10 Mohm still feeds about 70 nA. The dead time grows about tenfold and 100 nA reads 6 to 9% low with nothing flagging it.
      - low
      - No detector in this release. The datasheet states the behaviour.
-     - The ibias_open record (benches/datasheet/ibias_open.sp, `make datasheet-records`) with only the 10 Mohm feeding the pin: 0.948 MHz/uA at 100 nA against 0.973 with the source at tt (2.6% low), 0.860 against 0.887 at slow_cold (3.0% low). Stated in doc/datasheet.rst.
+     - The ibias_open record (benches/datasheet/ibias_open.sp, `make datasheet-records`) with only the 10 Mohm feeding the pin: 0.969 MHz/uA at 100 nA against 0.984 with the source at tt (1.6% low) on the extracted macro; in the first release 0.948 against 0.973 at tt (2.6% low) and 0.860 against 0.887 at slow_cold (3.0% low). Stated in doc/datasheet.rst.
    * - R9
      - With the ambient photodiode dark, the reversing mirror's output sinks its units' off current while its diode sits near zero volts. The ramp fell with no input at −0.77 nA (tt, 70 C) and −1.86 nA (ff, 1.08 V, 70 C), where 1 nA gave no pulse and 3 nA read 1.41 kHz. The zero row read 0 because a falling ramp counts as no output, so no row caught it. A pedestal through both paths leaves −0.6 to −1.0 nA, because the mirror's excess falls only as I0·(Iin/I0)^(1−n).
      - high
      - Reversing units' W/L cut about threefold, and the rest cancelled by a replica of the reversing output held off, returned to the ramp by a narrow, long pMOS mirror. Target: net_na within ±0.2 nA at 70 C at every corner and at ff, 1.08 V, 70 C.
-     - zero bench's net_na at 70 C on every corner (printed beside the row's figure); crossing runs of the zero and lowpoint benches at ff, 1.08 V, 70 C (doc/crossings.rst).
+     - zero bench's net_na at 70 C on every corner, on the extracted macro (+0.112 to +0.126 nA, printed beside the row's figure); crossing runs of the zero and lowpoint benches at ff, 1.08 V, 70 C (doc/crossings.rst), where the 1 nA point reads 0.940 nA since the replica's drain is held by a shield.
    * - R10
      - At ss, 1.08 V, 0 C and 3 nA the comparator's output crossed mid-rail at 0.7 mV/ns, so the one-shot regenerated from near balance, and 7 of 24 linearity runs stopped in ngspice and were retried, with the retries reported on stderr only.
      - medium
@@ -66,12 +66,12 @@ The channel's plan was reviewed before design work from the specification and th
      - CI took 1458 s, 1215 s of it in the linearity bench at slow_cold (nine periods of 1 ms at 1 nA, and retries). The drawn core, the model, the counter and its flow would take it past 30 minutes.
      - medium
      - Each linearity point starts at vrst and runs four pulses, with a largest step of a 500th of the nominal period, and the gain, supply and power decks start at vrst too. The transient decks run at reltol 1e-3 with ngspice's charge floor on the comparator's nodes kept (chgtol 0.01 fC). Faults aim at short benches, and the configurations run side by side.
-     - CI wall time and each bench's time, in the README: 975 s on a clean clone with the model, the counter and its flow, the extracted core, the power-down benches and five faults, within the 20 minutes set for CI. The linearity bench prints its retries at every corner (0 in that run).
+     - CI wall time and each bench's time, in the README: 1120 s on a clean clone with the model, the counter and its flow, every row on the extracted macro, the five cells' DRC and LVS, the power-down benches and six faults, within the 20 minutes set for CI (the run before took 1239 s with six repeated channel attempts). The linearity bench prints its retries at every corner (3 at fast and 1 at slow_cold in that run).
    * - R12
      - The kit's Magic generator clamps a cap_cmim to 30 um a side with only a warning, so a 36 um Cint comes out at 1.37 pF, and LVS fails on size or the gain reads about 1.37 MHz/uA.
      - medium
      - Cint is a 2 × 2 array of 18 um units (17.65 um since the reversing mirror's wide cascodes), four instances in the schematic. The layout script reads back each device's size and stops on a difference.
-     - the core's LVS in signoff/lfc_core.toml; gain row on the extracted core.
+     - the core's LVS in signoff/lfc_core.toml and the macro's in signoff/lfc_channel.toml; gain row on the extracted macro.
    * - R13
      - A least-squares line over the seven log-spaced points has an intercept of about +2 kHz at 45 ns of dead time, so the 1 nA point can't be judged against it.
      - medium
@@ -96,19 +96,19 @@ The channel's plan was reviewed before design work from the specification and th
      - With 1 uA on both diodes the reversing mirror's net current ran from +29 to -10.1 nA over 0.2 to 0.7 V at ss, 0 C (+75 to -3.1 nA at ff, 70 C), because its output cascode is in triode near vrst, and the residual row sees only 0.45 V. A sample that reads 9 nA there stalls below vth in the LED-off half, which counts 0 with no flag. A pedestal's minimum series switch leaks 0.7 nA into pd_sig at ff, 1.32 V, 70 C.
      - high
      - The reversing mirror's headroom near vrst is repaired first: net current within ±10 nA over 0.2 to 0.72 V with 1 uA on both diodes at every corner. In synchronous sampling, a pedestal of at least 60 nA switched at its gate (off current at most 20 pA), the LED-off half judged on the lowest net current over the swing over 40 samples, and a flag for a half with fewer than 2 pulses.
-     - bright_ambient row of the project's own (benches/bright.sp, a DC sweep of the core) at every corner: 5.2 to 9.6 nA; the rest is synchronous sampling, not built yet.
+     - bright_ambient row of the project's own (benches/bright.sp, a DC sweep of the extracted core) at every corner: 5.4 to 9.0 nA; at ff, 70 C, a crossing, 12.45 and 12.65 nA, in signoff/pending; the rest is synchronous sampling, not built yet.
    * - R18
      - The sleep budget assumed about 1 nA of leakage per um of width. The built blocks leaked 41.4 nA at ff, 1.32 V, 70 C in the dark (comparator 22.5, one-shot 15.0, core 3.9 nA), mostly the comparator's tail units with vth on their drains, and with 1 uA on both diodes the core's copies drew 2.0 uA above the photocurrent.
      - high
      - Series pMOS switches in the core's copies, a footer under the comparator's tail, and the sleep row run with 1 uA on both diodes.
-     - sleep_current row (benches/sleep.sp) at 70 C at every corner: 2.5 to 30.1 nA.
+     - sleep_current row (benches/sleep.sp) at 70 C at every corner, on the extracted macro: 2.6 to 30.1 nA.
    * - R19
      - en falling within the 24 ns in which the comparator is high left its stage node low with the tail off, and its output pMOS fought the planned pull-down: trig sat at 0.61 to 0.64 V and the comparator drew 97 to 170 uA for 12.5 to 168 us. The one-shot's hold node could then discharge only through an nbias copy that en had turned off, so pulse rose again at wake-up and the crossing counted twice.
      - medium
      - In sleep the comparator's state is cleared (stage to vdd, drive low), the one-shot's hold node is charged as a trig would, and pulse is gated until hold has fallen once after wake-up.
-     - race rows of the project's own (benches/race.sp, benches race_100na and race_1ua): en falling 5, 10 and 20 ns after a trip at 100 nA and 1 uA at every corner, one pulse for the crossing and the supply within 4 nA of its sleep value 1 us after en falls; wakeup row (0.23 to 0.31%).
+     - race rows of the project's own (benches/race.sp, benches race_100na and race_1ua): en falling 5, 10 and 20 ns after a trip at 100 nA and 1 uA at every corner, one pulse for the crossing and the supply within 4 nA of its sleep value 1 us after en falls; wakeup row (0.26 to 0.35%), on the extracted macro.
    * - R20
      - With the bias diode disconnected, the bench's 1 uA source returns through its 10 Mohm and lifts the ibias pin to about 11 V, which dumps about 22 pC into nbias at wake-up, and an rppd left on the pin would sink the 1 uA to vss. In silicon the pin starts at 0 V and takes about 0.85 us to charge to its operating level.
      - medium
      - The benches' ibias source follows en, the sleep switches isolate both the diode and the rppd line, the datasheet says that ibias must be off in sleep, and the wake-up time includes the pin's charge.
-     - wakeup row (benches/wakeup.sp), whose deck holds the ibias pin at vss in sleep, and sleep_current row at every corner; the bias pin's charge is in release_us (0.35 to 0.53 us).
+     - wakeup row (benches/wakeup.sp), whose deck holds the ibias pin at vss in sleep, and sleep_current row at every corner; the bias pin's charge is in release_us (0.34 to 0.52 us).

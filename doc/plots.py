@@ -63,7 +63,7 @@ def log_interpolate(points, current):
 
 def transfer(model_dir, out):
     data = rows(os.path.join(model_dir, "transfer.csv"))
-    source = "model line: make model-curves (fitted per corner); points: transistor channel, extracted core"
+    source = "model line: make model-curves (fitted per corner); points: transistor channel, extracted macro"
     fig, axis = figure("Output frequency against input current", "input current (A)", "frequency (Hz)", source)
     fig2, axis2 = figure("Error against the row's line through the seven bench currents", "input current (A)",
                          "error (% of the 1 uA reading)", source)
@@ -131,7 +131,7 @@ def reset(datasheet_dir, out):
         raise ValueError("fewer than two resets in the record")
     start, stop = rises[1] - 60e-9, rises[1] + 120e-9
     keep = [k for k, x in enumerate(t) if start <= x <= stop]
-    source = "transistor channel at 1 uA, tt, extracted core: make datasheet-records"
+    source = "transistor channel at 1 uA, tt, extracted macro: make datasheet-records"
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
     times = [1e9 * (t[k] - rises[1]) for k in keep]
     top.plot(times, [data["v(xdut.ramp)"][k] for k in keep], color="black", label="ramp")

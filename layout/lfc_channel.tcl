@@ -33,9 +33,12 @@ proc bounds {inst} {
     return $b
 }
 
+# findlabel leaves the box where it was when no label matches, so the box starts off the layout.
 proc pin {term} {
-    if {[catch {findlabel $term}]} { error "no label $term" }
+    box values -100000 -100000 -100000 -100000
+    findlabel $term
     lassign [box values] x1 y1 x2 y2
+    if {$x1 == -100000 && $y1 == -100000} { error "no label $term" }
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 

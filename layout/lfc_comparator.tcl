@@ -94,9 +94,12 @@ proc drop {x y} {
 # Metal1 round a device's contact, stretched from y1 to y2 for the minimum area.
 proc strip {x y1 y2} { rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
 
+# findlabel leaves the box where it was when no label matches, so the box starts off the layout.
 proc pin {term} {
-    if {[catch {findlabel $term}]} { error "no label $term" }
+    box values -100000 -100000 -100000 -100000
+    findlabel $term
     lassign [box values] x y
+    if {$x == -100000 && $y == -100000} { error "no label $term" }
     return [list $x $y]
 }
 

@@ -70,9 +70,12 @@ proc bounds {inst} {
     return $b
 }
 
+# findlabel leaves the box where it was when no label matches, so the box starts off the layout.
 proc pin {term} {
+    box values -100000 -100000 -100000 -100000
     findlabel $term
     lassign [box values] x y
+    if {$x == -100000 && $y == -100000} { error "no label $term" }
     return [list $x $y]
 }
 

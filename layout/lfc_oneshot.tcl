@@ -94,9 +94,12 @@ proc stack {x y} {
     via via2 $x $y m2 h m3 v
 }
 
+# findlabel leaves the box where it was when no label matches, so the box starts off the layout.
 proc pin {term} {
+    box values -100000 -100000 -100000 -100000
     findlabel $term
     lassign [box values] x y
+    if {$x == -100000 && $y == -100000} { error "no label $term" }
     return [list $x $y]
 }
 

@@ -7,6 +7,9 @@ model reset: where the ramp starts once the reset switch opens
 * One comparator edge into the one-shot, 30 ns long, with the ramp precharged above vth.
 vtrig trig 0 pwl(0 0 2u 0 2.0005u {vsup} 2.03u {vsup} 2.0305u 0)
 .ic v(ramp)=0.7
+* The ramp starts at vth, where the comparator balances; its state is given, or the operating point
+* failed at tt, 0 C on the extracted blocks.
+.nodeset v(cmp_out)=0 v(xcomparator.drive)=0
 
 * CORE AND ONE-SHOT
 * Loaded as in the channel. The comparator is only the ramp's load here.

@@ -10,9 +10,9 @@ errand-lux is the analog channel of a wrist-worn optical heart-rate (PPG) front 
  ibias ──► bias ──► comparator, one-shot (nbias)
 ```
 
-Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by a composite nMOS mirror, so the ramp node receives the signal minus the ambient current. A replica of the reversing output, held off, carries the same off current as that output and returns it to the ramp through a long pMOS mirror, so the dark floor of the subtraction cancels. The ramp integrates on four 17.65 um MIM units (1.88 pF) from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there and snaps through a Schmitt trigger at its output, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 10 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up. The dead time of each pulse (t_rise + t_fall + t_hold) is 25 to 32 ns.
+Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by a composite nMOS mirror, so the ramp node receives the signal minus the ambient current. A replica of the reversing output, held off, carries the same off current as that output and returns it to the ramp through a long pMOS mirror, so the dark floor of the subtraction cancels; a shield holds the replica's drain near the ramp's low end at any supply. The ramp integrates on four 17.65 um MIM units (1.88 pF) from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there and snaps through a Schmitt trigger at its output, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 10 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up. The dead time of each pulse (t_rise + t_fall + t_hold) is 26 to 34 ns on the drawn leaves.
 
-A pin en puts the channel to sleep when low: the bias pin is isolated and nbias pulled low, the comparator's state is cleared and its tail footed off, the one-shot holds the ramp in reset with pulse low, and the core's copies are switched off while their diodes keep the photodiodes biased. The channel then takes 2.5 to 30 nA above the photocurrents at 70 C, and its first period after en rises is within 0.31% of the settled one at 100 nA.
+A pin en puts the channel to sleep when low: the bias pin is isolated and nbias pulled low, the comparator's state is cleared and its tail footed off, the one-shot holds the ramp in reset with pulse low, and the core's copies are switched off while their diodes keep the photodiodes biased. The channel then takes 2.6 to 30 nA above the photocurrents at 70 C, and its first period after en rises is within 0.35% of the settled one at 100 nA.
 
 The whole channel is drawn as one macro of 8806.4 um² from the kit's Magic device generators (Layout, below), and every row runs on its extracted netlist.
 
@@ -20,58 +20,63 @@ The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, ever
 
 ## Results
 
-The drawn core is extracted (capacitance only), and the comparator, one-shot, bias and top level are schematics with estimated wire loads. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on both configurations). It took 975 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml and for signoff/lfc_core.toml, with all five planted faults caught. The "netlist" column names what the run simulated.
+Every row runs on the extracted macro (capacitance only): the core, comparator, one-shot and bias as drawn and the tracks between them, in one flat netlist; the model's block runs and the block benches run on the extracted leaves. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on the three configurations side by side). It took 1120 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, with all six planted faults caught. The "netlist" column names what the run simulated.
 
 | row | limit | tt | slow | fast | slow_cold | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 97.32 | | | | extracted core |
-| function | 75 to 125 kHz | 97.32 | 88.93 | 107.52 | 88.34 | extracted core |
-| count_word (word minus pulses counted, first window) | 1 count at most | 0 (23, 23) | 0 (21, 21) | 0 (26, 26) | 0 (21, 21) | extracted core, counter RTL in Icarus through d_cosim |
-| startup | 300 us at most | 82.3 | 79.3 | 64.8 | 65.3 | extracted core |
-| nonlinearity | 3% of the 1 uA reading at most | 0.43 | 0.42 | 0.44 | 0.46 | extracted core |
-| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.973 | 0.886 | 1.075 | 0.887 | extracted core |
-| ambient_residual | sigma 15 nA at most | 5.62 (40 samples) | | | | extracted core |
-| core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 5.62 (40 samples) | | | | extracted core alone |
-| jitter at 10 nA (estimate) | 0.6% at most | 0.115 | 0.122 | 0.123 | 0.107 | extracted core |
-| zero_input at 70 C | 0.2 nA at most | 0.070 | 0.115 | 0.050 | 0.115 | extracted core |
-| supply | 2% at most | 0.32 | 0.33 | 0.35 | 0.44 | extracted core |
-| power | 16 uW at most | 4.37 | | | | extracted core |
-| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 1.86, 1.83 | | | | extracted core, gates nothing |
-| sleep_current at 70 C | 50 nA at most | 7.5 | 2.5 | 30.1 | 2.5 | extracted core |
-| wakeup (first period after en rises, 100 nA) | 1% at most | 0.26 | 0.23 | 0.29 | 0.31 | extracted core |
-| model_agreement | 2% at most | 0.99 | 0.67 | 1.63 | 0.60 | model against the transistor channel, extracted core |
+| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 98.39 | | | | extracted macro |
+| function | 75 to 125 kHz | 98.39 | 89.93 | 108.71 | 89.18 | extracted macro |
+| count_word (word minus pulses counted, first window) | 1 count at most | 0 (24, 24) | 0 (22, 22) | 0 (26, 26) | 0 (21, 21) | extracted macro, counter RTL in Icarus through d_cosim |
+| startup | 300 us at most | 92.0 | 78.8 | 83.1 | 64.7 | extracted macro |
+| nonlinearity | 3% of the 1 uA reading at most | 0.44 | 0.45 | 0.45 | 0.49 | extracted macro |
+| gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.984 | 0.897 | 1.088 | 0.897 | extracted macro |
+| ambient_residual | sigma 15 nA at most | 4.87 (40 samples) | | | | extracted core |
+| core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 4.87 (40 samples) | | | | extracted core alone |
+| jitter at 10 nA (estimate) | 0.6% at most | 0.116 | 0.122 | 0.123 | 0.107 | extracted core, comparator and bias, as the deck holds them |
+| zero_input at 70 C | 0.2 nA at most | 0.117 | 0.126 | 0.112 | 0.126 | extracted macro |
+| supply | 2% at most | 0.20 | 0.24 | 0.17 | 0.36 | extracted macro |
+| power | 16 uW at most | 4.36 | | | | extracted macro |
+| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 1.93, 1.90 | | | | extracted macro, gates nothing |
+| sleep_current at 70 C | 50 nA at most | 7.6 | 2.6 | 30.1 | 2.6 | extracted macro |
+| wakeup (first period after en rises, 100 nA) | 1% at most | 0.29 | 0.26 | 0.35 | 0.32 | extracted macro |
+| model_agreement | 2% at most | 0.37 | 0.35 | 1.03 | 0.48 | model against the transistor channel, extracted macro and leaves |
 | counter_bench | 0 failures | 0 (25 words, 10 cases) | | | | RTL in Icarus |
 | counter_reset | 0 outputs unknown | 0 (3000 cycles) | | | | RTL in Icarus |
 | counter_route | 0 violations | 0 | | | | stock OpenROAD flow |
 | counter_setup | slack 0 ns at least | 18.58 | | | | worst of the flow's slow and fast corners, 5% derate |
 | counter_hold | slack 0 ns at least | 0.115 | | | | worst of the flow's slow and fast corners, 5% derate |
+| channel_gain (signoff/lfc_channel.toml) | 0.75 to 1.25 MHz/uA | 0.984 | 0.897 | 1.088 | 0.897 | extracted macro |
 
-The count_word cells give the error and, in brackets, the word and the pulses the bench counted on the transistor output. The slow and slow_cold cells of the rows taken at 70 C are one run, ss at 1.08 V and 70 C. The planted faults: ramp_wire_typo (the ramp's wire load typed as 2 pF) fails the gain row, cint_unit_size (Cint's units at 15 um in the schematic and the layout) fails the gain row, bias_pin_switch_left_out (the bias block's diode and rppd line left on the pin) fails the sleep row, sync_stage_bypassed fails counter_bench, and copy_drain_on_diode fails the core's LVS.
+The count_word cells give the error and, in brackets, the word and the pulses the bench counted on the transistor output. The slow and slow_cold cells of the rows taken at 70 C are one run, ss at 1.08 V and 70 C. The residual rows sample the core alone (benches/residual.sp holds the ramp), and the jitter deck holds its own core, comparator and bias as extracted. The planted faults: cint_unit_size (Cint's units at 15 um in the schematic and the layout) fails the gain row, bias_pin_switch_strapped (a strap across the bias block's pin switch, in its script and netlist) fails the sleep row, sync_stage_bypassed fails counter_bench, copy_drain_on_diode fails the core's LVS, and pair_unit_gate_on_inn (one unit of the comparator's input pair with its gate on inn, in the comparator's script) fails the comparator's and the macro's LVS.
 
-Rows of the project's own, in signoff/lfc.toml:
+Rows of the project's own, in signoff/lfc.toml and signoff/lfc_channel.toml:
 
 | row | limit | tt | slow | fast | slow_cold | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| bright_ambient (net ramp current over 0.2 to 0.72 V, 1 uA on both photodiodes) | 10 nA at most | 5.82 | 9.62 | 5.24 | 7.46 | extracted core, DC sweep |
-| dead_time (t_rise + t_fall + t_hold) | 35 ns at most | 27.5 | 30.8 | 25.4 | 32.3 | block runs of the model bench: comparator and one-shot schematics, the reset switch as a device |
-| race_100na_pulses_min, _max (en falling 5, 10 and 20 ns after a trip) | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | extracted core |
-| race_1ua_pulses_min, _max | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | extracted core |
-| race_100na_current (supply 1 us after en falls, above its sleep value) | 1 uA at most | 0.0014 | 0.0016 | 0.0013 | 0.0014 | extracted core |
-| race_1ua_current | 1 uA at most | 0.0031 | 0.0038 | 0.0025 | 0.0029 | extracted core |
+| bright_ambient (net ramp current over 0.2 to 0.72 V, 1 uA on both photodiodes) | 10 nA at most | 6.02 | 8.98 | 5.40 | 7.92 | extracted core, DC sweep |
+| dead_time (t_rise + t_fall + t_hold) | 35 ns at most | 28.6 | 31.9 | 26.3 | 33.5 | block runs of the model bench on the extracted comparator, one-shot and core |
+| race_100na_pulses_min, _max (en falling 5, 10 and 20 ns after a trip) | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | extracted macro |
+| race_1ua_pulses_min, _max | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | extracted macro |
+| race_100na_current (supply 1 us after en falls, above its sleep value) | 1 uA at most | 0.0013 | 0.0013 | 0.0012 | 0.0012 | extracted macro |
+| race_1ua_current | 1 uA at most | 0.0029 | 0.0035 | 0.0024 | 0.0028 | extracted macro |
+| ramp_wiring (outside the core) | 20 fF at most | 9.53 | | | | extraction of the macro and the core |
+| rst_wiring (outside the core) | 15 fF at most | 7.61 | | | | extraction of the macro and the core |
+| macro_area | 9000 um² at most | 8806.4 | | | | lfc_channel's GDS |
+| comparator_offset (stretch, sigma of the rising trip) | 2 mV at most | 4.45 (40 samples), missed | | | | extracted comparator and bias |
 
-The floor of the subtraction is cancelled: with no photocurrent the ramp rises slightly, at +0.050 to +0.115 nA (net_na) at 70 C on every corner. The crossings (doc/crossings.rst) were rerun with the present circuits, and two figures miss at ff and 70 C, which stand in signoff/pending: the bright-ambient sweep reads 12.7 nA at 1.08 V and 12.8 nA at 1.32 V against 10 nA, and the 1 nA point at 1.08 V reads under 0.73 nA, because the floor grows with the ramp's voltage there. The linearity bench's figures for the low point and the comparator's edge:
+The floor of the subtraction is cancelled: with no photocurrent the ramp rises slightly, at +0.112 to +0.126 nA (net_na) at 70 C on every corner, and the replica's drain, now held near the ramp's low end by a shield, no longer moves with the supply. The crossings (doc/crossings.rst) were rerun on the extracted macro, and two figures miss and stand in signoff/pending: at ff and 70 C the bright-ambient sweep reads 12.45 nA at 1.08 V and 12.65 nA at 1.32 V against 10 nA, because the replica returns its whole dark current in bright light (doc/design_notes.rst, "Bright ambient at ff, 70 C"), and over 40 mismatch samples at tt and 70 C the zero bench's net_na reaches +0.261 nA in two samples against 0.2 nA, since the replica now sets the ramp's rise near vrst at +0.12 nA ("Zero over mismatch after the shield"). The 1 nA point at ff, 1.08 V, 70 C, which read under 0.73 nA, now reads 0.940 nA. The linearity bench's figures for the low point and the comparator's edge:
 
 | linearity figure | tt | slow | fast | slow_cold |
 | --- | --- | --- | --- | --- |
-| read_1na_na | 0.982 | 0.961 | 1.042 | 0.999 |
-| trig_edge_1na_ns | 0.31 | 1.14 | 0.25 | 1.24 |
+| read_1na_na | 1.001 | 1.028 | 0.982 | 1.002 |
+| trig_edge_1na_ns | 0.32 | 0.69 | 0.30 | 0.77 |
 | trig_edge_1000na_ns | 0.18 | 0.29 | 0.12 | 0.26 |
 | pulses_per_crossing at 1 nA and 1 uA | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| retries | 0 | 0 | 0 | 0 |
+| retries | 0 | 0 | 3 | 1 |
 
-No channel, gain, linearity, supply, power, zero, model, sleep, wake-up or race run needed a repeated attempt in this run; the run before it repeated one channel attempt and three linearity points, each after a stop at a trip (doc/design_notes.rst, "Stops at trips came back with the faster blocks"). The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): one at tt, none at slow, five at fast and two at slow_cold. The charge left by each reset (reset_residual_mv) is −0.12 to −0.34 mV of the 0.5 V swing.
+Repeated attempts in this run, each after ngspice stopped at a trip and each printed in the bench's retries figure: the channel bench twice at fast, linearity three times at fast and once at slow_cold, the model bench three times at fast, and supply once at slow; none in gain, power, zero, sleep, wake-up or race. The first clean-clone run on the extracted macro, of the commit before this one (the same circuits, with the core placed 1.6 um right and 1.1 um up in the macro), stopped six times in the channel bench at tt and took 1239 s (doc/design_notes.rst, "Stops at the trip on the extracted macro"). The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): two at tt, three at slow, three at fast and two at slow_cold. The charge left by each reset (reset_residual_mv) is −0.17 to −0.37 mV of the 0.5 V swing.
 
-The drawn core (signoff/lfc_core.toml) is SIGNOFF PASS: Magic and KLayout DRC clean, LVS match, 8527.2 um², its residual row met on the extracted core and its layout fault caught by LVS. The crossings are in doc/crossings.rst.
+signoff/lfc_channel.toml is SIGNOFF PASS: DRC clean (Magic and the kit's KLayout deck) and LVS match for all five cells, its rows met and its layout fault caught by LVS. The drawn core alone (signoff/lfc_core.toml) is SIGNOFF PASS as before, its residual row met and its layout fault caught. The crossings are in doc/crossings.rst.
 
 ## Dead time
 
@@ -80,12 +85,13 @@ The comparator's rising delay was the largest part of the dead time, and the one
 | figure | tt | slow | fast | slow_cold |
 | --- | --- | --- | --- | --- |
 | t_rise + t_fall + t_hold before (ns) | 17.7 + 6.4 + 26.7 = 50.8 | 19.4 + 6.3 + 25.9 = 51.6 | 16.5 + 6.6 + 27.9 = 51.0 | 18.0 + 6.4 + 28.1 = 52.5 |
-| t_rise + t_fall + t_hold now (ns) | 11.1 + 6.7 + 9.7 = 27.5 | 12.7 + 6.9 + 11.2 = 30.8 | 10.3 + 6.3 + 8.8 = 25.4 | 12.1 + 8.0 + 12.2 = 32.3 |
-| rst high, t_fall + t_hold now (ns) | 16.4 | 18.1 | 15.1 | 20.2 |
-| nonlinearity before, now (% of the 1 uA reading) | 0.76, 0.43 | 0.71, 0.42 | 0.83, 0.44 | 0.72, 0.46 |
-| power at 100 nA before, now (uW) | 4.57, 4.37 | | | |
+| t_rise + t_fall + t_hold, schematic leaves with estimated wire loads (ns) | 11.1 + 6.7 + 9.7 = 27.5 | 12.7 + 6.9 + 11.2 = 30.8 | 10.3 + 6.3 + 8.8 = 25.4 | 12.1 + 8.0 + 12.2 = 32.3 |
+| t_rise + t_fall + t_hold, extracted leaves, now (ns) | 11.4 + 7.0 + 10.2 = 28.6 | 12.9 + 7.2 + 11.8 = 31.9 | 10.5 + 6.6 + 9.2 = 26.3 | 12.3 + 8.4 + 12.8 = 33.5 |
+| rst high, t_fall + t_hold now (ns) | 17.2 | 19.0 | 15.8 | 21.2 |
+| nonlinearity before, now (% of the 1 uA reading) | 0.76, 0.44 | 0.71, 0.45 | 0.83, 0.45 | 0.72, 0.49 |
+| power at 100 nA before, now (uW) | 4.57, 4.36 | | | |
 
-The input pair went from 2 um / 2 um to 4 um / 1 um (the same gate area, four times the W/L), the stage node's load from two 0.5 um / 0.5 um pull-ups to one 0.3 um / 0.13 um, and the gain stage's sink from 1.5 uA to about 0.6 uA, which took the rising delay from 17.7 to 11.1 ns at tt. The hysteresis current is no longer dumped from vdd while out is low, which saves 0.16 uA. The one-shot's delay cap became a 3.05 um MIM (14 fF), sized for 20 ns of reset at slow_cold. The stretch row went from 3.36% to 1.86% of each reading. The attempts are in doc/design_notes.rst, from "Dead time, attempt 1".
+The input pair went from 2 um / 2 um to 4 um / 1 um (the same gate area, four times the W/L), the stage node's load from two 0.5 um / 0.5 um pull-ups to one 0.3 um / 0.13 um, and the gain stage's sink from 1.5 uA to about 0.6 uA, which took the rising delay from 17.7 to 11.1 ns at tt. The hysteresis current is no longer dumped from vdd while out is low, which saves 0.16 uA. The one-shot's delay cap became a 3.05 um MIM (14 fF), sized for 20 ns of reset at slow_cold. The stretch row went from 3.36% to 1.93% of each reading. The drawn leaves add 1.1 to 1.2 ns, after the comparator was redrawn compactly: its first drawing, 14 um × 27 um with long wires on its fast nets, gave 49.7 ns at slow_cold. The attempts are in doc/design_notes.rst, from "Dead time, attempt 1", and "Comparator slowed by its wiring".
 
 ## Power-down
 
@@ -98,13 +104,13 @@ en is a logic level on vdd, driven in the benches through 1 kohm with 1 ns edges
 | lfc_oneshot | hold is charged as a high trig would, so rst holds the ramp at vrst; a footer opens the discharge paths, and pulse is gated by an arm latch, cleared in sleep and set again only once hold has fallen (or trig has risen) with en high, so a crossing raced by en is not sent again at wake-up |
 | lfc_core | pMOS switches open the signal copy, the ambient copy and the return mirror's output; the diodes keep both photodiodes biased. Two compensation units at the ends of the pMOS row, gates on the diodes' nodes and source and drain on en, give back the charge that the copies pull from those nodes as en rises |
 
-At wake-up the ibias pin charges from 0 V and nbias rises, the one-shot's hold node discharges once nbias is up, and rst falls 0.35 to 0.53 us after en rises, with the comparator settled low. The first ramp then starts at vrst and the first period is a whole one, 0.23 to 0.31% longer than the settled period at 100 nA. The sleep current at 70 C is 2.5 nA at ss, 7.5 nA at tt and 30.1 nA at ff, 1.32 V. Of that the ibias pin takes 0.24 to 0.83 nA, the comparator and one-shot about 19 nA at ff, and the replica's branch, which has no switch, about 9 nA at ff. With en falling 5, 10 or 20 ns after a trip, at 100 nA and at 1 uA, the crossing gives exactly one pulse, and 1 us after en falls the supply current is within 4 nA of its sleep value. The model (rtl/lfc_channel_model.sv) has en too: pulse falls with en, and the first ramp starts from vrst a time T_WAKE after en rises (benches/model/sleep_tb.sv, run by tests/test_model.py).
+At wake-up the ibias pin charges from 0 V and nbias rises, the one-shot's hold node discharges once nbias is up, and rst falls 0.34 to 0.52 us after en rises, with the comparator settled low. The first ramp then starts at vrst and the first period is a whole one, 0.26 to 0.35% longer than the settled period at 100 nA. The sleep current at 70 C is 2.6 nA at ss, 7.6 nA at tt and 30.1 nA at ff, 1.32 V. Of that the ibias pin takes 0.24 to 0.83 nA, the comparator and one-shot about 19 nA at ff, and the replica's branch, which has no switch, about 9 nA at ff. With en falling 5, 10 or 20 ns after a trip, at 100 nA and at 1 uA, the crossing gives exactly one pulse, and 1 us after en falls the supply current is within 4 nA of its sleep value. The model (rtl/lfc_channel_model.sv) has en too: pulse falls with en, and the first ramp starts from vrst a time T_WAKE after en rises (benches/model/sleep_tb.sv, run by tests/test_model.py).
 
 ## Layout
 
 ![lfc_channel layout](doc/lfc_channel_layout.png)
 
-The channel is one drawn macro, lfc_channel, 67.43 um × 130.6 um (8806.4 um²). layout/lfc_channel.tcl reads the four leaves' GDS, places them with getcell and draws the straight Metal3 and Metal4 tracks between them; it is a placement script, no router. The core keeps its own coordinates; the three leaves stand in the space above Cint, their tops on the core's vdd bar: the comparator at the reset switch's corner, 1.5 um from the core's vrst and rst lines, the bias beside it, and the one-shot at the far end, where pulse leaves the macro. Five Metal4 tracks above the core join en, ramp, rst, nbias and trig; the ports are labelled on Metal3 at the top edge (vdd and vss on Metal4), and ramp, rst, trig and nbias are labelled inside, so the benches probe them by name on the extracted macro. Each leaf's vss bar reaches Cint's bottom plates (vss) through a Metal5 strap. The plots are made from the GDS by `make layout-plot` (layout/plot.py).
+The channel is one drawn macro, lfc_channel, 67.43 um × 130.6 um (8806.4 um²). layout/lfc_channel.tcl reads the four leaves' GDS, places them with getcell and draws the straight Metal3 and Metal4 tracks between them; it is a placement script, no router. The core keeps its own coordinates; the three leaves stand in the space above Cint, their tops on the core's vdd bar: the comparator at the reset switch's corner, 1.4 um from the core's vrst line, the bias beside it, and the one-shot at the far end, where pulse leaves the macro. Five Metal4 tracks above the core join en, ramp, rst, nbias and trig; the ports are labelled on Metal3 at the top edge (vdd and vss on Metal4), and ramp, rst, trig and nbias are labelled inside, so the benches probe them by name on the extracted macro. Each leaf's vss bar reaches Cint's bottom plates (vss) through a Metal5 strap. The plots are made from the GDS by `make layout-plot` (layout/plot.py).
 
 | cell | script | size (um) | area (um²) | drawn |
 | --- | --- | --- | --- | --- |
@@ -120,12 +126,12 @@ Budgets of the drawn macro, from the extraction (rows of signoff/lfc_channel.tom
 
 | quantity | budget | figure | run |
 | --- | --- | --- | --- |
-| ramp wiring outside the core | 20 fF at most | RAMP_FF fF | wiring bench: the Cw capacitors touching ramp in the extracted macro minus those in the extracted core |
-| rst wiring outside the core | 15 fF at most | RST_FF fF | the same for rst |
+| ramp wiring outside the core | 20 fF at most | 9.53 fF | wiring bench: the Cw capacitors touching ramp in the extracted macro minus those in the extracted core |
+| rst wiring outside the core | 15 fF at most | 7.61 fF | the same for rst |
 | macro area | 9000 um² at most | 8806.4 um² | lfc_channel.area_um2 |
-| comparator offset, sigma | 2 mV at most | OFFSET_MV mV, missed | offset bench (benches/blocks/offset.sp) on the extracted comparator, 40 mismatch samples at tt; printed as a stretch row, gates nothing |
+| comparator offset, sigma | 2 mV at most | 4.45 mV, missed | offset bench (benches/blocks/offset.sp) on the extracted comparator, 40 mismatch samples at tt; printed as a stretch row, gates nothing |
 
-The offset budget is missed. Its cause is the sizes that the dead time set: the load mirror's 0.5 um / 0.5 um units and the 4 um² pair units. On the schematic the pair alone gives 2.7 mV of sigma and the load mirror 3.0 mV; a pair of 8 um / 1 um with 1 um / 1 um loads gives 2.3 mV and 30.8 ns of dead time at slow_cold, and 8 um / 2 um with 1.2 um / 1.2 um loads gives 1.74 mV and 34.1 ns before any wiring, where the drawn comparator adds about 6 ns (doc/design_notes.rst, "Comparator offset against the dead time"). The offset moves the trip and so the swing: 4.4 mV of sigma is 0.9% of the 0.5 V swing, which moves the gain and function rows by 0.9% for one sigma, inside their 25% limits.
+The offset budget is missed. Its cause is the sizes that the dead time set: the load mirror's 0.5 um / 0.5 um units and the 4 um² pair units. On the schematic the pair alone gives 2.7 mV of sigma and the load mirror 3.0 mV; a pair of 8 um / 1 um with 1 um / 1 um loads gives 2.3 mV and 30.8 ns of dead time at slow_cold, and 8 um / 2 um with 1.2 um / 1.2 um loads gives 1.74 mV and 34.1 ns before any wiring, where the drawn comparator adds about 6 ns (doc/design_notes.rst, "Comparator offset against the dead time"). The offset moves the trip and so the swing: 4.45 mV of sigma is 0.9% of the 0.5 V swing, which moves the gain and function rows by 0.9% for one sigma, inside their 25% limits.
 
 ## Counter
 
@@ -149,21 +155,21 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-The clean-clone run above took 975 s (16.3 minutes) on 8 cores: 871 s for the rows of signoff/lfc.toml, then 90 s for its four faults, with signoff/lfc_core.toml (about 40 s) beside them, and about 15 s for the unit tests and the layout before. That is within the 20 minutes set for CI. A second clean-clone run, of the commit that added these records, took 922 s with the same figures and the same repeated start-up segments. A whole `signoff run signoff/lfc.toml` of the tree before its last change to the core, on the same machine, took 1165 s for the rows, with one channel attempt, three linearity points and twelve start-up segments repeated and the race in one bench, so the wall time moves by a few minutes between runs. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 975 s run (the benches share the 8 cores, so each time includes waiting):
+The clean-clone run above took 1120 s (18.7 minutes) on 8 cores: 988 s for the rows of signoff/lfc.toml, then 114 s for its three faults, with signoff/lfc_channel.toml (about 170 s: the five cells' DRC, LVS and extraction, its rows and its fault) and signoff/lfc_core.toml (about 80 s) beside them, and about 20 s for the unit tests and the five layouts before. That is within the 20 minutes set for CI. The first clean-clone run on the extracted macro, of the commit before (the same circuits), took 1239 s, over the 20 minutes, because the channel bench at tt repeated six attempts after stops at the first trips and took 1109 s alone, so the wall time moves by a few minutes between runs with the stops. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 1120 s run (the benches share the 8 cores, so each time includes waiting):
 
 | bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
-| linearity | 284 | 285 | 284 | 305 | 322 and 323 at tt, 0 and 40 C (stretch row) |
-| channel (250 us with the counter) | 312 | 285 | 329 | 297 | |
-| startup | 202 | 150 | 369 | 229 | |
-| model | 240 | 235 | 232 | 236 | |
-| supply | 117 | 118 | 119 | 122 | |
-| race_100na, race_1ua | 71, 68 | 69, 63 | 66, 73 | 61, 65 | |
-| wakeup | 44 | 44 | 41 | 44 | |
-| gain | 35 | 37 | 39 | 39 | |
-| power | 41 | | | | |
-| counter_flow | 243 | | | | |
-| sleep, zero, counter_bench, jitter, bright | under 17 | | | | |
+| channel (250 us with the counter) | 370 | 343 | 859 | 354 | fast with two repeated attempts |
+| linearity | 304 | 305 | 359 | 342 | 282 and 269 at tt, 0 and 40 C (stretch row) |
+| startup | 287 | 312 | 350 | 279 | |
+| model | 190 | 190 | 248 | 199 | |
+| supply | 120 | 154 | 120 | 115 | |
+| race_100na, race_1ua | 73, 65 | 56, 59 | 60, 62 | 61, 58 | |
+| gain | 48 | 44 | 42 | 38 | |
+| wakeup | 40 | 40 | 37 | 36 | |
+| power | 37 | | | | |
+| counter_flow | 198 | | | | |
+| sleep, zero, counter_bench, jitter, bright | under 15 | | | | |
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -196,7 +202,7 @@ No block adds a bias line: the comparator and the one-shot take nbias alone.
 
 ## Benches
 
-One plain ngspice deck per row under benches/, with the sources in benches/sources.sp; the gain, supply and power benches share one, benches/settled.sp (the channel at 100 nA and one supply), and each reads its own columns of its record. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks run at reltol 1e-3 with ngspice's charge tolerance (chgtol) at 0.01 fC. ngspice takes reltol times the larger of a charge and chgtol, so the floor on the comparator's few-fF nodes stays at 1e-20 C, which makes the step follow the Schmitt trigger into each snap, while the larger charges get a tenfold looser tolerance than at reltol 1e-4. The block benches keep reltol 1e-4 with 0.1 fC for the comparator's slow ramp and 1 fC for the one-shot. The start-up bench's power-up part runs at the default. The linearity, gain, supply and power decks start with the ramp at vrst and stop ngspice at the fourth pulse, the last their post reads. The start-up record runs as ten segments, each from the node voltages that the one before ends with, first at a tenfold truncation error tolerance (trtol 70), and a segment that ngspice stops on is run again at the deck's own; each such repeat counts in retries. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
+One plain ngspice deck per row under benches/, with the sources in benches/sources.sp; the gain, supply and power benches share one, benches/settled.sp (the channel at 100 nA and one supply), and each reads its own columns of its record. The figures are taken from the records each deck writes, by tools/lfcpost.py (tested in tests/). Every transient bench runs each point in a fresh ngspice through tools/points.py, which retries a point that ngspice stops on and prints the number of repeated attempts as retries, and the start-up bench runs in two parts through tools/startup.py (doc/design_notes.rst says why). The transient decks run at reltol 1e-3 with ngspice's charge tolerance (chgtol) at 0.01 fC. ngspice takes reltol times the larger of a charge and chgtol, so the floor on the comparator's few-fF nodes stays at 1e-20 C, which makes the step follow the Schmitt trigger into each snap, while the larger charges get a tenfold looser tolerance than at reltol 1e-4. The block benches keep reltol 1e-4 with 0.1 fC for the comparator's slow ramp and 1 fC for the one-shot. The start-up bench's power-up part runs at the default. The linearity, gain, supply and power decks start with the ramp at vrst and stop ngspice at the fourth pulse, the last their post reads. The start-up record runs as ten segments, each from the node voltages that the one before ends with, first at a tenfold truncation error tolerance (trtol 70), and a segment that ngspice stops on is run again at the deck's own; each such repeat counts in retries. benches/blocks/ holds the comparator's and the one-shot's own benches (comparator_block and oneshot_block in signoff/lfc.toml), which no row uses and `signoff run` skips, and the comparator's offset bench (offset in signoff/lfc_channel.toml). The decks instantiate lfc_channel by name and signoff supplies its extracted netlist; none includes a schematic of its own. `make bench BENCH=oneshot_block CORNER=slow_cold` runs one.
 
 | bench | what it prints |
 | --- | --- |
@@ -215,6 +221,8 @@ One plain ngspice deck per row under benches/, with the sources in benches/sourc
 | race_100na, race_1ua | pulses_min and pulses_max for the crossing over three cases (en falling 5, 10 and 20 ns after trig rises, 3 us of sleep, then the first ramp after wake-up), and excess_ua, the supply current 1 us after en falls above its value at the end of the sleep; tools/points.py finds each trip first |
 | counter_bench | failures of the self-checking Icarus bench (benches/counter_tb.sv) around the channel model, and unknown_outputs, the clk cycles after reset with an output at x or z (benches/counter_reset_tb.sv); tools/counter_bench.py |
 | counter_flow | route_violations, setup_slack_ns and hold_slack_ns from the stock OpenROAD flow's own reports, worst over its slow and fast corners; tools/counter_flow.py |
+| offset | trip_mv, the extracted comparator's rising trip against vth (0.7 V through 10 kohm) with inp ramping at 0.5 mV/us, nbias from the extracted bias block; the row takes its sigma over 40 mismatch samples |
+| wiring | ramp_ff and rst_ff, the wiring capacitance of each net in the extracted macro minus that of the same net in the extracted core (tools/wiring.py, tested in tests/) |
 | model | error_pct, the largest |f_model / f_transistor − 1| over 1, 10, 100, 300 and 1000 nA, each frequency of both, and the parameters fitted from benches/model (ramp.sp, timing.sp, reset.sp), with dead_ns, their t_rise + t_fall + t_hold; tools/model.py runs the fit, the transistor channel (the linearity bench's deck, stopped at the third pulse) and the model in Icarus (benches/model/model_tb.sv) |
 
 The channel bench runs the clk source, its 50 ohm and the kit's sg13g2_buf_1 alone first (benches/clk_buffer.sp, through tools/cosim.py, which also compiles the counter's .vvp into the run folder), and hands each of the buffer's crossings of vdd/2 to the logic as a digital edge (an XSPICE d_source), 1 ns late as the bridges make pulse, because the buffer inside the channel deck made the record take over 30 minutes and its edges replayed as analog ramps still took a small step each (doc/design_notes.rst). The counter bench's cases: windows at every win_sel, no input, 104,167 pulses in a window of 65536 cycles (R4, read as 65535 with overflow), a change of win_sel in mid-count, a reset in mid-window released on a pulse edge, pulse at 50 MHz against clk at 10 MHz, and a burst of pulses across a window's end. Its expected count is the bench's own count of pulse edges sampled at the same clk edges; in RTL the sampling is exact, so no count of ambiguity is allowed there. In silicon a pulse edge inside the first flop's aperture falls in either of two neighbouring windows, which the count_word row's 1 count covers.
