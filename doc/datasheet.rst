@@ -101,7 +101,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C), fast (ff, 1.32 V, 0 C) an
 Results
 -------
 
-Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, SIGNOFF PASS on all three, 1120 s on 8 cores). Every row runs on the extracted macro (capacitance only): the four drawn blocks and the tracks between them, in one flat netlist. The residual row holds the core alone, and the jitter deck the core, comparator and bias, each as extracted. No row is open. The slow and slow_cold cells of the rows at 70 C are one run, ss at 1.08 V and 70 C.
+Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, SIGNOFF PASS on all three, 1055 s on 8 cores). Every row runs on the extracted macro (capacitance only): the four drawn blocks and the tracks between them, in one flat netlist. The residual row holds the core alone, and the jitter deck the core, comparator and bias, each as extracted. No row is open. The slow and slow_cold cells of the rows at 70 C are one run, ss at 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,7 @@ The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, ever
 
 ## Results
 
-Every row runs on the extracted macro (capacitance only): the core, comparator, one-shot and bias as drawn and the tracks between them, in one flat netlist; the model's block runs and the block benches run on the extracted leaves. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on the three configurations side by side). It took 1120 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, with all six planted faults caught. The "netlist" column names what the run simulated.
+Every row runs on the extracted macro (capacitance only): the core, comparator, one-shot and bias as drawn and the tracks between them, in one flat netlist; the model's block runs and the block benches run on the extracted leaves. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on the three configurations side by side). It took 1055 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, with all five planted faults caught. The run before it, on the commit before the last records, gave the same figures (the model row at slow differed in its sixth digit) and the same repeated attempts in 1120 s. The "netlist" column names what the run simulated.
 
 | row | limit | tt | slow | fast | slow_cold | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -74,7 +74,7 @@ The floor of the subtraction is cancelled: with no photocurrent the ramp rises s
 | pulses_per_crossing at 1 nA and 1 uA | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | retries | 0 | 0 | 3 | 1 |
 
-Repeated attempts in this run, each after ngspice stopped at a trip and each printed in the bench's retries figure: the channel bench twice at fast, linearity three times at fast and once at slow_cold, the model bench three times at fast, and supply once at slow; none in gain, power, zero, sleep, wake-up or race. The first clean-clone run on the extracted macro, of the commit before this one (the same circuits, with the core placed 1.6 um right and 1.1 um up in the macro), stopped six times in the channel bench at tt and took 1239 s (doc/design_notes.rst, "Stops at the trip on the extracted macro"). The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): two at tt, three at slow, three at fast and two at slow_cold. The charge left by each reset (reset_residual_mv) is −0.17 to −0.37 mV of the 0.5 V swing.
+Repeated attempts in this run, each after ngspice stopped at a trip and each printed in the bench's retries figure: the channel bench twice at fast, linearity three times at fast and once at slow_cold, the model bench three times at fast, and supply once at slow; none in gain, power, zero, sleep, wake-up or race. The first clean-clone run on the extracted macro, two commits earlier (the same circuits, with the core placed 1.6 um right and 1.1 um up in the macro), stopped six times in the channel bench at tt and took 1239 s (doc/design_notes.rst, "Stops at the trip on the extracted macro"). The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): two at tt, three at slow, three at fast and two at slow_cold. The charge left by each reset (reset_residual_mv) is −0.17 to −0.37 mV of the 0.5 V swing.
 
 signoff/lfc_channel.toml is SIGNOFF PASS: DRC clean (Magic and the kit's KLayout deck) and LVS match for all five cells, its rows met and its layout fault caught by LVS. The drawn core alone (signoff/lfc_core.toml) is SIGNOFF PASS as before, its residual row met and its layout fault caught. The crossings are in doc/crossings.rst.
 
@@ -155,21 +155,21 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-The clean-clone run above took 1120 s (18.7 minutes) on 8 cores: 988 s for the rows of signoff/lfc.toml, then 114 s for its three faults, with signoff/lfc_channel.toml (about 170 s: the five cells' DRC, LVS and extraction, its rows and its fault) and signoff/lfc_core.toml (about 80 s) beside them, and about 20 s for the unit tests and the five layouts before. That is within the 20 minutes set for CI. The first clean-clone run on the extracted macro, of the commit before (the same circuits), took 1239 s, over the 20 minutes, because the channel bench at tt repeated six attempts after stops at the first trips and took 1109 s alone, so the wall time moves by a few minutes between runs with the stops. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 1120 s run (the benches share the 8 cores, so each time includes waiting):
+The clean-clone run above took 1055 s (17.6 minutes) on 8 cores: 932 s for the rows of signoff/lfc.toml, then 106 s for its three faults, with signoff/lfc_channel.toml (about 140 s: the five cells' DRC, LVS and extraction, its rows and its fault) and signoff/lfc_core.toml (about 60 s) beside them, and about 20 s for the unit tests and the five layouts before. That is within the 20 minutes set for CI; the run before it took 1120 s. The first clean-clone run on the extracted macro, two commits earlier (the same circuits), took 1239 s, over the 20 minutes, because the channel bench at tt repeated six attempts after stops at the first trips and took 1109 s alone, so the wall time moves by a few minutes between runs with the stops. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 1055 s run (the benches share the 8 cores, so each time includes waiting):
 
 | bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
-| channel (250 us with the counter) | 370 | 343 | 859 | 354 | fast with two repeated attempts |
-| linearity | 304 | 305 | 359 | 342 | 282 and 269 at tt, 0 and 40 C (stretch row) |
-| startup | 287 | 312 | 350 | 279 | |
-| model | 190 | 190 | 248 | 199 | |
-| supply | 120 | 154 | 120 | 115 | |
-| race_100na, race_1ua | 73, 65 | 56, 59 | 60, 62 | 61, 58 | |
-| gain | 48 | 44 | 42 | 38 | |
-| wakeup | 40 | 40 | 37 | 36 | |
-| power | 37 | | | | |
-| counter_flow | 198 | | | | |
-| sleep, zero, counter_bench, jitter, bright | under 15 | | | | |
+| channel (250 us with the counter) | 308 | 285 | 716 | 299 | fast with two repeated attempts |
+| linearity | 295 | 285 | 354 | 357 | 314 and 310 at tt, 0 and 40 C (stretch row) |
+| startup | 239 | 266 | 320 | 235 | |
+| model | 225 | 218 | 263 | 220 | |
+| supply | 113 | 150 | 111 | 109 | |
+| race_100na, race_1ua | 88, 57 | 52, 53 | 51, 56 | 53, 55 | |
+| gain | 42 | 41 | 43 | 44 | |
+| wakeup | 42 | 43 | 40 | 47 | |
+| power | 39 | | | | |
+| counter_flow | 202 | | | | |
+| sleep, zero, counter_bench, jitter, bright | under 17 | | | | |
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
