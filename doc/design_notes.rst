@@ -474,3 +474,9 @@ Zero over mismatch after the shield
 - **Failed:** the zero bench over 40 mismatch samples at tt, 70 C (a crossing) reads net_na from −0.011 to +0.261 nA, mean +0.121 nA and sigma 0.055 nA, so 2 samples pass the zero row's 0.2 nA. Before the shield it read −0.005 to +0.182 nA, mean +0.085 nA.
 - **Cause:** the replica's units (5.06 um) are sized for the floor's average over the swing at ff, 1.08 V, 70 C, which puts the ramp's rise near vrst at +0.11 to +0.13 nA at every corner, against +0.05 to +0.12 nA before; the spread, mostly the return mirror's, is unchanged.
 - **Still open:** listed in signoff/pending. A replica between 5.0 and 5.03 um would centre the zero bench's samples at the cost of part of the 1 nA point's margin at ff, 1.08 V, 70 C (0.940 nA now, 0.75 nA needed); not tried.
+
+Reset deck's operating point at tt, 0 C
+---------------------------------------
+- **Failed:** `make model-curves` stopped at tt, 0 C: benches/model/reset.sp found no operating point in any of its eight attempts (gmin and source stepping failed, every node nan), on the extracted leaves.
+- **Cause:** the deck starts the ramp at vth (0.7 V), where the comparator that loads the ramp balances, so its Schmitt trigger has two states at the operating point and Newton found neither. The four corners converged by chance.
+- **Fix:** a nodeset gives the comparator's state (out and drive low), as the ramp deck does. The reset's figure at tt, 0 C is −2.61 mV, and the model row at slow moved in its sixth digit.

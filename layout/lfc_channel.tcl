@@ -10,13 +10,7 @@ set track_pitch 0.6
 set out build/layout
 
 # HELPERS
-proc um {v} { return "[format %.3f [expr {round($v * 200) / 200.0}]]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source layout/draw.tcl
 
 proc via {cut x y lower ldir upper udir} {
     foreach {layer dir} [list $lower $ldir $upper $udir] {
@@ -33,8 +27,8 @@ proc bounds {inst} {
     return $b
 }
 
-# findlabel leaves the box where it was when no label matches, so the box starts off the layout.
-proc pin {term} {
+# The centre of a child's label box.
+proc centre {term} {
     box values -100000 -100000 -100000 -100000
     findlabel $term
     lassign [box values] x1 y1 x2 y2
@@ -69,7 +63,7 @@ getcell lfc_core child 0 0 parent 0 0
 identify XCORE
 select clear
 set core [bounds XCORE]
-lassign [pin XCORE/vdd] vx vy
+lassign [centre XCORE/vdd] vx vy
 set rail_top [expr {$vy + 0.2}]
 set x $leaf_x0
 foreach {cell inst} $leaves {
@@ -115,7 +109,7 @@ foreach {net terms} $nets {
     set ty [expr {$track_y0 + $n * $track_pitch}]
     set xs {}
     foreach term $terms {
-        lassign [pin $term] px py
+        lassign [centre $term] px py
         rect m3 [expr {$px - 0.15}] [expr {$py - 0.1}] [expr {$px + 0.15}] [expr {$ty + 0.15}]
         via via3 $px $ty m3 v m4 h
         lappend xs $px
@@ -134,15 +128,15 @@ proc label_port {name layer x y} {
     port make
 }
 foreach {name term} $ports {
-    lassign [pin $term] px py
+    lassign [centre $term] px py
     rect m3 [expr {$px - 0.15}] [expr {$py - 0.1}] [expr {$px + 0.15}] $top
     label_port $name m3 $px [expr {$top - 0.3}]
 }
-lassign [pin XCORE/en] ex ey
+lassign [centre XCORE/en] ex ey
 rect m3 [expr {$ex - 0.15}] $ey [expr {$ex + 0.15}] $top
 label_port en m3 $ex [expr {$top - 0.3}]
 label_port vdd m4 $core_vdd_end [expr {$rail_top - 0.2}]
-lassign [pin XCORE/vss] sx sy
+lassign [centre XCORE/vss] sx sy
 rect m4 [expr {$sx - 0.5}] [expr {$sy - 0.2}] [expr {$sx + 0.5}] [expr {$sy + 0.2}]
 label_port vss m4 $sx $sy
 # Inner nets keep their names in the extracted netlist, where the benches probe them.

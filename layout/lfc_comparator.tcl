@@ -48,13 +48,7 @@ set sy0 2.97
 set out build/layout
 
 # HELPERS
-proc um {v} { return "[format %.3f [expr {round($v * 200) / 200.0}]]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source layout/draw.tcl
 
 # A 0.2 um cut, each metal stretched along its own wire (h or v). Metal1 is 0.22 um wide, to
 # enclose via1 across the wire too.
@@ -93,15 +87,6 @@ proc drop {x y} {
 
 # Metal1 round a device's contact, stretched from y1 to y2 for the minimum area.
 proc strip {x y1 y2} { rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
-
-# findlabel leaves the box where it was when no label matches, so the box starts off the layout.
-proc pin {term} {
-    box values -100000 -100000 -100000 -100000
-    findlabel $term
-    lassign [box values] x y
-    if {$x == -100000 && $y == -100000} { error "no label $term" }
-    return [list $x $y]
-}
 
 # Generates a device, turns it, puts its lower left corner at x y and checks the size drawn.
 proc place {inst device x y turn args} {

@@ -38,13 +38,7 @@ set col_x {en 0.8 ramp 2.0 namb 3.5 nsc 5.0 ramp_s 5.0 vss_col 6.5 pd_sig 6.5 pd
 set unit_x {namb_unit 3.0 vss_unit 6.0}
 
 # HELPERS
-proc um {v} { return "[format %.3f [expr {round($v * 200) / 200.0}]]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source layout/draw.tcl
 
 # A 0.2 um cut, each metal stretched along its own wire (h or v).
 proc via {cut x y lower ldir upper udir} {
@@ -68,15 +62,6 @@ proc bounds {inst} {
     set b [box values]
     select clear
     return $b
-}
-
-# findlabel leaves the box where it was when no label matches, so the box starts off the layout.
-proc pin {term} {
-    box values -100000 -100000 -100000 -100000
-    findlabel $term
-    lassign [box values] x y
-    if {$x == -100000 && $y == -100000} { error "no label $term" }
-    return [list $x $y]
 }
 
 # Narrow devices have source and drain strips under the minimum metal area, so each strip gets an outward pad.

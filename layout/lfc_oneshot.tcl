@@ -69,13 +69,7 @@ set ports {rst trig nbias en pulse}
 set out build/layout
 
 # HELPERS
-proc um {v} { return "[format %.3f [expr {round($v * 200) / 200.0}]]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source layout/draw.tcl
 
 # A 0.2 um cut, each metal stretched along its own wire (h or v).
 proc via {cut x y lower ldir upper udir} {
@@ -92,15 +86,6 @@ proc stack {x y} {
     rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     via via1 $x $y m1 v m2 h
     via via2 $x $y m2 h m3 v
-}
-
-# findlabel leaves the box where it was when no label matches, so the box starts off the layout.
-proc pin {term} {
-    box values -100000 -100000 -100000 -100000
-    findlabel $term
-    lassign [box values] x y
-    if {$x == -100000 && $y == -100000} { error "no label $term" }
-    return [list $x $y]
 }
 
 # Generates a device, puts its centre at x y and checks the size drawn.
