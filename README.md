@@ -120,7 +120,7 @@ The channel is one drawn macro, lfc_channel, 67.43 um × 130.6 um (8806.4 um²).
 | lfc_bias | layout/lfc_bias.tcl | 8.0 × 13.2 | 105.6 | the rppd line standing with its EXTBlock (a mask hint on the cell, since Magic writes none), the diode, the pin switch, the pull-down and inverter, and the line's decoupling nMOS at its nbias end |
 | lfc_channel | layout/lfc_channel.tcl | 67.43 × 130.6 | 8806.4 | the four leaves and the tracks between them |
 
-Each script reads back every generated device's size and stops on a difference, and stops on a Magic DRC error. signoff/lfc_channel.toml checks all five cells (the kit's KLayout DRC, netgen LVS of each cell and of the flattened macro against its flattened schematic) and judges the macro's gain at every corner; signoff/lfc_core.toml still judges the core alone.
+Each script reads back every generated device's size and stops on a difference, and stops on a Magic DRC error; all five source the same three helpers (sizes on the grid, a painted rectangle, a labelled terminal's place) from layout/draw.tcl. signoff/lfc_channel.toml checks all five cells (the kit's KLayout DRC, netgen LVS of each cell and of the flattened macro against its flattened schematic) and judges the macro's gain at every corner; signoff/lfc_core.toml still judges the core alone.
 
 Budgets of the drawn macro, from the extraction (rows of signoff/lfc_channel.toml, tools/wiring.py):
 
