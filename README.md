@@ -155,7 +155,7 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-The clean-clone run above took 1055 s (17.6 minutes) on 8 cores: 932 s for the rows of signoff/lfc.toml, then 106 s for its three faults, with signoff/lfc_channel.toml (about 140 s: the five cells' DRC, LVS and extraction, its rows and its fault) and signoff/lfc_core.toml (about 60 s) beside them, and about 20 s for the unit tests and the five layouts before. That is within the 20 minutes set for CI; the run before it took 1120 s. The first clean-clone run on the extracted macro, two commits earlier (the same circuits), took 1239 s, over the 20 minutes, because the channel bench at tt repeated six attempts after stops at the first trips and took 1109 s alone, so the wall time moves by a few minutes between runs with the stops. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 1055 s run (the benches share the 8 cores, so each time includes waiting):
+The clean-clone run above took 1055 s (17.6 minutes) on 8 cores: 932 s for the rows of signoff/lfc.toml, then 106 s for its three faults, with signoff/lfc_channel.toml (about 140 s: the five cells' DRC, LVS and extraction, its rows and its fault) and signoff/lfc_core.toml (about 60 s) beside them, and about 20 s for the unit tests and the five layouts before. That is within the 20 minutes set for CI; the run before it took 1120 s. A last clean-clone run, of the commit that moved the layout scripts' shared helpers into layout/draw.tcl (the same GDS), gave the same figures and the same repeated attempts in 1296 s, over the 20 minutes: every bench ran about a fifth slower on the shared machine. The first clean-clone run on the extracted macro, two commits earlier (the same circuits), took 1239 s, over the 20 minutes, because the channel bench at tt repeated six attempts after stops at the first trips and took 1109 s alone, so the wall time moves by a few minutes between runs with the stops. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 1055 s run (the benches share the 8 cores, so each time includes waiting):
 
 | bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
