@@ -62,7 +62,7 @@ Pins
      - vdd
    * - pulse
      - output
-     - one pulse per ramp, rail to rail; 15.6 ns wide at 1 uA and tt, the one condition measured (One reset, below)
+     - one pulse per ramp, rail to rail; 15.6 ns wide at 1 uA and tt (One reset, below)
      - up to about 1 MHz at 1 uA
    * - clk, rst_n, win_sel[1:0]
      - input
@@ -537,7 +537,7 @@ One reset
 
 At 1 uA and tt the ramp passes vth 10.4 ns before rst rises (trig rises 0.5 ns before rst), the switch pulls the ramp to within 10 mV of vrst in 6.6 ns, trig falls and rst follows 10.2 ns later. rst and pulse are 15.6 ns wide (reset_waveform record, `make datasheet-records`). From the transistor channel on the extracted macro.
 
-The width is trig's high time and the one-shot's hold after trig falls; the hold is set by an nbias copy discharging the delay MIM, so it follows nbias and the process. No run of the project measures pulse's width at another current or corner. In the model bench's block runs on a 1 uA ramp, rst is high for t_fall + t_hold (Model, above): 15.8 ns at fast, 17.2 ns at tt, 19.0 ns at slow and 21.2 ns at slow_cold. pulse is driven from the same node as rst but was not measured in those runs. These runs give no minimum width for a receiver on pulse.
+The width is trig's high time and the one-shot's hold after trig falls; the hold is set by an nbias copy discharging the delay MIM, so it follows nbias and the process. No run of the project measures pulse's width at another current or corner. In the model bench's block runs on the extracted leaves, on a 1 uA ramp, rst is high for t_fall + t_hold (Model, above): 15.8 ns at fast, 17.2 ns at tt, 19.0 ns at slow and 21.2 ns at slow_cold. pulse is driven from the same node as rst but was not measured in those runs. These runs give no minimum width for a receiver on pulse.
 
 Jitter
 ------
