@@ -11,7 +11,7 @@ CROSSING_BENCHES := comparator_block oneshot_block residual gain zero lowpoint b
 # ss at 1.08 V and 0 C; ff at 1.08 V and 70 C; each process with the passives at the other end
 CROSSINGS := slow_cold fast,temp=70,vdd=1.08 slow_bcs fast_wcs
 
-.PHONY: all bench benches counter tools unit signoff test layout layout-plot clean crossings crossing-bright-hot model-curves datasheet-records plots
+.PHONY: all bench benches counter tools unit signoff test layout latchup layout-plot clean crossings crossing-bright-hot model-curves datasheet-records plots
 
 # The channel's figures at typical, with the counter's count word. The benches simulate the drawn core as
 # extracted, so its layout is built first. A row that is not met fails this run unless signoff/pending lists it.
@@ -93,7 +93,7 @@ signoff: tools layout
 # printed whatever the verdicts, and the run fails when any verdict is SIGNOFF FAIL or ERROR.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: tools unit layout
+test: tools unit layout latchup
 	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -123,6 +123,10 @@ layout:
 	  grep 'magic drc' build/layout/$$cell.log; \
 	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "layout/$$cell.tcl wrote no GDS"; exit 1; }; \
 	done
+
+# LU.b on every part of N+Activ, which the kit's deck in signoff judges only shape by shape (tools/latchup.py)
+latchup: layout
+	$(PYTHON_EXE) tools/latchup.py $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lfc_core.gds doc/lfc_core_layout.png

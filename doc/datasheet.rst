@@ -619,4 +619,4 @@ The channel is one drawn macro, lfc_channel, 67.43 um × 130.6 um (8806.4 um²),
 
 .. image:: lfc_core_layout.png
 
-lfc_core (8554.8 um²): the eight pMOS units of the two photodiode mirrors share one common-centroid row, with the two wake-up compensation units at its ends where the dummies were, and the sleep switches sit in a row under it. The reversing units, their cascodes and the replica form a common-centroid array with dummies inside a substrate-tap ring, with the replica's shield and the en inverter's nMOS on top, and Cint is a 2 × 2 array of 17.65 um MIM units with the reset switch at its ramp corner. The comparator's input pair is one common-centroid row of 2 um / 1 um units (dummy, A, B, B, A, dummy) with its tail units beside it and its load mirror units side by side; the bias's rppd carries its EXTBlock layer. Every cell passes Magic DRC, the kit's KLayout deck and netgen LVS (signoff/lfc_channel.toml, which also matches the flattened macro against its flattened schematic), and every row simulates the extracted macro (capacitance only).
+lfc_core (8588.6 um²): the eight pMOS units of the two photodiode mirrors share one common-centroid row, with the two wake-up compensation units at its ends where the dummies were, and the sleep switches sit in a row under it. The reversing units, their cascodes and the replica form a common-centroid array with dummies inside a substrate-tap ring and a tie across its middle, so that every part of N+Activ is within 20 um of a tie (LU.b); the replica's shield and the en inverter's nMOS stand on top, and Cint is a 2 × 2 array of 17.65 um MIM units with the reset switch at its ramp corner. The comparator's input pair is one common-centroid row of 2 um / 1 um units (dummy, A, B, B, A, dummy) with its tail units beside it and its load mirror units side by side; the bias's rppd carries its EXTBlock layer. Every cell passes Magic DRC, the kit's KLayout deck, LU.b judged on each part of N+Activ (tools/latchup.py) and netgen LVS (signoff/lfc_channel.toml, which also matches the flattened macro against its flattened schematic), and every row simulates the extracted macro (capacitance only).

@@ -480,3 +480,9 @@ Reset deck's operating point at tt, 0 C
 - **Failed:** `make model-curves` stopped at tt, 0 C: benches/model/reset.sp found no operating point in any of its eight attempts (gmin and source stepping failed, every node nan), on the extracted leaves.
 - **Cause:** the deck starts the ramp at vth (0.7 V), where the comparator that loads the ramp balances, so its Schmitt trigger has two states at the operating point and Newton found neither. The four corners converged by chance.
 - **Fix:** a nodeset gives the comparator's state (out and drive low), as the ramp deck does. The reset's figure at tt, 0 C is −2.61 mV, and the model row at slow moved in its sixth digit.
+
+Substrate ties beyond 20 um in the reversing array
+--------------------------------------------------
+- **Failed:** LU.b as the kit's rule text states it (each part of N+Activ outside NWell within 20 um of a pSD tie) was broken in six places in lfc_core, and so in lfc_channel: the middle of the three output-side rows of the reversing array, from x = 18.9 to 45.4 um and y = 20.7 to 34.5 um, was up to 25 um from the substrate ring. The kit's KLayout deck, which signoff runs, flags only an N+Activ shape that no tie's reach touches at all, so these long units passed there, and Magic has no such rule.
+- **Cause:** the array is 67 um × 55 um inside one ring, with no tie within it.
+- **Fix:** a substrate tie across the array between the two output rows (x r d o | o d r x), 0.5 um from the devices on each side, which keeps the array symmetric about its centre. The core grows 0.5 um in height (126.87 to 127.37 um, 8588.6 um²). The macro keeps its outline: its first Metal4 track, which stood 0.5 um above the core's top edge, now runs along it, and the leaves and Cint's top (cap_top in layout/lfc_channel.tcl) move up with the core. Every part of N+Activ in the five cells is now within 14 um of a tie. tools/latchup.py judges each part in `make test`, so CI fails on a part beyond 20 um.

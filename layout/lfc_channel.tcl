@@ -76,7 +76,7 @@ foreach {cell inst} $leaves {
     set x [expr {$x + $w + $leaf_gap}]
 }
 if {$x - $leaf_gap > [lindex $core 2] + 1e-3} { error "leaves run past the core's right edge ([expr {$x - $leaf_gap}])" }
-set cap_top 95.67      ;# top of Cint's bottom plates, Metal5
+set cap_top 96.17      ;# top of Cint's bottom plates, Metal5
 foreach inst {XCMP XBIAS XOSH} {
     if {[lindex $box($inst) 1] < $cap_top + 1.0} { error "$inst comes down onto Cint" }
 }

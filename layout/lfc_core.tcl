@@ -26,10 +26,13 @@ set inv_l 20
 set prow {cs sd ad so ao ao so ad sd ca}
 # nMOS rows from the bottom: cascoded units of the diode (d) and output (o) sides, replica (r), dummies (x).
 set nrow {x r d o o d r x}
+# A substrate tie runs between the two output rows, which the ring alone leaves over 20 um away (LU.b).
+set tie_row 3
 
 # SPACING
 set row_gap 0.8       ;# between stacked devices
 set ring_gap 1.2      ;# devices to the substrate ring
+set tie_gap 0.5       ;# devices to the mid-array tie
 set cap_pitch [expr {$cap_side + 1.3}]  ;# TopMetal1 plates 1.7 apart, Metal5 plates joined
 set out build/layout
 
@@ -135,6 +138,10 @@ foreach kind $nrow {
     set ub [place NU$i sg13_lv_nmos $xu $y 0 w [expr {$kind eq "r" ? $rep_w : $rev_w}] l $rev_l botc 0]
     pad NU$i
     set y [expr {max([lindex $cb 3], [lindex $ub 3]) + $row_gap}]
+    if {$i == $tie_row} {
+        set tie_y [expr {$y - $row_gap + $tie_gap}]
+        set y [expr {$tie_y + 0.3 + $tie_gap}]
+    }
     set unit_right [lindex $ub 2]
     incr i
 }
@@ -218,6 +225,7 @@ tap psc psd $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.3}]
 tap psc psd $ring_left [expr {$ring_top - 0.3}] $ring_right $ring_top
 tap psc psd $ring_left $ring_bottom [expr {$ring_left + 0.3}] $ring_top
 tap psc psd [expr {$ring_right - 0.3}] $ring_bottom $ring_right $ring_top
+tap psc psd $ring_left $tie_y $ring_right [expr {$tie_y + 0.3}]
 foreach name {vss_col vss_unit vss_source} {
     stack $::tx($name) [expr {$ring_bottom + 0.15}]
     reach $name [expr {$ring_bottom + 0.15}]

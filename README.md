@@ -114,13 +114,13 @@ The channel is one drawn macro, lfc_channel, 67.43 um × 130.6 um (8806.4 um²).
 
 | cell | script | size (um) | area (um²) | drawn |
 | --- | --- | --- | --- | --- |
-| lfc_core | layout/lfc_core.tcl | 67.43 × 126.87 | 8554.8 | the photodiode mirrors' common-centroid pMOS row with the wake-up units at its ends, the reversing and replica array (x r d o o d r x) with dummies in a substrate ring, the replica's shield and the en inverter's nMOS above it, the sleep switches, Cint (2 × 2 units of 17.65 um) with the reset switch at its ramp corner |
+| lfc_core | layout/lfc_core.tcl | 67.43 × 127.37 | 8588.6 | the photodiode mirrors' common-centroid pMOS row with the wake-up units at its ends, the reversing and replica array (x r d o o d r x) with dummies in a substrate ring and a substrate tie across it between the two output rows, the replica's shield and the en inverter's nMOS above it, the sleep switches, Cint (2 × 2 units of 17.65 um) with the reset switch at its ramp corner |
 | lfc_comparator | layout/lfc_comparator.tcl | 14.0 × 15.0 | 210.0 | the input pair as two 2 um / 1 um units a side in one common-centroid row, A B B A, with a dummy at each end, the tail units beside it, the load mirror units side by side in their well, the gain stage, Schmitt trigger and output inverter close to the stage node, a substrate ring |
 | lfc_oneshot | layout/lfc_oneshot.tcl | 17.83 × 13.9 | 247.8 | four rows of minimum devices on shared rails, the delay MIM (3.05 um) beside the starved source, the rst driver at one end and the pulse driver at the other |
 | lfc_bias | layout/lfc_bias.tcl | 8.0 × 13.2 | 105.6 | the rppd line standing with its EXTBlock (a mask hint on the cell, since Magic writes none), the diode, the pin switch, the pull-down and inverter, and the line's decoupling nMOS at its nbias end |
 | lfc_channel | layout/lfc_channel.tcl | 67.43 × 130.6 | 8806.4 | the four leaves and the tracks between them |
 
-Each script reads back every generated device's size and stops on a difference, and stops on a Magic DRC error; all five source the same three helpers (sizes on the grid, a painted rectangle, a labelled terminal's place) from layout/draw.tcl. signoff/lfc_channel.toml checks all five cells (the kit's KLayout DRC, netgen LVS of each cell and of the flattened macro against its flattened schematic) and judges the macro's gain at every corner; signoff/lfc_core.toml still judges the core alone.
+Each script reads back every generated device's size and stops on a difference, and stops on a Magic DRC error; all five source the same three helpers (sizes on the grid, a painted rectangle, a labelled terminal's place) from layout/draw.tcl. The kit's KLayout deck judges LU.b (N+Activ outside NWell within 20 um of a substrate tie) shape by shape, so a long device with one end in reach passes there; tools/latchup.py judges each part of N+Activ in all five cells in `make test`, and every part is within 14 um of a tie. signoff/lfc_channel.toml checks all five cells (the kit's KLayout DRC, netgen LVS of each cell and of the flattened macro against its flattened schematic) and judges the macro's gain at every corner; signoff/lfc_core.toml still judges the core alone.
 
 Budgets of the drawn macro, from the extraction (rows of signoff/lfc_channel.toml, tools/wiring.py):
 
