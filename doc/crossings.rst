@@ -30,10 +30,10 @@ Results
      - 10.3, 0.19
      - 10.3, 2.32
    * - residual: sigma over 40 samples (nA)
-     - 5.17
-     - 4.42
-     - 4.31
-     - 5.32
+     - 4.92
+     - 4.22
+     - 4.13
+     - 5.05
    * - gain: mhz_per_ua (retries)
      - 0.897 (0)
      - 1.089 (0)
@@ -45,9 +45,9 @@ Results
      - +0.125
      - +0.113
    * - lowpoint: read_1na_na, trig_edge_1na_ns (retries)
-     - 1.002, 0.77 (1)
+     - 1.002, 0.77 (2)
      - 0.940, 0.31 (0)
-     - 1.029, 0.68 (0)
+     - 1.029, 1.13 (0)
      - 0.981, 0.18 (0)
    * - bright: worst_na, 1 uA on both photodiodes
      - 7.92
@@ -60,10 +60,10 @@ Results
      - 2.59
      - 30.09
    * - wakeup: first_period_error_pct, release_us
-     - 0.32, 0.52
-     - 0.32, 0.21
-     - 0.28, 0.38
-     - 0.31, 0.35
+     - 0.33, 0.52
+     - 0.37, 0.21
+     - 0.32, 0.38
+     - 0.33, 0.35
    * - race_100na and race_1ua: pulses for each raced crossing, worst excess (nA)
      - 1, 2.8
      - 1, 3.0
@@ -76,16 +76,16 @@ Results
    * - bench
      - figures
    * - zero over 40 mismatch samples, tt, 70 C
-     - missed: net_na mean +0.121, sigma 0.054, from −0.011 to +0.261 (nominal +0.117); 2 samples over 0.2 nA and 1 whose ramp falls (its ieq_na is 0). No retries.
+     - missed: net_na mean +0.101, sigma 0.053, from −0.014 to +0.228 (nominal +0.117); 2 samples over 0.2 nA and 3 whose ramp falls (their ieq_na is 0). No retries.
    * - bright at ff, 1.32 V, 70 C (`make crossing-bright-hot`)
      - missed: worst_na 12.65 at 0.2 V, −0.83 nA at 0.72 V
 
 Two figures miss their targets, and both stand in signoff/pending:
 
 - The bright-ambient sweep at ff and 70 C reads 12.45 nA at 1.08 V and 12.65 nA at 1.32 V, against 10 nA, at the bottom of the swing. The replica returns its whole dark current (8.8 nA) there, which in bright light no output current cancels, and the signal copy runs about 4 nA high with its drain at 0.2 V (doc/design_notes.rst, "Bright ambient at ff, 70 C", three attempts). The four corners meet the row.
-- The zero bench over 40 mismatch samples at tt and 70 C reaches +0.261 nA, against the zero row's 0.2 nA, in two samples. The replica's units (5.06 um) are now sized for the floor's average over the swing at ff, 1.08 V, 70 C, so the ramp rises at +0.11 to +0.13 nA near vrst at every corner, where it rose at +0.05 to +0.12 nA before, and the spread is as before (doc/design_notes.rst, "Zero over mismatch after the shield").
+- The zero bench over 40 mismatch samples at tt and 70 C reaches +0.228 nA, against the zero row's 0.2 nA, in two samples. The replica's units (5.06 um) are now sized for the floor's average over the swing at ff, 1.08 V, 70 C, so the ramp rises at +0.11 to +0.13 nA near vrst at every corner, where it rose at +0.05 to +0.12 nA before, and the spread is as before (doc/design_notes.rst, "Zero over mismatch after the shield").
 
-The 1 nA point at ff, 1.08 V, 70 C, which gave three pulses where the post needs four (under 0.73 nA) before the replica's shield, now reads 0.940 nA (doc/design_notes.rst, "Floor's slope at ff, 1.08 V, 70 C"). Every other figure meets its row or target: the gain within 0.75 to 1.25 MHz/uA, the residual sigma under 10 nA, net_na within ±0.2 nA, the sleep current under 50 nA, the first period after wake-up within 1%, one pulse for each raced crossing, and the comparator's edge within 5 ns. The lowpoint bench at slow_cold repeated one attempt after a stop at a trip, and no other crossing run repeated one.
+The 1 nA point at ff, 1.08 V, 70 C, which gave three pulses where the post needs four (under 0.73 nA) before the replica's shield, now reads 0.940 nA (doc/design_notes.rst, "Floor's slope at ff, 1.08 V, 70 C"). Every other figure meets its row or target: the gain within 0.75 to 1.25 MHz/uA, the residual sigma under 10 nA, net_na within ±0.2 nA, the sleep current under 50 nA, the first period after wake-up within 1%, one pulse for each raced crossing, and the comparator's edge within 5 ns. The lowpoint bench at slow_cold repeated two attempts after stops at a trip, and no other crossing run repeated one.
 
 The make log shortens the block benches' lines, so the figures above are the ones it prints in full; the run folders keep only the last crossing of each bench.
 

@@ -92,16 +92,16 @@ Operating conditions
    * - photodiode
      - the benches use the kit's ddnwpsub diode of 200 um × 200 um (about 2.2 pF) with its own dark current
    * - supply current at 100 nA, tt
-     - 3.64 uA (4.37 uW), photocurrent excluded
+     - 3.63 uA (4.36 uW, power row), photocurrent excluded
    * - supply current in sleep at 70 C, 1 uA on both photodiodes
-     - 2.5 to 30.1 nA above the photocurrents, with the ibias source off
+     - 2.6 to 30.1 nA above the photocurrents, with the ibias source off
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 70 C), fast (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C), with resistors and capacitors at wcs beside ss and at bcs beside ff.
 
 Results
 -------
 
-Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run` on signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, SIGNOFF PASS on all three, 1055 s on 8 cores). Every row runs on the extracted macro (capacitance only): the four drawn blocks and the tracks between them, in one flat netlist. The residual row holds the core alone, and the jitter deck the core, comparator and bias, each as extracted. No row is open. The slow and slow_cold cells of the rows at 70 C are one run, ss at 1.08 V and 70 C.
+Every figure comes from one clean-clone run of .ci/run (2026-12-24, `signoff run` on signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, SIGNOFF PASS on all three, 673 s on 8 cores), with the core's substrate tie across its reversing array. Every row runs on the extracted macro (capacitance only): the four drawn blocks and the tracks between them, in one flat netlist. The residual row holds the core alone, and the jitter deck the core, comparator and bias, each as extracted. No row is open. The slow and slow_cold cells of the rows at 70 C are one run, ss at 1.08 V and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -115,17 +115,17 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - netlist
    * - function_typical, 200 nA signal and 100 nA ambient
      - 75 to 125 kHz
-     - 98.39
+     - 98.37
      -
      -
      -
      - extracted macro
    * - function
      - 75 to 125 kHz
-     - 98.39
+     - 98.37
      - 89.93
-     - 108.71
-     - 89.18
+     - 108.68
+     - 89.16
      - extracted macro
    * - count_word, word minus pulses in the first window
      - 1 count at most
@@ -136,9 +136,9 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - extracted macro, counter RTL through d_cosim
    * - startup, from 90% of the supply to 2% settling at 100 nA
      - 300 us at most
-     - 92.0
+     - 92.1
      - 78.8
-     - 83.1
+     - 83.0
      - 64.7
      - extracted macro
    * - nonlinearity, 1 nA to 1 uA, best-fit line
@@ -157,7 +157,7 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - extracted macro
    * - ambient_residual, 500 nA on both inputs, 40 samples
      - sigma 15 nA at most
-     - 4.87
+     - 4.64
      -
      -
      -
@@ -192,7 +192,7 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - extracted macro
    * - nonlinearity_reading (stretch), tt at 0 and 40 C
      - 5% of each reading
-     - 1.93, 1.90
+     - 1.93, 1.91
      -
      -
      -
@@ -206,16 +206,16 @@ Every figure comes from one clean-clone run of .ci/run (2026-12-21, `signoff run
      - extracted macro
    * - wakeup, first period after en rises against the settled period, 100 nA
      - 1% at most
-     - 0.29
-     - 0.26
-     - 0.35
      - 0.32
+     - 0.29
+     - 0.37
+     - 0.33
      - extracted macro
    * - model_agreement, 1 to 1000 nA
      - 2% at most
+     - 0.38
      - 0.37
-     - 0.35
-     - 1.03
+     - 0.99
      - 0.48
      - model against the extracted macro
    * - counter_bench failures
@@ -296,7 +296,7 @@ Rows of the project's own (signoff/lfc.toml), with the worst of the six race cas
      - extracted macro
 
 
-The drawn macro's rows (signoff/lfc_channel.toml): channel_gain, the locked row, reads 0.984, 0.897, 1.088 and 0.897 MHz/uA at tt, slow, fast and slow_cold (limit 0.75 to 1.25). The rows of the project's own there: the ramp's wiring outside the core 9.53 fF (20 fF at most), rst's 7.61 fF (15 fF at most), the macro's area 8806.4 um² (9000 um² at most), and the comparator's offset, a sigma of 4.45 mV over 40 mismatch samples at tt against a budget of 2 mV, printed as a stretch row because the sizes that meet it miss the dead time (doc/design_notes.rst, "Comparator offset against the dead time"). One sigma of offset moves the swing, and so the gain, by 0.9%.
+The drawn macro's rows (signoff/lfc_channel.toml): channel_gain, the locked row, reads 0.984, 0.897, 1.088 and 0.897 MHz/uA at tt, slow, fast and slow_cold (limit 0.75 to 1.25). The rows of the project's own there: the ramp's wiring outside the core 9.46 fF (20 fF at most), rst's 7.53 fF (15 fF at most), the macro's area 8806.4 um² (9000 um² at most), and the comparator's offset, a sigma of 4.45 mV over 40 mismatch samples at tt against a budget of 2 mV, printed as a stretch row because the sizes that meet it miss the dead time (doc/design_notes.rst, "Comparator offset against the dead time"). One sigma of offset moves the swing, and so the gain, by 0.9%.
 
 Transfer
 --------
@@ -333,22 +333,22 @@ The model bench (`signoff sim signoff/lfc.toml model`) fits the parameters from 
    * - I_floor (pA, current lost by the ramp)
      - −3.6
      - −27.8
-     - +8.2
+     - +8.1
      - −0.6
    * - C_ramp (pF)
-     - 2.035
+     - 2.036
+     - 2.227
+     - 1.846
      - 2.226
-     - 1.845
-     - 2.225
    * - V_trip − vth (mV)
      - −0.48
      - +0.45
      - −0.95
      - +1.34
    * - V_step, ramp start − vrst (mV)
-     - −2.61
-     - −1.90
-     - −3.49
+     - −2.57
+     - −1.84
+     - −3.45
      - −1.92
    * - t_rise, t_fall, t_hold (ns)
      - 11.4, 7.0, 10.2
@@ -356,12 +356,12 @@ The model bench (`signoff sim signoff/lfc.toml model`) fits the parameters from 
      - 10.5, 6.6, 9.2
      - 12.3, 8.4, 12.8
    * - model.error_pct (limit 2%)
+     - 0.38
      - 0.37
-     - 0.35
-     - 1.03
+     - 0.99
      - 0.48
 
-The worst point is 1 nA at fast (1.03%, the model 1.0% high there); at the other corners every point agrees within 0.5%, the worst at 1 uA at tt, 10 nA at slow and 100 nA at slow_cold. The parameters and model.error_pct come from the clean-clone run's model bench; `make model-curves` fits the same at the four corners.
+The worst point is 1 nA at fast (0.99%, the model 1.0% high there); at the other corners every point agrees within 0.5%, the worst at 1 uA at tt, 10 nA at slow and 100 nA at slow_cold. The parameters and model.error_pct come from the clean-clone run's model bench; `make model-curves` fits the same at the four corners.
 
 Error budget
 ------------
@@ -378,7 +378,7 @@ Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from t
      - slow_cold
      - source
    * - Cint and the ramp's parasitics (2.0 pF nominal)
-     - −1.7
+     - −1.8
      - −10.2
      - +8.4
      - −10.1
@@ -402,7 +402,7 @@ Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from t
      - −0.3
      - t_rise + t_fall + t_hold, block runs
    * - sum
-     - −1.8
+     - −1.9
      - −10.7
      - +8.5
      - −10.8
@@ -418,11 +418,11 @@ Gain at 100 nA. Each term is in percent of the nominal 1 MHz/uA, computed from t
      -
      -
      -
-     - residual bench's 0.97% of 500 nA over two paths
+     - residual bench's 0.93% of 500 nA over two paths
 
 The function point (200 nA signal, 100 nA ambient) sees the mirrors as 2·G_sig − G_amb, which is 1.006 at tt and 1.000 to 1.008 at the other corners, so it follows the gain.
 
-Offset. With no photocurrent the ramp rises at +0.112 to +0.126 nA at 70 C on every corner (zero bench, net_na), and at ff, 1.08 V, 70 C, where the floor's slope over the swing is steepest, the 1 nA point reads 0.940 nA (doc/crossings.rst). The replica's shield holds its drain near the ramp's low end at any supply, so the floor no longer moves with the supply. The model's floor is −3.6 pA at tt, 27 C and +8.2 pA (lost by the ramp) at fast, 0 C. The 1 nA point reads 0.98 to 1.03 nA through zero on the 100 nA gain at the four corners.
+Offset. With no photocurrent the ramp rises at +0.112 to +0.126 nA at 70 C on every corner (zero bench, net_na), and at ff, 1.08 V, 70 C, where the floor's slope over the swing is steepest, the 1 nA point reads 0.940 nA (doc/crossings.rst). The replica's shield holds its drain near the ramp's low end at any supply, so the floor no longer moves with the supply. The model's floor is −3.6 pA at tt, 27 C and +8.1 pA (lost by the ramp) at fast, 0 C. The 1 nA point reads 0.98 to 1.03 nA through zero on the 100 nA gain at the four corners.
 
 Nonlinearity against a best-fit line over the seven points 1, 3, 10, 30, 100, 300 and 1000 nA.
 
@@ -503,10 +503,10 @@ en low puts the channel to sleep. The bias generator that drives ibias must be o
      - 0.52
      - wakeup
    * - first period after en rises against the settled period at 100 nA (%)
-     - +0.29
-     - +0.26
-     - +0.35
      - +0.32
+     - +0.29
+     - +0.37
+     - +0.33
      - wakeup
    * - pulses for a crossing with en falling 5, 10 or 20 ns after the trip, 100 nA and 1 uA
      - 1
@@ -528,7 +528,7 @@ Supply and temperature
 
 .. image:: plots/supply_temperature.png
 
-The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`, on the extracted macro's leaves). Over 1.08 to 1.32 V the frequency moves by 0.20% at 10 nA, 0.17% at 100 nA and 0.08% at 1 uA. The floor hardly moves with the supply now that the replica's shield holds its drain (I_floor from −2.4 pA at 1.08 V to −5.1 pA at 1.32 V, negative where the ramp gains), the mirrors' gain by about 0.3%, and the dead time goes from 28.2 to 29.2 ns. From 0 to 70 C it moves by 0.62% at 10 nA, 0.27% at 100 nA and 0.30% at 1 uA: the floor over the ramp's swing goes from +0.9 pA at 0 C to −38.5 pA at 70 C, and the dead time from 28.9 to 28.1 ns. The supply row on transistors gives 0.17 to 0.36% at 100 nA at the four corners (limit 2%).
+The model was fitted at seven supplies and eight temperatures at tt (`make model-curves`, on the extracted macro's leaves). Over 1.08 to 1.32 V the frequency moves by 0.20% at 10 nA, 0.17% at 100 nA and 0.08% at 1 uA. The floor hardly moves with the supply now that the replica's shield holds its drain (I_floor from −2.4 pA at 1.08 V to −5.1 pA at 1.32 V, negative where the ramp gains), the mirrors' gain by about 0.3%, and the dead time goes from 28.2 to 29.2 ns. From 0 to 70 C it moves by 0.60% at 10 nA, 0.26% at 100 nA and 0.29% at 1 uA: the floor over the ramp's swing goes from +0.9 pA at 0 C to −38.5 pA at 70 C, and the dead time from 28.9 to 28.1 ns. The supply row on transistors gives 0.17 to 0.36% at 100 nA at the four corners (limit 2%).
 
 One reset
 ---------
@@ -547,7 +547,7 @@ The relative period jitter at 10 nA is an estimate from .noise, because ngspice 
 Bias pin open
 -------------
 
-With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA and tt the channel then reads 0.969 MHz/uA against 0.984 MHz/uA with 1 uA of bias (1.6% low), with one pulse per crossing (ibias_open record beside the gain bench on the extracted macro, `make datasheet-records`; the ibias_open run repeated one attempt after a stop at a trip). The first release read 2.6% low there; the slow_cold case was not rerun. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
+With the ibias source open, the bench's 10 Mohm from vdd still feeds the bias diode, so nothing flags the fault. At 100 nA and tt the channel then reads 0.969 MHz/uA against 0.984 MHz/uA with 1 uA of bias (1.6% low), with one pulse per crossing (ibias_open record beside the gain bench on the extracted macro, `make datasheet-records`; the ibias_open run repeated three attempts after stops at a trip). The first release read 2.6% low there; the slow_cold case was not rerun. The dead time grows because the comparator and the one-shot run on a fraction of their current. The application must not rely on the output to detect an open bias pin.
 
 Counter
 -------
@@ -608,7 +608,7 @@ valid is high for one clk cycle as each word is loaded. rst_n is asserted asynch
 Crossings
 ---------
 
-The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI on the extracted macro (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). The gain reads 0.897 to 1.089 MHz/uA, the residual sigma 4.3 to 5.3 nA, net_na +0.113 to +0.126 nA, the 1 nA point 0.940 to 1.029 nA, the sleep current 2.6 to 30.1 nA, the first period after wake-up 0.28 to 0.32% long, and every raced crossing gives one pulse. Two figures miss and stand in signoff/pending: the bright-ambient sweep at ff and 70 C (12.45 nA at 1.08 V, 12.65 nA at 1.32 V, against 10 nA), and the zero bench over 40 mismatch samples at tt and 70 C, whose net_na reaches +0.261 nA in two samples against 0.2 nA.
+The corners pair each process with one supply and temperature. The crossings that the ranges also allow were run once outside CI on the extracted macro (doc/crossings.rst, with each command): ss at 1.08 V and 0 C, ff at 1.08 V and 70 C, and each process with the passives at the other end (slow_bcs, fast_wcs). The gain reads 0.897 to 1.089 MHz/uA, the residual sigma 4.1 to 5.1 nA, net_na +0.113 to +0.126 nA, the 1 nA point 0.940 to 1.029 nA, the sleep current 2.6 to 30.1 nA, the first period after wake-up 0.32 to 0.37% long, and every raced crossing gives one pulse. Two figures miss and stand in signoff/pending: the bright-ambient sweep at ff and 70 C (12.45 nA at 1.08 V, 12.65 nA at 1.32 V, against 10 nA), and the zero bench over 40 mismatch samples at tt and 70 C, whose net_na reaches +0.228 nA in two samples against 0.2 nA.
 
 Layout
 ------

@@ -474,6 +474,7 @@ Zero over mismatch after the shield
 - **Failed:** the zero bench over 40 mismatch samples at tt, 70 C (a crossing) reads net_na from −0.011 to +0.261 nA, mean +0.121 nA and sigma 0.055 nA, so 2 samples pass the zero row's 0.2 nA. Before the shield it read −0.005 to +0.182 nA, mean +0.085 nA.
 - **Cause:** the replica's units (5.06 um) are sized for the floor's average over the swing at ff, 1.08 V, 70 C, which puts the ramp's rise near vrst at +0.11 to +0.13 nA at every corner, against +0.05 to +0.12 nA before; the spread, mostly the return mirror's, is unchanged.
 - **Still open:** listed in signoff/pending. A replica between 5.0 and 5.03 um would centre the zero bench's samples at the cost of part of the 1 nA point's margin at ff, 1.08 V, 70 C (0.940 nA now, 0.75 nA needed); not tried.
+- **With the core's mid-array tie:** the rerun reads −0.014 to +0.228 nA, mean +0.101 nA and sigma 0.053 nA, still 2 samples over 0.2 nA; the nominal figure is unchanged at +0.117 nA.
 
 Reset deck's operating point at tt, 0 C
 ---------------------------------------

@@ -66,7 +66,7 @@ The channel's plan was reviewed before design work from the specification and th
      - CI took 1458 s, 1215 s of it in the linearity bench at slow_cold (nine periods of 1 ms at 1 nA, and retries). The drawn core, the model, the counter and its flow would take it past 30 minutes.
      - medium
      - Each linearity point starts at vrst and runs four pulses, with a largest step of a 500th of the nominal period, and the gain, supply and power decks start at vrst too. The transient decks run at reltol 1e-3 with ngspice's charge floor on the comparator's nodes kept (chgtol 0.01 fC). Faults aim at short benches, and the configurations run side by side.
-     - CI wall time and each bench's time, in the README: 1055 s on a clean clone with the model, the counter and its flow, every row on the extracted macro, the five cells' DRC and LVS, the power-down benches and five faults, within the 20 minutes set for CI (a run two commits earlier took 1239 s with six repeated channel attempts). The linearity bench prints its retries at every corner (3 at fast and 1 at slow_cold in that run).
+     - CI wall time and each bench's time, in the README: 673 s on a clean clone with the model, the counter and its flow, every row on the extracted macro, the five cells' DRC and LVS, the power-down benches and five faults, within the 20 minutes set for CI (earlier runs took 1055 to 1296 s, one of them with six repeated channel attempts). The linearity bench prints its retries at every corner (1 at tt, 2 at fast and 2 at slow_cold in that run).
    * - R12
      - The kit's Magic generator clamps a cap_cmim to 30 um a side with only a warning, so a 36 um Cint comes out at 1.37 pF, and LVS fails on size or the gain reads about 1.37 MHz/uA.
      - medium

@@ -12,7 +12,7 @@ errand-lux is the analog channel of a wrist-worn optical heart-rate (PPG) front 
 
 Each photodiode's cathode sits on a long-channel pMOS diode that holds its reverse bias and copies its current. The ambient copy is reversed by a composite nMOS mirror, so the ramp node receives the signal minus the ambient current. A replica of the reversing output, held off, carries the same off current as that output and returns it to the ramp through a long pMOS mirror, so the dark floor of the subtraction cancels; a shield holds the replica's drain near the ramp's low end at any supply. The ramp integrates on four 17.65 um MIM units (1.88 pF) from vrst (0.20 V) to vth (0.70 V). A two-stage comparator with hysteresis trips there and snaps through a Schmitt trigger at its output, and a current-starved one-shot holds the NMOS reset switch on while the comparator is high and for about 10 ns after it falls. Each crossing gives exactly one pulse, and a ramp that starts above vth is held in reset until the comparator falls, so the loop can't lock up. The dead time of each pulse (t_rise + t_fall + t_hold) is 26 to 34 ns on the drawn leaves.
 
-A pin en puts the channel to sleep when low: the bias pin is isolated and nbias pulled low, the comparator's state is cleared and its tail footed off, the one-shot holds the ramp in reset with pulse low, and the core's copies are switched off while their diodes keep the photodiodes biased. The channel then takes 2.6 to 30 nA above the photocurrents at 70 C, and its first period after en rises is within 0.35% of the settled one at 100 nA.
+A pin en puts the channel to sleep when low: the bias pin is isolated and nbias pulled low, the comparator's state is cleared and its tail footed off, the one-shot holds the ramp in reset with pulse low, and the core's copies are switched off while their diodes keep the photodiodes biased. The channel then takes 2.6 to 30 nA above the photocurrents at 70 C, and its first period after en rises is within 0.37% of the settled one at 100 nA.
 
 The whole channel is drawn as one macro of 8806.4 um² from the kit's Magic device generators (Layout, below), and every row runs on its extracted netlist.
 
@@ -20,26 +20,26 @@ The datasheet (doc/datasheet.rst) gives the pins, the operating conditions, ever
 
 ## Results
 
-Every row runs on the extracted macro (capacitance only): the core, comparator, one-shot and bias as drawn and the tracks between them, in one flat netlist; the model's block runs and the block benches run on the extracted leaves. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-21, ngspice 45, Icarus 13, `signoff run` on the three configurations side by side). It took 1055 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, with all five planted faults caught. The run before it, on the commit before the last records, gave the same figures (the model row at slow differed in its sixth digit) and the same repeated attempts in 1120 s. The "netlist" column names what the run simulated.
+Every row runs on the extracted macro (capacitance only): the core, comparator, one-shot and bias as drawn and the tracks between them, in one flat netlist; the model's block runs and the block benches run on the extracted leaves. Every figure below comes from one `bash .ci/run` on a clean clone with an empty HOME (2026-12-24, ngspice 45, Icarus 13, `signoff run` on the three configurations side by side), of the commit that added the substrate tie across the core's reversing array. It took 673 s of wall time on 8 cores and ended in SIGNOFF PASS for signoff/lfc.toml, signoff/lfc_channel.toml and signoff/lfc_core.toml, with all five planted faults caught. Against the run before the tie (2026-12-21, 1055 s), the function row moved by up to 0.03 kHz, startup by up to 0.1 us, the stretch row by 0.01 points, the residual's sigma from 4.87 to 4.64 nA, the wake-up row by up to 0.03 points, the model row by up to 0.04 points (1.03 to 0.99% at fast), and the wiring outside the core by 0.08 fF; the other rows are the same to the digits shown. The "netlist" column names what the run simulated.
 
 | row | limit | tt | slow | fast | slow_cold | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 98.39 | | | | extracted macro |
-| function | 75 to 125 kHz | 98.39 | 89.93 | 108.71 | 89.18 | extracted macro |
+| function_typical (200 nA signal, 100 nA ambient) | 75 to 125 kHz | 98.37 | | | | extracted macro |
+| function | 75 to 125 kHz | 98.37 | 89.93 | 108.68 | 89.16 | extracted macro |
 | count_word (word minus pulses counted, first window) | 1 count at most | 0 (24, 24) | 0 (22, 22) | 0 (26, 26) | 0 (21, 21) | extracted macro, counter RTL in Icarus through d_cosim |
-| startup | 300 us at most | 92.0 | 78.8 | 83.1 | 64.7 | extracted macro |
+| startup | 300 us at most | 92.1 | 78.8 | 83.0 | 64.7 | extracted macro |
 | nonlinearity | 3% of the 1 uA reading at most | 0.44 | 0.45 | 0.45 | 0.49 | extracted macro |
 | gain at 100 nA | 0.75 to 1.25 MHz/uA | 0.984 | 0.897 | 1.088 | 0.897 | extracted macro |
-| ambient_residual | sigma 15 nA at most | 4.87 (40 samples) | | | | extracted core |
-| core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 4.87 (40 samples) | | | | extracted core alone |
+| ambient_residual | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core |
+| core_ambient_residual (signoff/lfc_core.toml) | sigma 15 nA at most | 4.64 (40 samples) | | | | extracted core alone |
 | jitter at 10 nA (estimate) | 0.6% at most | 0.116 | 0.122 | 0.123 | 0.107 | extracted core, comparator and bias, as the deck holds them |
 | zero_input at 70 C | 0.2 nA at most | 0.117 | 0.126 | 0.112 | 0.126 | extracted macro |
 | supply | 2% at most | 0.20 | 0.24 | 0.17 | 0.36 | extracted macro |
 | power | 16 uW at most | 4.36 | | | | extracted macro |
-| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 1.93, 1.90 | | | | extracted macro, gates nothing |
+| nonlinearity_reading (stretch, tt at 0 and 40 C) | 5% of each reading | 1.93, 1.91 | | | | extracted macro, gates nothing |
 | sleep_current at 70 C | 50 nA at most | 7.6 | 2.6 | 30.1 | 2.6 | extracted macro |
-| wakeup (first period after en rises, 100 nA) | 1% at most | 0.29 | 0.26 | 0.35 | 0.32 | extracted macro |
-| model_agreement | 2% at most | 0.37 | 0.35 | 1.03 | 0.48 | model against the transistor channel, extracted macro and leaves |
+| wakeup (first period after en rises, 100 nA) | 1% at most | 0.32 | 0.29 | 0.37 | 0.33 | extracted macro |
+| model_agreement | 2% at most | 0.38 | 0.37 | 0.99 | 0.48 | model against the transistor channel, extracted macro and leaves |
 | counter_bench | 0 failures | 0 (25 words, 10 cases) | | | | RTL in Icarus |
 | counter_reset | 0 outputs unknown | 0 (3000 cycles) | | | | RTL in Icarus |
 | counter_route | 0 violations | 0 | | | | stock OpenROAD flow |
@@ -59,22 +59,22 @@ Rows of the project's own, in signoff/lfc.toml and signoff/lfc_channel.toml:
 | race_1ua_pulses_min, _max | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | extracted macro |
 | race_100na_current (supply 1 us after en falls, above its sleep value) | 1 uA at most | 0.0013 | 0.0013 | 0.0012 | 0.0012 | extracted macro |
 | race_1ua_current | 1 uA at most | 0.0029 | 0.0035 | 0.0024 | 0.0028 | extracted macro |
-| ramp_wiring (outside the core) | 20 fF at most | 9.53 | | | | extraction of the macro and the core |
-| rst_wiring (outside the core) | 15 fF at most | 7.61 | | | | extraction of the macro and the core |
+| ramp_wiring (outside the core) | 20 fF at most | 9.46 | | | | extraction of the macro and the core |
+| rst_wiring (outside the core) | 15 fF at most | 7.53 | | | | extraction of the macro and the core |
 | macro_area | 9000 um² at most | 8806.4 | | | | lfc_channel's GDS |
 | comparator_offset (stretch, sigma of the rising trip) | 2 mV at most | 4.45 (40 samples), missed | | | | extracted comparator and bias |
 
-The floor of the subtraction is cancelled: with no photocurrent the ramp rises slightly, at +0.112 to +0.126 nA (net_na) at 70 C on every corner, and the replica's drain, now held near the ramp's low end by a shield, no longer moves with the supply. The crossings (doc/crossings.rst) were rerun on the extracted macro, and two figures miss and stand in signoff/pending: at ff and 70 C the bright-ambient sweep reads 12.45 nA at 1.08 V and 12.65 nA at 1.32 V against 10 nA, because the replica returns its whole dark current in bright light (doc/design_notes.rst, "Bright ambient at ff, 70 C"), and over 40 mismatch samples at tt and 70 C the zero bench's net_na reaches +0.261 nA in two samples against 0.2 nA, since the replica now sets the ramp's rise near vrst at +0.12 nA ("Zero over mismatch after the shield"). The 1 nA point at ff, 1.08 V, 70 C, which read under 0.73 nA, now reads 0.940 nA. The linearity bench's figures for the low point and the comparator's edge:
+The floor of the subtraction is cancelled: with no photocurrent the ramp rises slightly, at +0.112 to +0.126 nA (net_na) at 70 C on every corner, and the replica's drain, now held near the ramp's low end by a shield, no longer moves with the supply. The crossings (doc/crossings.rst) were rerun on the extracted macro, and two figures miss and stand in signoff/pending: at ff and 70 C the bright-ambient sweep reads 12.45 nA at 1.08 V and 12.65 nA at 1.32 V against 10 nA, because the replica returns its whole dark current in bright light (doc/design_notes.rst, "Bright ambient at ff, 70 C"), and over 40 mismatch samples at tt and 70 C the zero bench's net_na reaches +0.228 nA in two samples against 0.2 nA, since the replica now sets the ramp's rise near vrst at +0.12 nA ("Zero over mismatch after the shield"). The 1 nA point at ff, 1.08 V, 70 C, which read under 0.73 nA, now reads 0.940 nA. The linearity bench's figures for the low point and the comparator's edge:
 
 | linearity figure | tt | slow | fast | slow_cold |
 | --- | --- | --- | --- | --- |
-| read_1na_na | 1.001 | 1.028 | 0.982 | 1.002 |
-| trig_edge_1na_ns | 0.32 | 0.69 | 0.30 | 0.77 |
-| trig_edge_1000na_ns | 0.18 | 0.29 | 0.12 | 0.26 |
+| read_1na_na | 1.000 | 1.028 | 0.982 | 1.002 |
+| trig_edge_1na_ns | 0.32 | 0.69 | 0.26 | 0.77 |
+| trig_edge_1000na_ns | 0.18 | 0.28 | 0.12 | 0.26 |
 | pulses_per_crossing at 1 nA and 1 uA | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| retries | 0 | 0 | 3 | 1 |
+| retries | 1 | 0 | 2 | 2 |
 
-Repeated attempts in this run, each after ngspice stopped at a trip and each printed in the bench's retries figure: the channel bench twice at fast, linearity three times at fast and once at slow_cold, the model bench three times at fast, and supply once at slow; none in gain, power, zero, sleep, wake-up or race. The first clean-clone run on the extracted macro, two commits earlier (the same circuits, with the core placed 1.6 um right and 1.1 um up in the macro), stopped six times in the channel bench at tt and took 1239 s (doc/design_notes.rst, "Stops at the trip on the extracted macro"). The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): two at tt, three at slow, three at fast and two at slow_cold. The charge left by each reset (reset_residual_mv) is −0.17 to −0.37 mV of the 0.5 V swing.
+Repeated attempts in this run, each after ngspice stopped at a trip and each printed in the bench's retries figure: the channel bench once at fast, linearity once at tt, twice at fast, twice at slow_cold and once at tt and 0 C (the stretch row), and the model bench twice at fast and twice at slow_cold; none in gain, power, zero, supply, sleep, wake-up or race. An earlier clean-clone run on the extracted macro (the same circuits, with the core placed 1.6 um right and 1.1 um up in the macro) stopped six times in the channel bench at tt and took 1239 s (doc/design_notes.rst, "Stops at the trip on the extracted macro"). The start-up record repeated segments at the deck's own tolerance after their first try at trtol 70, as designed (tools/startup.py): four at tt, one at slow, three at fast and two at slow_cold. The charge left by each reset (reset_residual_mv) is −0.17 to −0.37 mV of the 0.5 V swing.
 
 signoff/lfc_channel.toml is SIGNOFF PASS: DRC clean (Magic and the kit's KLayout deck) and LVS match for all five cells, its rows met and its layout fault caught by LVS. The drawn core alone (signoff/lfc_core.toml) is SIGNOFF PASS as before, its residual row met and its layout fault caught. The crossings are in doc/crossings.rst.
 
@@ -104,7 +104,7 @@ en is a logic level on vdd, driven in the benches through 1 kohm with 1 ns edges
 | lfc_oneshot | hold is charged as a high trig would, so rst holds the ramp at vrst; a footer opens the discharge paths, and pulse is gated by an arm latch, cleared in sleep and set again only once hold has fallen (or trig has risen) with en high, so a crossing raced by en is not sent again at wake-up |
 | lfc_core | pMOS switches open the signal copy, the ambient copy and the return mirror's output; the diodes keep both photodiodes biased. Two compensation units at the ends of the pMOS row, gates on the diodes' nodes and source and drain on en, give back the charge that the copies pull from those nodes as en rises |
 
-At wake-up the ibias pin charges from 0 V and nbias rises, the one-shot's hold node discharges once nbias is up, and rst falls 0.34 to 0.52 us after en rises, with the comparator settled low. The first ramp then starts at vrst and the first period is a whole one, 0.26 to 0.35% longer than the settled period at 100 nA. The sleep current at 70 C is 2.6 nA at ss, 7.6 nA at tt and 30.1 nA at ff, 1.32 V. Of that the ibias pin takes 0.24 to 0.83 nA, the comparator and one-shot about 19 nA at ff, and the replica's branch, which has no switch, about 9 nA at ff. With en falling 5, 10 or 20 ns after a trip, at 100 nA and at 1 uA, the crossing gives exactly one pulse, and 1 us after en falls the supply current is within 4 nA of its sleep value. The model (rtl/lfc_channel_model.sv) has en too: pulse falls with en, and the first ramp starts from vrst a time T_WAKE after en rises (benches/model/sleep_tb.sv, run by tests/test_model.py).
+At wake-up the ibias pin charges from 0 V and nbias rises, the one-shot's hold node discharges once nbias is up, and rst falls 0.34 to 0.52 us after en rises, with the comparator settled low. The first ramp then starts at vrst and the first period is a whole one, 0.29 to 0.37% longer than the settled period at 100 nA. The sleep current at 70 C is 2.6 nA at ss, 7.6 nA at tt and 30.1 nA at ff, 1.32 V. Of that the ibias pin takes 0.24 to 0.83 nA, the comparator and one-shot about 19 nA at ff, and the replica's branch, which has no switch, about 9 nA at ff. With en falling 5, 10 or 20 ns after a trip, at 100 nA and at 1 uA, the crossing gives exactly one pulse, and 1 us after en falls the supply current is within 4 nA of its sleep value. The model (rtl/lfc_channel_model.sv) has en too: pulse falls with en, and the first ramp starts from vrst a time T_WAKE after en rises (benches/model/sleep_tb.sv, run by tests/test_model.py).
 
 ## Layout
 
@@ -126,8 +126,8 @@ Budgets of the drawn macro, from the extraction (rows of signoff/lfc_channel.tom
 
 | quantity | budget | figure | run |
 | --- | --- | --- | --- |
-| ramp wiring outside the core | 20 fF at most | 9.53 fF | wiring bench: the Cw capacitors touching ramp in the extracted macro minus those in the extracted core |
-| rst wiring outside the core | 15 fF at most | 7.61 fF | the same for rst |
+| ramp wiring outside the core | 20 fF at most | 9.46 fF | wiring bench: the Cw capacitors touching ramp in the extracted macro minus those in the extracted core |
+| rst wiring outside the core | 15 fF at most | 7.53 fF | the same for rst |
 | macro area | 9000 um² at most | 8806.4 um² | lfc_channel.area_um2 |
 | comparator offset, sigma | 2 mV at most | 4.45 mV, missed | offset bench (benches/blocks/offset.sp) on the extracted comparator, 40 mismatch samples at tt; printed as a stretch row, gates nothing |
 
@@ -155,21 +155,21 @@ The flow (flow/config.mk, flow/constraint.sdc, run by tools/counter_flow.py unde
 
 ## CI time
 
-The clean-clone run above took 1055 s (17.6 minutes) on 8 cores: 932 s for the rows of signoff/lfc.toml, then 106 s for its three faults, with signoff/lfc_channel.toml (about 140 s: the five cells' DRC, LVS and extraction, its rows and its fault) and signoff/lfc_core.toml (about 60 s) beside them, and about 20 s for the unit tests and the five layouts before. That is within the 20 minutes set for CI; the run before it took 1120 s. A last clean-clone run, of the commit that moved the layout scripts' shared helpers into layout/draw.tcl (the same GDS), gave the same figures and the same repeated attempts in 1296 s, over the 20 minutes: every bench ran about a fifth slower on the shared machine. The first clean-clone run on the extracted macro, two commits earlier (the same circuits), took 1239 s, over the 20 minutes, because the channel bench at tt repeated six attempts after stops at the first trips and took 1109 s alone, so the wall time moves by a few minutes between runs with the stops. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 1055 s run (the benches share the 8 cores, so each time includes waiting):
+The clean-clone run above took 673 s (11.2 minutes) on 8 cores: about 15 s for the unit tests, the five layouts and the LU.b check, then 602 s for the rows of signoff/lfc.toml and 56 s for its three faults, with signoff/lfc_channel.toml (67 s: the five cells' DRC, LVS and extraction, its rows and its fault) and signoff/lfc_core.toml (25 s) beside them. That is within the 20 minutes set for CI. The run before the substrate tie took 1055 s on the same circuits, and earlier clean-clone runs took 1120 to 1296 s: the machine is shared, and the channel bench at tt once repeated six attempts after stops at the first trips and took 1109 s alone, so the wall time moves by minutes between runs. signoff starts the benches in the order of the rows, so the project's own rows (the bright sweep and the race) start last. Each bench's time at each corner, from the first to the last file of its run folder in the 673 s run (the benches share the 8 cores, so each time includes waiting):
 
 | bench | tt | slow | fast | slow_cold | other |
 | --- | --- | --- | --- | --- | --- |
-| channel (250 us with the counter) | 308 | 285 | 716 | 299 | fast with two repeated attempts |
-| linearity | 295 | 285 | 354 | 357 | 314 and 310 at tt, 0 and 40 C (stretch row) |
-| startup | 239 | 266 | 320 | 235 | |
-| model | 225 | 218 | 263 | 220 | |
-| supply | 113 | 150 | 111 | 109 | |
-| race_100na, race_1ua | 88, 57 | 52, 53 | 51, 56 | 53, 55 | |
-| gain | 42 | 41 | 43 | 44 | |
-| wakeup | 42 | 43 | 40 | 47 | |
-| power | 39 | | | | |
-| counter_flow | 202 | | | | |
-| sleep, zero, counter_bench, jitter, bright | under 17 | | | | |
+| channel (250 us with the counter) | 208 | 199 | 401 | 206 | fast with one repeated attempt |
+| linearity | 224 | 188 | 201 | 222 | 206 and 186 at tt, 0 and 40 C (stretch row) |
+| startup | 203 | 144 | 188 | 171 | |
+| model | 132 | 128 | 142 | 161 | |
+| supply | 73 | 77 | 83 | 85 | |
+| race_100na, race_1ua | 38, 43 | 44, 46 | 41, 48 | 50, 50 | |
+| gain | 25 | 24 | 23 | 28 | |
+| wakeup | 24 | 26 | 25 | 30 | |
+| power | 29 | | | | |
+| counter_flow | 115 | | | | |
+| sleep, zero, counter_bench, jitter, bright | under 12 | | | | |
 
 `signoff` is a tool that the project needs (it is installed on the design machines, not in this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met or not built yet is listed in [signoff/pending](signoff/pending), which CI prints.
 
