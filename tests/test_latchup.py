@@ -54,7 +54,7 @@ def test_long_device_flagged_only_beyond_20_um(tmp_path):
     # a tie whose reach touches the shape, as the kit's deck would pass it
     assert parts(draw(tmp_path, "long")) == [(20.0, 0.0, 40.0, 1.0)]
     assert parts(draw(tmp_path, "long_tie_right")) == [(1.0, 0.0, 21.0, 1.0)]
-    assert parts(draw(tmp_path, "long_ties_swapped")) == [(20.0, 0.0, 30.0, 1.0)]
+    assert parts(draw(tmp_path, "long_two_ties")) == [(20.0, 0.0, 30.0, 1.0)]
 
 
 def test_nwell_decides_what_is_judged(tmp_path):

@@ -1,17 +1,12 @@
-"""LU.b on drawn cells: each part of N+Activ outside NWell within 20 um of a pSD substrate tie.
-
-The kit's KLayout deck flags only an N+Activ shape that no tie's 20 um reach touches at all, so a long
-device half in reach passes there. Here every part is judged. The reach is a 64-gon inscribed in the
-20 um circle, so a part is passed only where it is truly within 20 um.
-
-Usage: python3 tools/latchup.py CELL.gds ...   (the top cell is the file's stem)
-"""
 import math
 import os
 import sys
 
 import klayout.db as db
 
+# LU.b as its rule text states it: each part of N+Activ outside NWell within 20 um of a pSD tie. The kit's
+# deck flags only a shape wholly out of reach, so a long device half in reach passes there.
+# The reach is a 64-gon inscribed in the circle, so a part passes only where it is truly within 20 um.
 REACH_UM = 20.0
 SIDES = 64
 
@@ -59,7 +54,7 @@ def far_parts(path, top=None):
 
 def main(paths):
     if not paths:
-        print("usage: latchup.py CELL.gds ...")
+        print("usage: latchup.py CELL.gds ...  (the top cell is the file's stem)")
         return 2
     status = 0
     for path in paths:
